@@ -1,0 +1,43 @@
+SHELL := /bin/bash
+PYTHON := .venv/bin/python
+CONFIG := signoff/hardcells.toml
+
+# Each stage prints its wall time, so that the CI budget can be read from the log.
+STAGE = start=$$(date +%s); trap 'echo "stage $@: $$(( $$(date +%s) - start )) s"' EXIT;
+
+.PHONY: all check test layout views signoff refresh trials clean
+
+all: signoff
+
+check: test all
+
+.venv/installed: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --upgrade pip
+	.venv/bin/pip install --quiet -e .
+	touch $@
+
+test: .venv/installed
+	@$(STAGE) $(PYTHON) -m pytest -q
+
+layout: .venv/installed
+	@$(STAGE) $(PYTHON) -m hardcells.build gds build/gds
+
+views: layout
+	@$(STAGE) $(PYTHON) -m hardcells.build site build/lef && $(PYTHON) -m hardcells.build lef build/lef
+
+# The verdict is signoff's last line; only SIGNOFF PASS is signed off.
+signoff: views
+	@$(STAGE) signoff run $(CONFIG) | tee build/signoff.txt; status=$${PIPESTATUS[0]}; \
+	  echo "signed off by this run: $$(tail -n 1 build/signoff.txt)"; exit $$status
+
+# Copy freshly built views over the committed ones after a deliberate layout change.
+refresh: views
+	cp build/lef/*.lef lef/
+
+# The generator 1 and 2 attempts recorded in doc/cells.md; not part of CI.
+trials: .venv/installed
+	$(PYTHON) -m hardcells.trials.flexcell build/trials
+
+clean:
+	rm -rf build

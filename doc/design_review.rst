@@ -1,0 +1,156 @@
+Design review
+=============
+
+The plan was reviewed before any design work from three angles: ordinary operation,
+limits and errors, and budgets. A second review read the plan and the specification
+again later. This table keeps every finding with the test or run that covers it. Where
+that test or run does not exist yet, the row says so, and the part it needs stands in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 1
+     - Read from OpenROAD's source, the platform's Metal1 followpins on hc_dh rows
+       would put VDD at y = 7.56, where our cells have VSS.
+     - serious as read
+     - None to the power grid: a trial floorplan with the installed openroad drew VSS
+       at 30.24 + 7.56 k and VDD at 34.02 + 7.56 k, with every double-height cell on a
+       VSS, VDD, VSS pair.
+     - Not built yet: the block test that reads every Metal1 rail back, and ``signoff``
+       routed (pending ``hardcells:routed``, ``plan:block:routed``).
+   * - 2
+     - The 2-core CI budget came to 91 minutes against 60; the study ran twice and
+       censored targets paid a full sweep.
+     - serious
+     - The study runs once, inside ``signoff run``; both benches strike at the top
+       charge first; stages are budgeted as run counts times measured seconds.
+     - Partly: every ``make`` stage prints its wall time and ``.ci/run`` the core
+       count. The study's run counts are not built yet.
+   * - 3
+     - Template bands broke Act.b, pSD.c, pSD.i and pSD.j.
+     - serious
+     - Channel bands 0.48 to 1.44 (NMOS) and 2.06 to 3.30 (PMOS), diffusion 0.36 to
+       1.44 and 2.06 to 3.42, mirrored above; wider devices are folded.
+     - ``signoff`` drc on hc_tap_dh, hc_fill_dh and hc_dff_basic_1, and
+       ``tests/test_template.py``, which moves each rule value and checks its edge.
+   * - 4
+     - A PMOS sensitive pair stacked across the VDD rail cannot have an NMOS between.
+     - serious
+     - PMOS pairs side by side in one band with an NMOS island in a break of the well;
+       NMOS pairs in the two outer bands.
+     - Not built yet: hc_dff_leap_1 and the interposition figure.
+   * - 5
+     - On a C-only extracted netlist, equal opposite charges on one node cancel, so
+       the protective pair could never upset.
+     - serious
+     - The PMOS drain of a protective pair collects a stated share (0.5) of the NMOS
+       drain's charge; track strikes add every drain found between a pair.
+     - Not built yet: the critical-charge benches and track strikes.
+   * - 6
+     - Listing unbuilt cells kept ``signoff`` from ever passing, and ``hc_sdff_*`` was
+       no full cell name.
+     - serious
+     - The configuration lists built cells only; every unbuilt cell, row, fault, block
+       and sweep corner is a row of the project's own in ``signoff/pending``.
+     - ``signoff run`` on this configuration: SIGNOFF OPEN with only liberty, arcs and
+       routed open, each on the list.
+   * - 7
+     - A single-row gap needs the kit's fill, and an NWell without side overhang left
+       0.24 um to a kit cell's well.
+     - serious
+     - Single-row gaps take sg13g2_fill_1 and sg13g2_fill_2; our NWell runs from
+       -0.24 to the width plus 0.24.
+     - Partly: ``signoff`` abutment among our own cells passes. Our cells beside kit
+       cells are shown only by the block's DRC, not built yet.
+   * - 8
+     - The sweep reported its first upsetting charge and the bisection its last safe
+       one, so they disagreed for about 1 % of targets.
+     - moderate
+     - Both report the first upsetting charge; the bisection takes 10 steps.
+     - Not built yet: the agreement row and the summary test.
+   * - 9
+     - A C times V hand check against the 50/164 ps strike is off by 1.7 to 7 times.
+     - moderate
+     - A 1 ps strike on one inverter node against C times the switching threshold, and
+       each deck's injected-charge integral.
+     - Not built yet: the hand-check test and the charge-integral row.
+   * - 10
+     - The power hand calculation counted data nets at the clock rate.
+     - moderate
+     - Activity one half on data nets and one on clock nets.
+     - Not built yet: the power hand check.
+   * - 11
+     - Sweep-corner figures in committed views cannot equal CI rebuilds.
+     - moderate
+     - Committed views carry CI-corner figures only; sweep figures go to
+       ``doc/sweep.md``.
+     - ``signoff`` rebuilt, now over the LEF files; Liberty is not built yet.
+   * - 12
+     - With "every storage node keeps its value", one flipped copy of SCDMR counted as
+       an upset.
+     - moderate
+     - An upset is a wrong Q once the strike has settled; a flipped copy behind a good
+       Q is a latent flip, counted apart.
+     - Not built yet: hc_dff_scdmr_1 and its single-node figures.
+   * - 13
+     - The 125 C column from ss_1p08V_125C mixes a supply drop into a temperature
+       effect.
+     - moderate
+     - Temperature columns come from tt at 1.20 V in ``make sweep``.
+     - Not built yet: the sweep and the table in ``doc/study.md``.
+
+Second review
+-------------
+
+The second review worked from the plan and the specification without simulating. Each
+case below holds for the plan as written. None could be simulated here, because the
+parts they concern are not built. Each rule is written into the pending rows of those
+parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - case
+     - severity
+     - rule carried forward
+     - status
+   * - 1
+     - In the DICE and LEAP flip-flops, CLK_B and CLK_BB are single nets. A strike on
+       CLK_B holds it low for a few hundred ps, which closes the master and opens the
+       slave, so every write device of the slave loads the master's value at once and
+       the interlock cannot resist. The single-node row would see an upset.
+     - serious
+     - Each DICE-type flip-flop gets clock phases whose single-net strike cannot open
+       a latch (for example two independent inverter chains, each gating part of the
+       write devices), and the study strikes the clock nets too.
+     - Not built yet; ``review:clock_net_strike`` and the rows of hc_dff_dice_1 and
+       hc_dff_leap_1.
+   * - 2
+     - A strike on the PMOS drain of one DICE node and the NMOS drain of the next moves
+       both nodes the wrong way and leaves all four devices that drive them off, so the
+       latch flips. The LEAP rule defines a protective drain only for pairs of one
+       device type, so such mixed pairs are either unplaceable or unchecked.
+     - serious
+     - Mixed pairs that flip the latch are sensitive pairs; a protective drain is one
+       on either struck net, of the opposite type to that net's struck drain.
+     - Not built yet; ``review:mixed_pair_rule`` and ``plan:spec:leap_interposition``.
+   * - 3
+     - Both benches strike at 200 fC first. A DICE net that upsets between two smaller
+       charges but recovers at 200 fC reads "> 200 fC" in both, so the single-node row
+       counts no upset.
+     - serious
+     - For dice_single_node, every single target is struck at a fixed ladder of charges
+       up to 200 fC inside ``signoff run``, and an upset at any step counts.
+     - Not built yet; ``review:charge_ladder`` and ``plan:spec:dice_single_node``.

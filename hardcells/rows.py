@@ -1,0 +1,450 @@
+"""Transistor rows on the hc_dh template: placement and channel wiring given as data.
+
+A row is a left-to-right list of diffusion slots and gate columns. NMOS sit against
+the outer edge of their band and PMOS against the VDD rail, so the space between the
+two diffusions is a channel of horizontal Metal1 tracks. Each signal net of a row runs
+on the track that the cell's data gives it. Gate columns reach their tracks in poly.
+Diffusion slots reach theirs in Metal1 where nothing of another net is in the way,
+else through Via1 and a Metal2 riser.
+"""
+
+from dataclasses import dataclass, field
+
+from hardcells import template as t
+from hardcells.layout import snap
+
+# RULE VALUES (SG13G2 layout rules)
+CONT = 0.16
+CONT_SPACE = 0.18       # Cnt.b
+ACT_CONT = 0.07         # Cnt.c
+POLY_CONT = 0.07        # Cnt.d
+CONT_GATE = 0.11        # Cnt.f
+GATE_L = 0.13
+GATE_END = 0.18         # Gat.c
+POLY_ACT = 0.07         # Gat.d
+POLY_SPACE = 0.18       # Gat.b
+POLY_CONT_ACT = 0.14    # Cnt.e
+M1_W = 0.16
+M1_SPACE = 0.18         # M1.b
+M1_END = 0.05           # M1.c1
+VIA1 = 0.19
+V1_SIDE = 0.01          # V1.c
+V1_END = 0.05           # V1.c1
+M2_W = 0.20
+M2_SPACE = 0.21         # M2.b
+ACT_SPACE = 0.21        # Act.b
+ACT_EXT = 0.23          # Act.c, diffusion past a gate edge
+M1_AREA = 0.09          # M1.d
+EDGE_ACT = ACT_SPACE / 2
+
+SLOT_GATE = round(CONT / 2 + CONT_GATE + GATE_L / 2, 3)     # 0.255, beside a supply slot
+# Beside a signal slot a gate stands off far enough for a gate contact on a track to
+# clear that slot's Metal1 riser.
+SIGNAL_GATE = round(M1_W / 2 + M1_SPACE + CONT / 2 + M1_END, 3)  # 0.39
+BREAK = round(2 * (CONT / 2 + ACT_CONT) + ACT_SPACE, 3)     # 0.51, contact to contact
+TRACK_W = round(VIA1 + 2 * V1_SIDE, 3)                      # 0.21
+TRACK_PITCH = round(TRACK_W + M1_SPACE, 3)                  # 0.39
+PAD = round(CONT + 2 * POLY_CONT, 3)                        # 0.30
+LANDING = round(VIA1 + 2 * V1_END, 3)                       # 0.29
+VIA_END = round(VIA1 / 2 + V1_END, 3)                       # 0.145, track past a via centre
+CONT_END = round(CONT / 2 + M1_END, 3)                      # 0.13, track past a contact centre
+# A Via1 landing over a lone contact is a Metal1 island of its own, so it is widened
+# to the least Metal1 area.
+PAD_LANDING_W = round(-(-M1_AREA // (LANDING * 0.01)) * 0.01, 2)   # 0.32
+
+# The first track clears a Via1 landing on the top contact of the narrowest NMOS (0.30).
+MIN_WIDTH = 0.30
+TRACK0 = round(t.NMOS_CHANNEL[0] + MIN_WIDTH - ACT_CONT - CONT / 2
+               + LANDING / 2 + M1_SPACE + TRACK_W / 2, 3)
+TRACKS = 4
+
+
+SUPPLIES = ("VSS", "VDD", None)
+
+
+@dataclass
+class Slot:
+    n: str = None           # net of the NMOS diffusion here, None where there is none
+    p: str = None
+    space: float = 0.0      # extra space before this slot
+    at: float = None        # least x of this slot
+
+    def supply(self):
+        return self.n in SUPPLIES and self.p in SUPPLIES
+
+
+@dataclass
+class Gate:
+    n: str = None           # gate net of the NMOS here, None where there is none
+    p: str = None
+    wn: float = 0.30
+    wp: float = 0.70
+    names: tuple = ()       # schematic instance names of the NMOS and PMOS
+    space: float = 0.0
+
+
+@dataclass
+class Break:
+    space: float = 0.0      # extra space on top of the diffusion break
+
+
+@dataclass
+class Row:
+    row: int                # 0 lower, 1 upper
+    items: list
+    tracks: dict            # net -> track index, 0 nearest the NMOS
+    pins: dict = field(default_factory=dict)      # net -> (x0, x1) of its pin bar on its track
+    rise: dict = field(default_factory=dict)      # net -> x of its Metal2 to the other row
+
+
+class RowError(Exception):
+    pass
+
+
+def _y(row, y):
+    return y if row == 0 else t.mirror(y)
+
+
+def _span(row, y0, y1):
+    a, b = _y(row, y0), _y(row, y1)
+    return (min(a, b), max(a, b))
+
+
+def track_y(row, index):
+    if not 0 <= index < TRACKS:
+        raise RowError(f"no track {index}")
+    return _y(row, round(TRACK0 + index * TRACK_PITCH, 3))
+
+
+def place(spec):
+    """x of every slot and gate of a row, and the row's right edge."""
+    xs = []
+    x = None
+    pending_break = None
+    for item in spec.items:
+        if isinstance(item, Break):
+            pending_break = item
+            continue
+        if x is None:
+            if not isinstance(item, Slot):
+                raise RowError(f"row {spec.row} starts with a gate")
+            x = EDGE_ACT + CONT / 2 + ACT_CONT + item.space
+        elif pending_break is not None:
+            if not (isinstance(item, Slot) and isinstance(xs[-1][1], Slot)):
+                raise RowError(f"row {spec.row}: a break stands between two slots")
+            x += BREAK + pending_break.space + item.space
+        elif isinstance(item, type(xs[-1][1])):
+            raise RowError(f"row {spec.row}: two {type(item).__name__.lower()}s in a row")
+        else:
+            slot = item if isinstance(item, Slot) else xs[-1][1]
+            x += (SLOT_GATE if slot.supply() else SIGNAL_GATE) + item.space
+        if getattr(item, "at", None) is not None:
+            if item.at < x - 1e-9:
+                raise RowError(f"row {spec.row}: slot wanted at {item.at} cannot come before {x:.3f}")
+            x = item.at
+        xs.append((snap(x), item))
+        pending_break = None
+    right = xs[-1][0] + CONT / 2 + ACT_CONT + EDGE_ACT
+    return xs, right
+
+
+def _rect_gap(a, b):
+    """Edge-to-edge distance of two rectangles, negative where they overlap."""
+    dx = max(b[0] - a[1], a[0] - b[1])
+    dy = max(b[2] - a[3], a[2] - b[3])
+    if dx < 0 and dy < 0:
+        return max(dx, dy)
+    return max(dx, dy) if min(dx, dy) < 0 else (dx * dx + dy * dy) ** 0.5
+
+
+def _fmt(rect):
+    return "x {:.3f}..{:.3f} y {:.3f}..{:.3f}".format(*rect[:4])
+
+
+class RowBuilder:
+    """Draws one row into a Cell."""
+
+    def __init__(self, cell, spec):
+        self.cell = cell
+        self.spec = spec
+        self.row = spec.row
+        self.xs, self.right = place(spec)
+        self.m1 = []              # (x0, x1, y0, y1, net) of the channel
+        self.m2 = []
+        self.pads = {}            # (index, kind) -> y of the contact nearest the channel
+        self.drawn = 0
+        self.problems = []
+
+    # DEVICES
+
+    def _device_span(self, kind, width):
+        if kind == "n":
+            low = t.NMOS_CHANNEL[0]
+            return _span(self.row, low, low + width)
+        high = t.PMOS_CHANNEL[1]
+        return _span(self.row, high - width, high)
+
+    def _side_span(self, index, kind, step):
+        """y range of the device beside a slot on one side (step -1 left, +1 right), or None."""
+        k = index + step
+        if 0 <= k < len(self.xs) and isinstance(self.xs[k][1], Gate):
+            gate = self.xs[k][1]
+            if getattr(gate, kind) is not None:
+                return self._device_span(kind, gate.wn if kind == "n" else gate.wp)
+        return None
+
+    def _slot_span(self, index, kind):
+        """y range in which the slot's contacts sit: what both sides' devices share."""
+        spans = [s for s in (self._side_span(index, kind, -1), self._side_span(index, kind, 1)) if s]
+        if not spans:
+            raise RowError(f"row {self.row}: slot at {self.xs[index][0]} has no {kind.upper()}MOS beside it")
+        return max(s[0] for s in spans), min(s[1] for s in spans)
+
+    def _toward_channel(self, kind):
+        """+1 where the channel lies above this kind's band, else -1."""
+        return 1 if (kind == "n") == (self.row == 0) else -1
+
+    def diffusion(self):
+        for index, (x, item) in enumerate(self.xs):
+            if isinstance(item, Gate):
+                for kind, width in (("n", item.wn), ("p", item.wp)):
+                    if getattr(item, kind) is None:
+                        continue
+                    y0, y1 = self._device_span(kind, width)
+                    reach = GATE_L / 2 + ACT_EXT
+                    x0 = min(self.xs[index - 1][0], x - reach)
+                    x1 = max(self.xs[index + 1][0], x + reach)
+                    self.cell.box("Activ", x0, y0, x1, y1)
+                continue
+            for kind in ("n", "p"):
+                net = getattr(item, kind)
+                if net is None:
+                    continue
+                left = self._side_span(index, kind, -1)
+                right = self._side_span(index, kind, 1)
+                edge = CONT / 2 + ACT_CONT
+                for span, x0, x1 in ((left, x - edge, x), (right, x, x + edge)):
+                    span = span or left or right
+                    self.cell.box("Activ", x0, span[0], x1, span[1])
+                y0, y1 = self._slot_span(index, kind)
+                centres = self._contacts(x, y0, y1, net)
+                near = centres[-1] if self._toward_channel(kind) > 0 else centres[0]
+                self.pads[(index, kind)] = near
+                if net in ("VSS", "VDD"):
+                    self._strap(x, centres, kind)
+
+    def _contacts(self, x, y0, y1, net):
+        count = int((y1 - y0 - 2 * ACT_CONT - CONT) / (CONT + CONT_SPACE) + 1e-6) + 1
+        stack = count * CONT + (count - 1) * CONT_SPACE
+        first = (y0 + y1) / 2 - stack / 2
+        centres = []
+        for k in range(count):
+            c0 = first + k * (CONT + CONT_SPACE)
+            self.cell.box("Cont", x - CONT / 2, c0, x + CONT / 2, c0 + CONT)
+            centres.append(round(c0 + CONT / 2, 4))
+        self.m1.append((x - M1_W / 2, x + M1_W / 2, first - M1_END, first + stack + M1_END, net))
+        return centres
+
+    def _strap(self, x, centres, kind):
+        rail = t.VSS_RAILS[self.row] if kind == "n" else t.VDD_RAIL
+        y0 = min(centres[0] - CONT_END, rail[0])
+        y1 = max(centres[-1] + CONT_END, rail[1])
+        self.cell.box("Metal1", x - M1_W / 2, y0, x + M1_W / 2, y1)
+
+    # CHANNEL
+
+    def _track(self, net):
+        if net not in self.spec.tracks:
+            raise RowError(f"row {self.row}: net {net} has no track")
+        return track_y(self.row, self.spec.tracks[net])
+
+    def _segments(self):
+        ends = {}
+        for index, (x, item) in enumerate(self.xs):
+            margin = CONT_END if isinstance(item, Gate) else VIA_END
+            for kind in ("n", "p"):
+                net = getattr(item, kind)
+                if net is None or net in ("VSS", "VDD"):
+                    continue
+                ends.setdefault(net, []).append((x - margin, x + margin))
+        for net, x in self.spec.rise.items():
+            ends.setdefault(net, []).append((x - VIA_END, x + VIA_END))
+        segments = {}
+        for net, spans in ends.items():
+            if net not in self.spec.tracks and self._strap_only(net):
+                continue
+            x0, x1 = min(s[0] for s in spans), max(s[1] for s in spans)
+            if net in self.spec.pins:
+                p0, p1 = self.spec.pins[net]
+                x0, x1 = min(x0, p0), max(x1, p1)
+            y = self._track(net)
+            segments[net] = (x0, x1, y - TRACK_W / 2, y + TRACK_W / 2, net)
+        return segments
+
+    def _strap_only(self, net):
+        """A net found in one slot alone, on both sides, is joined in place without a track."""
+        places = [(index, kind) for index, (x, item) in enumerate(self.xs)
+                  for kind in ("n", "p") if getattr(item, kind) == net]
+        return (len(places) == 2 and places[0][0] == places[1][0]
+                and isinstance(self.xs[places[0][0]][1], Slot) and net not in self.spec.rise)
+
+    def _clear(self, rect, shapes, space):
+        for other in shapes:
+            if other[4] != rect[4] and _rect_gap(rect, other) < space - 1e-9:
+                return False
+        return True
+
+    def channel(self):
+        segments = self._segments()
+        tracks = list(segments.values())
+        for k, a in enumerate(tracks):
+            if not self._clear(a, tracks[k + 1:], M1_SPACE):
+                self.problems.append(f"row {self.row}: track of {a[4]} runs into another net's track")
+        self.m1 += tracks
+
+        for x, item in self.xs:
+            if isinstance(item, Gate):
+                self._gate(x, item)
+        for index, (x, item) in enumerate(self.xs):
+            if isinstance(item, Slot):
+                self._risers(index, x, item)
+
+        for rect in self.m1:
+            self.cell.rect("Metal1", rect)
+        self.drawn = len(self.m1)
+        for net, rect in segments.items():
+            if net in self.spec.pins:
+                p0, p1 = self.spec.pins[net]
+                if p1 - p0 < t.PIN_MIN_SPAN - 1e-9:
+                    self.problems.append(f"row {self.row}: pin {net} is {p1 - p0:.3f} long, under {t.PIN_MIN_SPAN}")
+                self.cell.pin(net, p0, rect[2], p1, rect[3])
+        self._check_m2()
+
+    def _risers(self, index, x, item):
+        if item.n and item.n == item.p and item.n not in self.spec.tracks:
+            self._join(x, self.pads[(index, "n")], self.pads[(index, "p")], item.n, ends=("y", "y"))
+            return
+        for kind in ("n", "p"):
+            net = getattr(item, kind)
+            if net is None or net in ("VSS", "VDD"):
+                continue
+            self._join(x, self.pads[(index, kind)], self._track(net), net)
+
+    def _join(self, x, ya, yb, net, ends=("y", "x")):
+        """Metal1 from ya to yb at x where it is clear, else Via1 at both ends and Metal2.
+
+        ends gives the long direction of each Via1 landing: y on a contact strip, x on a track.
+        """
+        y0, y1 = sorted((ya, yb))
+        rect = (x - M1_W / 2, x + M1_W / 2, y0, y1, net)
+        if self._clear(rect, self.m1, M1_SPACE):
+            self.m1.append(rect)
+            return
+        self._via(x, ya, net, along=ends[0])
+        self._via(x, yb, net, along=ends[1])
+        self.m2.append((x - M2_W / 2, x + M2_W / 2, y0 - LANDING / 2, y1 + LANDING / 2, net))
+
+    def _via(self, x, y, net, along):
+        """Via1 with its Metal1 landing long along x (on a track) or y (on a contact strip)."""
+        if along == "x":
+            landing = (x - LANDING / 2, x + LANDING / 2, y - TRACK_W / 2, y + TRACK_W / 2, net)
+        else:
+            landing = (x - PAD_LANDING_W / 2, x + PAD_LANDING_W / 2, y - LANDING / 2, y + LANDING / 2, net)
+        if not self._clear(landing, self.m1, M1_SPACE):
+            self.problems.append(f"row {self.row}: no room for a Via1 of {net} at ({x}, {y})")
+        self.cell.box("Via1", x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2)
+        self.m1.append(landing)
+
+    def rise_to(self, other, net):
+        """Metal2 from this row's track of a net to the other row's, at the x in this row's data."""
+        x = self.spec.rise[net]
+        if other.spec.rise.get(net) != x:
+            raise RowError(f"{net} rises at {x} in row {self.row} but not in row {other.row}")
+        y0, y1 = self._track(net), other._track(net)
+        self._via(x, y0, net, along="x")
+        other._via(x, y1, net, along="x")
+        low, high = sorted((y0, y1))
+        wire = (x - M2_W / 2, x + M2_W / 2, low - LANDING / 2, high + LANDING / 2, net)
+        self.m2.append(wire)
+        other.m2.append(wire)
+        self._check_m2()
+        other._check_m2()
+
+    def _check_m2(self):
+        wires = sorted(set(self.m2))
+        for k, a in enumerate(wires):
+            for b in wires[k + 1:]:
+                if a[4] != b[4] and _rect_gap(a, b) < M2_SPACE - 1e-9:
+                    self.problems.append(f"row {self.row}: Metal2 of {a[4]} {_fmt(a)} runs into {b[4]} {_fmt(b)}")
+
+    def draw(self):
+        for rect in self.m1[self.drawn:]:
+            self.cell.rect("Metal1", rect)
+        for rect in sorted(set(self.m2)):
+            self.cell.rect("Metal2", rect)
+
+    # GATES
+
+    def _gate(self, x, gate):
+        half = GATE_L / 2
+        spans = {"n": self._device_span("n", gate.wn) if gate.n else None,
+                 "p": self._device_span("p", gate.wp) if gate.p else None}
+
+        def caps(kind):
+            low, high = spans[kind]
+            return low - GATE_END, high + GATE_END
+
+        if gate.n and gate.p and gate.n == gate.p:
+            ends = caps("n") + caps("p")
+            self.cell.box("GatPoly", x - half, min(ends), x + half, max(ends))
+            self._gate_contact(x, gate.n)
+            return
+        stubs = []
+        for kind in ("n", "p"):
+            net = getattr(gate, kind)
+            if net is None:
+                continue
+            y = self._track(net)
+            ends = caps(kind) + (y - PAD / 2, y + PAD / 2)
+            stubs.append((min(ends), max(ends)))
+            self.cell.box("GatPoly", x - half, min(ends), x + half, max(ends))
+            self._gate_contact(x, net)
+        if len(stubs) == 2:
+            (a0, a1), (b0, b1) = sorted(stubs)
+            if b0 - a1 < POLY_SPACE - 1e-9:
+                self.problems.append(f"row {self.row}: the two gate stubs at x {x} come within {b0 - a1:.3f}")
+
+    def _gate_contact(self, x, net):
+        y = self._track(net)
+        pad = (x - PAD / 2, x + PAD / 2, y - PAD / 2, y + PAD / 2)
+        cont = (x - CONT / 2, x + CONT / 2, y - CONT / 2, y + CONT / 2)
+        active = self.cell.region("Activ")
+        for box, space, rule in ((pad, POLY_ACT, "Gat.d"), (cont, POLY_CONT_ACT, "Cnt.e")):
+            if not (active & self.cell.probe(box, space)).is_empty():
+                self.problems.append(f"row {self.row}: gate contact of {net} at x {x} is too near Activ ({rule})")
+        self.cell.rect("GatPoly", pad)
+        self.cell.rect("Cont", cont)
+        land = (x - CONT_END, x + CONT_END, y - TRACK_W / 2, y + TRACK_W / 2, net)
+        if not self._clear(land, self.m1, M1_SPACE):
+            self.problems.append(f"row {self.row}: gate contact of {net} at x {x} runs into other Metal1")
+        self.m1.append(land)
+
+    def build_devices(self):
+        self.diffusion()
+
+
+def build_rows(cell, lower, upper):
+    """Draw both rows and the Metal2 between them; returns the two builders."""
+    builders = [RowBuilder(cell, lower), RowBuilder(cell, upper)]
+    for builder in builders:
+        builder.build_devices()
+    for builder in builders:
+        builder.channel()
+    for net in lower.rise:
+        builders[0].rise_to(builders[1], net)
+    for builder in builders:
+        builder.draw()
+    problems = sorted(set(builders[0].problems + builders[1].problems))
+    if problems:
+        raise RowError("\n".join(problems))
+    return builders
