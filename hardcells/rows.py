@@ -1,12 +1,4 @@
-"""Transistor rows on the hc_dh template: placement and channel wiring given as data.
-
-A row is a left-to-right list of diffusion slots and gate columns. NMOS sit against
-the outer edge of their band and PMOS against the VDD rail, so the space between the
-two diffusions is a channel of horizontal Metal1 tracks. Each signal net of a row runs
-on the track that the cell's data gives it. Gate columns reach their tracks in poly.
-Diffusion slots reach theirs in Metal1 where nothing of another net is in the way,
-else through Via1 and a Metal2 riser.
-"""
+"""Transistor rows on the hc_dh template, placed and wired from each cell's data."""
 
 from dataclasses import dataclass, field
 
@@ -172,7 +164,6 @@ class RowBuilder:
         self.m1 = []              # (x0, x1, y0, y1, net) of the channel
         self.m2 = []
         self.pads = {}            # (index, kind) -> y of the contact nearest the channel
-        self.drawn = 0
         self.problems = []
 
     # DEVICES
@@ -309,9 +300,6 @@ class RowBuilder:
             if isinstance(item, Slot):
                 self._risers(index, x, item)
 
-        for rect in self.m1:
-            self.cell.rect("Metal1", rect)
-        self.drawn = len(self.m1)
         for net, rect in segments.items():
             if net in self.spec.pins:
                 p0, p1 = self.spec.pins[net]
@@ -378,7 +366,7 @@ class RowBuilder:
                     self.problems.append(f"row {self.row}: Metal2 of {a[4]} {_fmt(a)} runs into {b[4]} {_fmt(b)}")
 
     def draw(self):
-        for rect in self.m1[self.drawn:]:
+        for rect in self.m1:
             self.cell.rect("Metal1", rect)
         for rect in sorted(set(self.m2)):
             self.cell.rect("Metal2", rect)
@@ -429,15 +417,12 @@ class RowBuilder:
             self.problems.append(f"row {self.row}: gate contact of {net} at x {x} runs into other Metal1")
         self.m1.append(land)
 
-    def build_devices(self):
-        self.diffusion()
-
 
 def build_rows(cell, lower, upper):
     """Draw both rows and the Metal2 between them; returns the two builders."""
     builders = [RowBuilder(cell, lower), RowBuilder(cell, upper)]
     for builder in builders:
-        builder.build_devices()
+        builder.diffusion()
     for builder in builders:
         builder.channel()
     for net in lower.rise:

@@ -22,3 +22,21 @@ def test_kit_devices_at_minimum_length():
 def test_one_clock_pin():
     header = re.search(r"^\.SUBCKT (\S+) (.*)$", CDL.read_text(), re.M | re.I)
     assert header.group(2).split() == ["CLK", "D", "Q", "VDD", "VSS"]
+
+
+def test_placement_names_every_transistor_once_at_its_width():
+    from hardcells.cells.hc_dff_basic_1 import LOWER, UPPER
+    from hardcells.rows import Gate
+
+    widths = {}
+    for row in (LOWER, UPPER):
+        for item in row.items:
+            if isinstance(item, Gate):
+                for name, width in zip(item.names, (item.wn, item.wp)):
+                    assert name not in widths, name
+                    widths[name] = width
+    schematic = {}
+    for words in devices():
+        width = [w for w in words if w.upper().startswith("W=")][0]
+        schematic[words[0]] = float(width[2:].rstrip("uU"))
+    assert widths == schematic

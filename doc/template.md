@@ -79,7 +79,10 @@ at a different offset in every placement. A bar 0.71 long holds a Via1 (0.19) wi
 Metal1 endcap enclosure (V1.c1, 0.05) at both ends around at least one Metal2 track
 wherever the cell lands, and 0.21 of height gives the side enclosure (V1.c, 0.01).
 
-Inside a cell, signals run on four channel tracks per row between the NMOS and PMOS
-diffusions, 0.21 wide at a 0.39 pitch, centred at y = 1.06, 1.45, 1.84 and 2.23 in the
-lower row and at their mirror images in the upper row. The first three contain a Metal1
-track line of the block; pins are placed on those.
+Inside a cell, NMOS sit against the outer edge of their band and PMOS against the VDD
+rail, and signals run on four channel tracks per row between the two diffusions, 0.21
+wide at a 0.39 pitch, centred at y = 1.06, 1.45, 1.84 and 2.23 in the lower row and at
+their mirror images in the upper row. Gates reach their tracks in poly. A diffusion
+contact reaches its track in Metal1 where no other net's track lies in the way, and
+otherwise through Via1 and a short Metal2 riser. The first three tracks contain a
+Metal1 track line of the block; pins are placed on those.
