@@ -240,7 +240,7 @@ class RowBuilder:
         rail = t.VSS_RAILS[self.row] if kind == "n" else t.VDD_RAIL
         y0 = min(centres[0] - CONT_END, rail[0])
         y1 = max(centres[-1] + CONT_END, rail[1])
-        self.cell.box("Metal1", x - M1_W / 2, y0, x + M1_W / 2, y1)
+        self.m1.append((x - M1_W / 2, x + M1_W / 2, y0, y1, "VSS" if kind == "n" else "VDD"))
 
     # CHANNEL
 

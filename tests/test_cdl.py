@@ -1,6 +1,9 @@
 import re
 from pathlib import Path
 
+from hardcells.cells.hc_dff_basic_1 import LOWER, UPPER
+from hardcells.rows import Gate
+
 CDL = Path(__file__).resolve().parents[1] / "cells" / "hc_dff_basic_1" / "hc_dff_basic_1.cdl"
 
 
@@ -25,9 +28,6 @@ def test_one_clock_pin():
 
 
 def test_placement_names_every_transistor_once_at_its_width():
-    from hardcells.cells.hc_dff_basic_1 import LOWER, UPPER
-    from hardcells.rows import Gate
-
     widths = {}
     for row in (LOWER, UPPER):
         for item in row.items:
