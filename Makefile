@@ -5,11 +5,14 @@ CONFIG := signoff/hardcells.toml
 # Each stage prints its wall time, so that the CI budget can be read from the log.
 STAGE = start=$$(date +%s); trap 'echo "stage $@: $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all check test layout views signoff refresh trials clean
+.PHONY: all check test layout views signoff handcheck refresh trials clean
 
 all: signoff
 
+# The hand check reads the signoff run, so it runs after all, and the verdict is printed again last.
 check: test all
+	@$(MAKE) --no-print-directory handcheck
+	@echo "signed off by this run: $$(tail -n 1 build/signoff.txt)"
 
 .venv/installed: pyproject.toml
 	python3 -m venv .venv
@@ -30,6 +33,11 @@ views: layout
 signoff: views
 	@$(STAGE) signoff run $(CONFIG) | tee build/signoff.txt; status=$${PIPESTATUS[0]}; \
 	  echo "signed off by this run: $$(tail -n 1 build/signoff.txt)"; exit $$status
+
+# Hand sum of the switched capacitance of hc_dff_basic_1 against the supply power that the
+# bench clock_to_q gave at tt_1p20V_27C. It reads the last signoff run and simulates nothing.
+handcheck: .venv/installed
+	@$(STAGE) $(PYTHON) -m hardcells.characterise.power
 
 # Copy freshly built views over the committed ones after a deliberate layout change.
 refresh: views

@@ -1,0 +1,5 @@
+.subckt hc_dff_basic_1 CLK D Q VDD VSS
+Cw0 ckb VSS 2f
+Cw1 ckb ckbb 1.3x
+Cw2 ckbb VDD 3f
+.ends hc_dff_basic_1

@@ -31,6 +31,23 @@ function in ngspice and the committed views. The last line of its output is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is listed in `signoff/pending`.
 
+The testbench `benches/clock_to_q.sp` places hc_dff_basic_1 beside the kit's
+sg13g2_dfrbp_1, both extracted, each on its own supply and with four sg13g2_inv_1 on Q.
+It runs at 40 MHz with D toggling every cycle, at tt_1p20V_27C and ss_1p08V_125C. Two rows
+of `signoff/hardcells.limits.toml` bind it.
+
+| row | bound | figure |
+|---|---|---|
+| clock_to_q_ratio | at most 1.2 | mean of rise and fall clock-to-Q, ours over the kit's |
+| power_ratio | at most 1.0 | average supply power, ours over the kit's |
+
+The clock-to-Q and power of each cell are stretch rows, so they are printed without a bound.
+
+`make check` ends with `make handcheck`, which sums the switched capacitance of
+hc_dff_basic_1 net by net from the netlist that signoff simulated and compares the power
+it predicts with `dut_power_uw` at tt_1p20V_27C. The two must agree within 0.7 to 1.4 of
+the simulated figure. The device constants come from `hardcells/characterise/device_capacitance.sp`.
+
 ## Layout
 
 The row template is described in `doc/template.md` and held once in
