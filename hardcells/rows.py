@@ -29,13 +29,16 @@ ACT_EXT = 0.23          # Act.c, diffusion past a gate edge
 M1_AREA = 0.09          # M1.d
 EDGE_ACT = ACT_SPACE / 2
 
-SLOT_GATE = round(CONT / 2 + CONT_GATE + GATE_L / 2, 3)     # 0.255, beside a supply slot
+SLOT_GATE = round(CONT / 2 + CONT_GATE + GATE_L / 2, 3)     # 0.255, the least by Cnt.f
 # Beside a signal slot a gate stands off far enough for a gate contact on a track to
 # clear that slot's Metal1 riser.
 SIGNAL_GATE = round(M1_W / 2 + M1_SPACE + CONT / 2 + M1_END, 3)  # 0.39
 BREAK = round(2 * (CONT / 2 + ACT_CONT) + ACT_SPACE, 3)     # 0.51, contact to contact
-TRACK_W = round(VIA1 + 2 * V1_SIDE, 3)                      # 0.21
+TRACK_W = round(VIA1 + 2 * V1_SIDE, 3)                      # 0.21, a Via1 landing
 TRACK_PITCH = round(TRACK_W + M1_SPACE, 3)                  # 0.39
+# A track is drawn at the least Metal1 width between its landings, contacts and pin bar,
+# which keeps its coupling to the neighbouring tracks down.
+WIRE_W = M1_W
 PAD = round(CONT + 2 * POLY_CONT, 3)                        # 0.30
 LANDING = round(VIA1 + 2 * V1_END, 3)                       # 0.29
 VIA_END = round(VIA1 / 2 + V1_END, 3)                       # 0.145, track past a via centre
@@ -49,6 +52,13 @@ MIN_WIDTH = 0.30
 TRACK0 = round(t.NMOS_CHANNEL[0] + MIN_WIDTH - ACT_CONT - CONT / 2
                + LANDING / 2 + M1_SPACE + TRACK_W / 2, 3)
 TRACKS = 4
+TRACK_LAST = round(TRACK0 + (TRACKS - 1) * TRACK_PITCH, 3)
+
+# Diffusion contacts stay out of the channel whatever the device width, so that every
+# track can pass over every slot and a Via1 landing on the contact nearest the channel
+# still clears the first and the last track.
+NMOS_PAD_MAX = round(TRACK0 - TRACK_W / 2 - M1_SPACE - LANDING / 2, 3)        # 0.63
+PMOS_PAD_MIN = round(TRACK_LAST + TRACK_W / 2 + M1_SPACE + LANDING / 2, 3)    # 2.66
 
 
 SUPPLIES = ("VSS", "VDD", None)
@@ -86,11 +96,22 @@ class Row:
     items: list
     tracks: dict            # net -> track index, 0 nearest the NMOS
     pins: dict = field(default_factory=dict)      # net -> (x0, x1) of its pin bar on its track
-    rise: dict = field(default_factory=dict)      # net -> x of its Metal2 to the other row
+    # net -> x of the Metal2 column that joins the net across the VDD rail, from a slot of
+    # the net at x or else from the net's track, in each row
+    rise: dict = field(default_factory=dict)
+    # net -> x of a GatPoly column that joins the net's tracks of both rows through a
+    # diffusion break of each row and an opening of the well tie under the VDD rail
+    poly: dict = field(default_factory=dict)
 
 
 class RowError(Exception):
     pass
+
+
+def well_tie_openings(spec):
+    """Spans of the well tie to leave open so that the poly columns can pass under the rail."""
+    reach = GATE_L / 2 + POLY_ACT
+    return [(round(x - reach, 3), round(x + reach, 3)) for x in sorted(spec.poly.values())]
 
 
 def _y(row, y):
@@ -136,8 +157,26 @@ def place(spec):
             x = item.at
         xs.append((snap(x), item))
         pending_break = None
+    _check_pitch(spec, xs)
     right = xs[-1][0] + CONT / 2 + ACT_CONT + EDGE_ACT
     return xs, right
+
+
+def _check_pitch(spec, xs):
+    """Neighbours no closer than the contact and diffusion rules allow."""
+    first = xs[0][0] - CONT / 2 - ACT_CONT
+    if first < EDGE_ACT - 1e-9:
+        raise RowError(f"row {spec.row}: the first diffusion starts at {first:.3f}, "
+                       f"under the {EDGE_ACT} from the cell edge that Act.b needs across the abutment")
+    for (xa, a), (xb, b) in zip(xs, xs[1:]):
+        gap = round(xb - xa, 3)
+        if isinstance(a, Slot) and isinstance(b, Slot):
+            least, rule = BREAK, "Act.b between the two diffusions"
+        else:
+            least, rule = SLOT_GATE, "Cnt.f from the diffusion contact to the gate"
+        if gap < least - 1e-9:
+            raise RowError(f"row {spec.row}: {type(a).__name__.lower()} at {xa:.3f} and "
+                           f"{type(b).__name__.lower()} at {xb:.3f} are {gap:.3f} apart, under the {least} of {rule}")
 
 
 def _rect_gap(a, b):
@@ -161,10 +200,21 @@ class RowBuilder:
         self.spec = spec
         self.row = spec.row
         self.xs, self.right = place(spec)
+        if self.right > cell.width + 1e-9:
+            raise RowError(f"row {self.row} needs {self.right:.3f}, wider than the cell's {cell.width}")
         self.m1 = []              # (x0, x1, y0, y1, net) of the channel
         self.m2 = []
         self.pads = {}            # (index, kind) -> y of the contact nearest the channel
+        self.columns = {}         # net -> (index, kind) of the slot contact its Metal2 column lands on
+        self.segments = {}
         self.problems = []
+        for index, (x, item) in enumerate(self.xs):
+            if not isinstance(item, Slot):
+                continue
+            for kind in ("p", "n"):         # the PMOS contact lies nearer the rail
+                net = getattr(item, kind)
+                if net not in SUPPLIES and abs(spec.rise.get(net, -1) - x) < 1e-6:
+                    self.columns.setdefault(net, (index, kind))
 
     # DEVICES
 
@@ -218,22 +268,34 @@ class RowBuilder:
                     span = span or left or right
                     self.cell.box("Activ", x0, span[0], x1, span[1])
                 y0, y1 = self._slot_span(index, kind)
-                centres = self._contacts(x, y0, y1, net)
+                centres = self._contacts(x, kind, y0, y1, net)
                 near = centres[-1] if self._toward_channel(kind) > 0 else centres[0]
                 self.pads[(index, kind)] = near
                 if net in ("VSS", "VDD"):
                     self._strap(x, centres, kind)
 
-    def _contacts(self, x, y0, y1, net):
-        count = int((y1 - y0 - 2 * ACT_CONT - CONT) / (CONT + CONT_SPACE) + 1e-6) + 1
+    def _contacts(self, x, kind, y0, y1, net):
+        """A stack of diffusion contacts in the part of the slot that lies outside the channel."""
+        low, high = y0 + ACT_CONT, y1 - ACT_CONT
+        if self.row == 1:
+            low, high = t.mirror(high), t.mirror(low)
+        if kind == "n":
+            high = min(high, NMOS_PAD_MAX + CONT / 2)
+        else:
+            low = max(low, PMOS_PAD_MIN - CONT / 2)
+        if high - low < CONT - 1e-9:
+            raise RowError(f"row {self.row}: slot {net} at x {x} has no room for a contact outside the channel")
+        count = int((high - low - CONT) / (CONT + CONT_SPACE) + 1e-6) + 1
         stack = count * CONT + (count - 1) * CONT_SPACE
-        first = (y0 + y1) / 2 - stack / 2
+        first = (low + high) / 2 - stack / 2
         centres = []
         for k in range(count):
             c0 = first + k * (CONT + CONT_SPACE)
-            self.cell.box("Cont", x - CONT / 2, c0, x + CONT / 2, c0 + CONT)
-            centres.append(round(c0 + CONT / 2, 4))
-        self.m1.append((x - M1_W / 2, x + M1_W / 2, first - M1_END, first + stack + M1_END, net))
+            centres.append(_y(self.row, round(c0 + CONT / 2, 4)))
+        centres.sort()
+        for c in centres:
+            self.cell.box("Cont", x - CONT / 2, c - CONT / 2, x + CONT / 2, c + CONT / 2)
+        self.m1.append((x - M1_W / 2, x + M1_W / 2, centres[0] - CONT_END, centres[-1] + CONT_END, net))
         return centres
 
     def _strap(self, x, centres, kind):
@@ -258,26 +320,39 @@ class RowBuilder:
                 if net is None or net in ("VSS", "VDD"):
                     continue
                 ends.setdefault(net, []).append((x - margin, x + margin))
+        for net in self.spec.pins:
+            ends.setdefault(net, [])
         for net, x in self.spec.rise.items():
-            ends.setdefault(net, []).append((x - VIA_END, x + VIA_END))
+            if net in ends and net not in self.columns:
+                ends[net].append((x - VIA_END, x + VIA_END))
+        for net, x in self.spec.poly.items():
+            ends.setdefault(net, []).append((x - CONT_END, x + CONT_END))
         segments = {}
         for net, spans in ends.items():
             if net not in self.spec.tracks and self._strap_only(net):
                 continue
-            x0, x1 = min(s[0] for s in spans), max(s[1] for s in spans)
             if net in self.spec.pins:
-                p0, p1 = self.spec.pins[net]
-                x0, x1 = min(x0, p0), max(x1, p1)
+                spans = spans + [self.spec.pins[net]]
+            x0, x1 = min(s[0] for s in spans), max(s[1] for s in spans)
             y = self._track(net)
-            segments[net] = (x0, x1, y - TRACK_W / 2, y + TRACK_W / 2, net)
+            segments[net] = (x0, x1, y - WIRE_W / 2, y + WIRE_W / 2, net)
         return segments
+
+    def _bar(self, net):
+        """The pin bar of a net: its track at full landing width over the pin's span."""
+        p0, p1 = self.spec.pins[net]
+        y = self._track(net)
+        return (p0, p1, y - TRACK_W / 2, y + TRACK_W / 2, net)
 
     def _strap_only(self, net):
         """A net found in one slot alone, on both sides, is joined in place without a track."""
         places = [(index, kind) for index, (x, item) in enumerate(self.xs)
                   for kind in ("n", "p") if getattr(item, kind) == net]
-        return (len(places) == 2 and places[0][0] == places[1][0]
-                and isinstance(self.xs[places[0][0]][1], Slot) and net not in self.spec.rise)
+        if len(places) != 2 or places[0][0] != places[1][0] or net in self.spec.pins:
+            return False
+        if not isinstance(self.xs[places[0][0]][1], Slot):
+            return False
+        return net not in self.spec.rise or net in self.columns
 
     def _clear(self, rect, shapes, space):
         for other in shapes:
@@ -285,31 +360,32 @@ class RowBuilder:
                 return False
         return True
 
-    def channel(self):
-        segments = self._segments()
-        tracks = list(segments.values())
+    def tracks(self):
+        """Channel tracks and gate contacts."""
+        self.segments = self._segments()
+        tracks = list(self.segments.values()) + [self._bar(net) for net in self.spec.pins]
         for k, a in enumerate(tracks):
-            if not self._clear(a, tracks[k + 1:], M1_SPACE):
-                self.problems.append(f"row {self.row}: track of {a[4]} runs into another net's track")
+            for b in tracks[k + 1:]:
+                if not self._clear(a, [b], M1_SPACE):
+                    self.problems.append(f"row {self.row}: track of {a[4]} {_fmt(a)} runs into {b[4]} {_fmt(b)}")
         self.m1 += tracks
-
         for x, item in self.xs:
             if isinstance(item, Gate):
                 self._gate(x, item)
+
+    def risers(self):
+        """Slot contacts to their tracks, and the pin shapes."""
         for index, (x, item) in enumerate(self.xs):
             if isinstance(item, Slot):
                 self._risers(index, x, item)
-
-        for net, rect in segments.items():
-            if net in self.spec.pins:
-                p0, p1 = self.spec.pins[net]
-                if p1 - p0 < t.PIN_MIN_SPAN - 1e-9:
-                    self.problems.append(f"row {self.row}: pin {net} is {p1 - p0:.3f} long, under {t.PIN_MIN_SPAN}")
-                self.cell.pin(net, p0, rect[2], p1, rect[3])
-        self._check_m2()
+        for net in self.spec.pins:
+            p0, p1, y0, y1, _ = self._bar(net)
+            if p1 - p0 < t.PIN_MIN_SPAN - 1e-9:
+                self.problems.append(f"row {self.row}: pin {net} is {p1 - p0:.3f} long, under {t.PIN_MIN_SPAN}")
+            self.cell.pin(net, p0, y0, p1, y1)
 
     def _risers(self, index, x, item):
-        if item.n and item.n == item.p and item.n not in self.spec.tracks:
+        if item.n and item.n == item.p and item.n not in self.segments:
             self._join(x, self.pads[(index, "n")], self.pads[(index, "p")], item.n, ends=("y", "y"))
             return
         for kind in ("n", "p"):
@@ -343,33 +419,52 @@ class RowBuilder:
         self.cell.box("Via1", x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2)
         self.m1.append(landing)
 
-    def rise_to(self, other, net):
-        """Metal2 from this row's track of a net to the other row's, at the x in this row's data."""
+    def column_point(self, net):
+        """Where a Metal2 column lands in this row: on the slot of its net at x, on the contact
+        nearest the rail, or else on the net's track."""
         x = self.spec.rise[net]
-        if other.spec.rise.get(net) != x:
-            raise RowError(f"{net} rises at {x} in row {self.row} but not in row {other.row}")
-        y0, y1 = self._track(net), other._track(net)
-        self._via(x, y0, net, along="x")
-        other._via(x, y1, net, along="x")
-        low, high = sorted((y0, y1))
-        wire = (x - M2_W / 2, x + M2_W / 2, low - LANDING / 2, high + LANDING / 2, net)
-        self.m2.append(wire)
-        other.m2.append(wire)
-        self._check_m2()
-        other._check_m2()
+        if net in self.columns:
+            y, along = self.pads[self.columns[net]], "y"
+        elif net in self.segments:
+            y, along = self._track(net), "x"
+        else:
+            raise RowError(f"row {self.row}: the column of {net} at x {x} finds neither a slot nor a track of {net}")
+        self._via(x, y, net, along)
+        return y
 
-    def _check_m2(self):
-        wires = sorted(set(self.m2))
-        for k, a in enumerate(wires):
-            for b in wires[k + 1:]:
-                if a[4] != b[4] and _rect_gap(a, b) < M2_SPACE - 1e-9:
-                    self.problems.append(f"row {self.row}: Metal2 of {a[4]} {_fmt(a)} runs into {b[4]} {_fmt(b)}")
+    def poly_contact(self, net):
+        """The contact of a poly column on the net's track, shifted along the track where a
+        neighbouring diffusion leaves the pad no room on the column's centre."""
+        x = self.spec.poly[net]
+        y = self._track(net)
+        active = self.cell.region("Activ")
+        band = self.cell.probe((x - 1.0, x + 1.0, y - PAD / 2, y + PAD / 2), POLY_ACT)
+        left, right = x - 1.0, x + 1.0
+        for box in (active & band).each():
+            b = box.bbox()
+            x0, x1 = b.left * 0.001, b.right * 0.001
+            if x1 <= x:
+                left = max(left, x1)
+            elif x0 >= x:
+                right = min(right, x0)
+            else:
+                raise RowError(f"row {self.row}: the poly column of {net} at x {x} crosses Activ")
+        low = max(left + POLY_CONT_ACT + CONT / 2, left + POLY_ACT + PAD / 2, x + GATE_L / 2 - PAD / 2)
+        high = min(right - POLY_CONT_ACT - CONT / 2, right - POLY_ACT - PAD / 2, x - GATE_L / 2 + PAD / 2)
+        if low > high + 1e-9:
+            raise RowError(f"row {self.row}: no room for the contact of the poly column of {net} at x {x}")
+        centre = snap(min(max(x, low), high))
+        self.cell.rect("GatPoly", (centre - PAD / 2, centre + PAD / 2, y - PAD / 2, y + PAD / 2))
+        self.cell.rect("Cont", (centre - CONT / 2, centre + CONT / 2, y - CONT / 2, y + CONT / 2))
+        land = (centre - CONT_END, centre + CONT_END, y - TRACK_W / 2, y + TRACK_W / 2, net)
+        if not self._clear(land, self.m1, M1_SPACE):
+            self.problems.append(f"row {self.row}: contact of the poly column of {net} at x {x} runs into other Metal1")
+        self.m1.append(land)
+        return y
 
     def draw(self):
         for rect in self.m1:
             self.cell.rect("Metal1", rect)
-        for rect in sorted(set(self.m2)):
-            self.cell.rect("Metal2", rect)
 
     # GATES
 
@@ -419,17 +514,39 @@ class RowBuilder:
 
 
 def build_rows(cell, lower, upper):
-    """Draw both rows and the Metal2 between them; returns the two builders."""
+    """Draw both rows and the Metal2 of both; returns the two builders."""
+    if lower.rise != upper.rise:
+        raise RowError(f"the rows rise at different places: {lower.rise} below, {upper.rise} above")
     builders = [RowBuilder(cell, lower), RowBuilder(cell, upper)]
     for builder in builders:
         builder.diffusion()
     for builder in builders:
-        builder.channel()
-    for net in lower.rise:
-        builders[0].rise_to(builders[1], net)
+        builder.tracks()
+    if lower.poly != upper.poly:
+        raise RowError(f"the rows have different poly columns: {lower.poly} below, {upper.poly} above")
+    for net, x in sorted(lower.poly.items()):
+        ys = sorted(builder.poly_contact(net) for builder in builders)
+        column = (x - GATE_L / 2, x + GATE_L / 2, ys[0], ys[1])
+        if not (cell.region("Activ") & cell.probe(column, POLY_ACT - 1e-3)).is_empty():
+            raise RowError(f"the poly column of {net} at x {x} comes within {POLY_ACT} of Activ (Gat.d)")
+        cell.rect("GatPoly", column)
+    m2 = []
+    for net, x in sorted(lower.rise.items()):
+        ys = sorted(builder.column_point(net) for builder in builders)
+        m2.append((x - M2_W / 2, x + M2_W / 2, ys[0] - LANDING / 2, ys[1] + LANDING / 2, net))
+    for builder in builders:
+        builder.risers()
+        m2 += builder.m2
+    problems = [p for b in builders for p in b.problems]
+    wires = sorted(set(m2))
+    for k, a in enumerate(wires):
+        for b in wires[k + 1:]:
+            if a[4] != b[4] and _rect_gap(a, b) < M2_SPACE - 1e-9:
+                problems.append(f"Metal2 of {a[4]} {_fmt(a)} runs into {b[4]} {_fmt(b)}")
+    if problems:
+        raise RowError("\n".join(sorted(set(problems))))
     for builder in builders:
         builder.draw()
-    problems = sorted(set(builders[0].problems + builders[1].problems))
-    if problems:
-        raise RowError("\n".join(problems))
+    for rect in wires:
+        cell.rect("Metal2", rect)
     return builders

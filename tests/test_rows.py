@@ -1,8 +1,9 @@
 import pytest
 
 from hardcells import template as t
+from hardcells import rows
 from hardcells.layout import Cell, frame
-from hardcells.rows import Gate, Row, RowError, Slot, build_rows, place
+from hardcells.rows import Break, Gate, Row, RowBuilder, RowError, Slot, build_rows, place, well_tie_openings
 
 
 def inverter(row, tracks, pins=None, rise=None):
@@ -10,10 +11,23 @@ def inverter(row, tracks, pins=None, rise=None):
                tracks=tracks, pins=pins or {}, rise=rise or {})
 
 
-def build(lower, upper):
-    cell = Cell("probe", 4 * t.SITE_WIDTH)
-    frame(cell)
-    return build_rows(cell, lower, upper)
+def build(lower, upper, sites=4):
+    cell = Cell("probe", sites * t.SITE_WIDTH)
+    frame(cell, skip_well_tie=well_tie_openings(lower))
+    build_rows(cell, lower, upper)
+    return cell
+
+
+def metal_boxes(cell, layer, x):
+    """(y0, y1) of the merged shapes of a layer that cross the vertical line at x."""
+    cell.merge()
+    found = []
+    for polygon in cell.region(layer).each():
+        for box in polygon.decompose_trapezoids():
+            b = box.bbox()
+            if b.left <= x * 1000 <= b.right:
+                found.append((b.bottom / 1000, b.top / 1000))
+    return sorted(found)
 
 
 def test_plain_inverters_build():
@@ -35,7 +49,7 @@ def test_two_nets_on_one_track_fail():
     lower = Row(row=0, items=[Slot("VSS", "VDD"), Gate("a", "a"), Slot("y", "y"),
                               Gate("b", "b"), Slot("VSS", "VDD")],
                 tracks={"a": 1, "y": 1, "b": 1})
-    with pytest.raises(RowError, match="runs into another net's track"):
+    with pytest.raises(RowError, match="track of a .* runs into y"):
         build(lower, inverter(1, {"a": 1}))
 
 
@@ -47,7 +61,7 @@ def test_split_gate_on_neighbouring_tracks_fails():
 
 
 def test_rise_in_one_row_only_fails():
-    with pytest.raises(RowError, match="rises at"):
+    with pytest.raises(RowError, match="rise at different places"):
         build(inverter(0, {"a": 1, "y": 2}, rise={"y": 1.2}), inverter(1, {"a": 1}))
 
 
@@ -65,3 +79,119 @@ def test_row_starting_with_a_gate_fails():
 def test_supply_side_gate_stands_closer_than_signal_side():
     xs, _ = place(inverter(0, {}))
     assert xs[1][0] - xs[0][0] < xs[2][0] - xs[1][0]
+
+
+# PLACEMENT RULES
+
+def test_gate_at_the_contact_rule_builds():
+    place(Row(row=0, items=[Slot("y", "y"), Gate("a", "a", space=rows.SLOT_GATE - rows.SIGNAL_GATE),
+                            Slot("VSS", "VDD")], tracks={}))
+
+
+def test_gate_inside_the_contact_rule_fails_with_the_rule():
+    short = rows.SLOT_GATE - rows.SIGNAL_GATE - 0.005
+    row = Row(row=0, items=[Slot("y", "y"), Gate("a", "a", space=short), Slot("VSS", "VDD")], tracks={})
+    with pytest.raises(RowError, match=r"slot at 0\.255 and gate at 0\.505 are 0\.250 apart, under the 0\.255 of Cnt\.f"):
+        place(row)
+
+
+def test_break_inside_the_diffusion_space_fails_with_the_rule():
+    row = Row(row=0, items=[Slot("VSS", "VDD"), Gate("a", "a"), Slot("y", "y"), Break(space=-0.005),
+                            Slot("VSS", "VDD"), Gate("b", "b"), Slot("z", "z")], tracks={})
+    with pytest.raises(RowError, match="Act.b"):
+        place(row)
+
+
+def test_row_wider_than_the_cell_fails():
+    wide = Row(row=0, items=[Slot("VSS", "VDD"), Gate("a", "a"), Slot("y", "y", space=1.5)], tracks={"a": 1})
+    with pytest.raises(RowError, match="wider than the cell"):
+        build(wide, inverter(1, {"a": 1}))
+
+
+# CONTACTS OUT OF THE CHANNEL
+
+@pytest.mark.parametrize("row", [0, 1])
+def test_wide_device_keeps_its_contacts_out_of_the_channel(row):
+    spec = Row(row=row, items=[Slot("VSS", "VDD"), Gate("a", "a", wn=0.96, wp=1.24), Slot("y", "y")],
+               tracks={"a": 2, "y": 1})
+    builder = RowBuilder(Cell("probe", 4 * t.SITE_WIDTH), spec)
+    builder.diffusion()
+    for (index, kind), y in builder.pads.items():
+        local = y if row == 0 else t.mirror(y)
+        if kind == "n":
+            assert local + rows.LANDING / 2 + rows.M1_SPACE <= rows.track_y(0, 0) - rows.TRACK_W / 2 + 1e-9
+        else:
+            assert local - rows.LANDING / 2 - rows.M1_SPACE >= rows.track_y(0, rows.TRACKS - 1) + rows.TRACK_W / 2 - 1e-9
+
+
+def test_first_track_passes_over_the_slots_of_a_wide_device():
+    lower = Row(row=0, items=[Slot("y", "y"), Gate("a", "a", wn=0.96, wp=1.24), Slot("VSS", "VDD"),
+                              Gate("b", "b", space=0.1), Slot("z", "z")],
+                tracks={"z": 0, "y": 1, "a": 2, "b": 1}, pins={"z": (0.1, 1.9)})
+    build(lower, inverter(1, {"a": 1}), sites=5)
+
+
+def test_device_too_narrow_for_a_contact_fails():
+    lower = Row(row=0, items=[Slot("VSS", "VDD"), Gate("a", "a", wp=0.20), Slot("y", "y")], tracks={"a": 1, "y": 2})
+    with pytest.raises(RowError, match="no room for a contact"):
+        build(lower, inverter(1, {"a": 1}))
+
+
+# PIN BARS
+
+def test_track_is_narrow_but_its_pin_bar_is_full_width():
+    lower = Row(row=0, items=[Slot("VSS", "VDD"), Gate("a", "a"), Slot("y", "y"), Gate("b", "b"),
+                              Slot("VSS", "VDD")],
+                tracks={"a": 1, "y": 2, "b": 1}, pins={"y": (1.0, 1.0 + t.PIN_MIN_SPAN)})
+    cell = build(lower, inverter(1, {"a": 1}))
+    y = rows.track_y(0, 2)
+    assert (round(y - rows.TRACK_W / 2, 3), round(y + rows.TRACK_W / 2, 3)) in metal_boxes(cell, "Metal1.pin", 1.3)
+
+
+# METAL2 AND POLY COLUMNS
+
+def column_rows(net_x, lower_items, upper_items, **extra):
+    lower = Row(row=0, items=lower_items, tracks={"a": 1}, rise={"y": net_x}, **extra)
+    upper = Row(row=1, items=upper_items, tracks={"a": 1}, rise={"y": net_x}, **extra)
+    return lower, upper
+
+
+def test_column_through_two_slots_spans_the_rail_between_their_pmos_contacts():
+    items = [Slot("VSS", "VDD"), Gate("a", "a"), Slot("y", "y")]
+    lower, upper = column_rows(0.9, items, items)
+    cell = build(lower, upper)
+    spans = metal_boxes(cell, "Metal2", 0.9)
+    assert len(spans) == 1
+    low, high = spans[0]
+    assert t.PMOS_DIFF[0] < low < t.VDD_RAIL[0] and t.VDD_RAIL[1] < high < t.band("p", 1, "diff")[1]
+
+
+def test_column_with_neither_slot_nor_track_fails():
+    items = [Slot("VSS", "VDD"), Gate("a", "a"), Slot("y", "y")]
+    lower = Row(row=0, items=items, tracks={"a": 1}, rise={"z": 0.9})
+    upper = Row(row=1, items=items, tracks={"a": 1}, rise={"z": 0.9})
+    with pytest.raises(RowError, match="neither a slot nor a track"):
+        build(lower, upper)
+
+
+def poly_rows(space):
+    def row(number):
+        return Row(row=number, items=[Slot("VSS", "VDD"), Gate("a", "a"), Slot("y", "y"), Break(space=space),
+                                      Slot("VSS", "VDD"), Gate("c", "c"), Slot("z", "z")],
+                   tracks={"a": 1, "c": 1, "y": 2, "z": 2, "b": 3}, poly={"b": 1.155 + space / 2})
+    return row(0), row(1)
+
+
+def test_poly_column_through_a_widened_break_opens_the_well_tie():
+    lower, upper = poly_rows(0.06)
+    cell = build(lower, upper, sites=6)
+    x = lower.poly["b"]
+    tie = [span for span in metal_boxes(cell, "Activ", x) if span[0] < t.ROW_HEIGHT < span[1]]
+    assert tie == []
+    assert any(y0 < t.VDD_RAIL[0] and y1 > t.VDD_RAIL[1] for y0, y1 in metal_boxes(cell, "GatPoly", x))
+
+
+def test_poly_column_through_a_plain_break_fails_with_the_rule():
+    lower, upper = poly_rows(0.0)
+    with pytest.raises(RowError, match="Gat.d"):
+        build(lower, upper, sites=6)

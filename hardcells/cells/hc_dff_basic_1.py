@@ -2,49 +2,46 @@
 
 from hardcells import template as t
 from hardcells.layout import Cell, frame
-from hardcells.rows import Break, Gate, Row, Slot, build_rows
+from hardcells.rows import Break, Gate, Row, Slot, build_rows, well_tie_openings
 
 NAME = "hc_dff_basic_1"
 CLASS = "CORE"
-WIDTH = 15 * t.SITE_WIDTH
+WIDTH = 11 * t.SITE_WIDTH
 
-# The rows split the latches by clock phase, so that every transmission gate in a row
-# has its NMOS on the same clock: TG1 and TG4 below (NMOS on ckb), TG2 and TG3 above.
+# Each row holds the transmission gates of one clock phase, so that its channel carries
+# ckb and ckbb on fixed tracks: TG1 and TG4 below (NMOS on ckb), TG2 and TG3 above.
+# Both rows run m, TG, inverter, VSS, inverter, TG, s in one shared diffusion, so m and
+# s stand at the same x in both and cross the rail between their own contacts.
+# ckbb crosses at the VSS slots, where its Metal2 stays above the D pin's track, and ckb
+# crosses in poly through the two breaks, which are widened for it.
 LOWER = Row(
     row=0,
     items=[
-        Slot("VSS", "VDD"),
-        Gate("D", "D", names=("MN_DI", "MP_DI")),
-        Slot("dn", "dn", space=0.375),
-        Gate("ckb", "ckbb", names=("MN_TG1", "MP_TG1")),
         Slot("m", "m"),
-        Break(),
-        Slot("VSS", "VDD", at=3.245),
+        Gate("ckb", "ckbb", names=("MN_TG1", "MP_TG1")),
+        Slot("dn", "dn"),
+        Gate("D", "D", names=("MN_DI", "MP_DI")),
+        Slot("VSS", "VDD"),
         Gate("sb", "sb", names=("MN_SF", "MP_SF")),
-        Slot("sf", "sf", at=4.065),
+        Slot("sf", "sf"),
         Gate("ckb", "ckbb", names=("MN_TG4", "MP_TG4")),
-        Slot("s", "s", at=4.905),
-        Break(),
+        Slot("s", "s"),
+        Break(space=0.11),
         Slot("sb", "sb"),
-        Gate("s", "s", names=("MN_S", "MP_S")),
-        Slot("VSS", "VDD", space=0.05),
-        Gate("sb", "sb", wn=0.74, wp=1.12, names=("MN_Q", "MP_Q")),
+        Gate("s", "s", wn=0.74, wp=1.12, names=("MN_S", "MP_S")),
+        Slot("VSS", "VDD"),
+        Gate("sb", "sb", wn=0.96, wp=1.24, space=0.01, names=("MN_Q", "MP_Q")),  # Q's diffusion clear of the S contact
         Slot("Q", "Q"),
     ],
-    tracks={"ckb": 0, "D": 1, "sb": 1, "ckbb": 2, "Q": 2, "m": 3, "s": 3},
-    pins={"D": (0.09, 0.80), "Q": (6.19, 6.90)},
-    rise={"m": 2.055, "ckb": 3.245, "ckbb": 3.655, "s": 4.905},
+    tracks={"ckb": 0, "D": 1, "s": 1, "Q": 1, "sb": 2, "ckbb": 3},
+    pins={"D": (1.26, 2.06), "Q": (4.435, 5.19)},
+    rise={"m": 0.255, "ckbb": 1.68, "s": 3.105},
+    poly={"ckb": 3.42},
 )
 
 UPPER = Row(
     row=1,
     items=[
-        Slot("ckb", "ckb"),
-        Gate("CLK", "CLK", names=("MN_CKB", "MP_CKB")),
-        Slot("VSS", "VDD"),
-        Gate("ckb", "ckb", names=("MN_CKBB", "MP_CKBB")),
-        Slot("ckbb", "ckbb"),
-        Break(),
         Slot("m", "m"),
         Gate("ckbb", "ckb", names=("MN_TG2", "MP_TG2")),
         Slot("mf", "mf"),
@@ -54,15 +51,22 @@ UPPER = Row(
         Slot("mb", "mb"),
         Gate("ckbb", "ckb", names=("MN_TG3", "MP_TG3")),
         Slot("s", "s"),
+        Break(space=0.12),
+        Slot("ckbb", "ckbb"),
+        Gate("ckb", "ckb", wn=0.74, wp=1.12, names=("MN_CKBB", "MP_CKBB")),
+        Slot("VSS", "VDD"),
+        Gate("CLK", "CLK", wn=0.74, wp=1.12, names=("MN_CKB", "MP_CKB")),
+        Slot("ckb", "ckb"),
     ],
-    tracks={"ckbb": 0, "m": 1, "s": 1, "CLK": 1, "ckb": 2, "mb": 3},
-    pins={"CLK": (0.515, 1.225)},
-    rise={"m": 2.055, "ckb": 3.245, "ckbb": 3.655, "s": 4.905},
+    tracks={"ckbb": 0, "m": 1, "CLK": 1, "ckb": 2, "mb": 3},
+    pins={"CLK": (3.60, 4.765)},
+    rise={"m": 0.255, "ckbb": 1.68, "s": 3.105},
+    poly={"ckb": 3.42},
 )
 
 
 def build():
     cell = Cell(NAME, WIDTH)
-    frame(cell)
+    frame(cell, skip_well_tie=well_tie_openings(LOWER))
     build_rows(cell, LOWER, UPPER)
     return cell

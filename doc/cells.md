@@ -66,4 +66,19 @@ Generator 2 placed the 24 transistors with contacts, gate pads and supply straps
 our bands at 8.64 wide and passed DRC, but it drew no signal wiring, so it was never a
 flip-flop and never met LVS. The wiring was then done by our own row engine
 (`hardcells/rows.py`), which draws with klayout.db; the kept cell therefore counts as
-generator 3. `cells/hc_dff_basic_1/notes.md` describes its placement and wiring.
+generator 3.
+
+The first row-engine cell was 15 sites wide. The present one is 11 sites (5.28 by 7.56
+um), with both rows in single shared diffusions up to one break each. Four changes to
+the engine made that possible, and every later cell has them:
+
+- diffusion contacts kept out of the channel, so that tracks pass over the slots of wide
+  devices;
+- Metal2 columns that land on the PMOS contacts of a net's slots in both rows, so that
+  the column itself spans only the two PMOS bands and the rail;
+- GatPoly columns through a widened diffusion break of both rows, with the well tie
+  opened under the rail;
+- tracks drawn at the least Metal1 width between their landings.
+
+`cells/hc_dff_basic_1/notes.md` describes the placement, the wiring and the delay
+figures of each step.

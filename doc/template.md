@@ -80,9 +80,32 @@ Metal1 endcap enclosure (V1.c1, 0.05) at both ends around at least one Metal2 tr
 wherever the cell lands, and 0.21 of height gives the side enclosure (V1.c, 0.01).
 
 Inside a cell, NMOS sit against the outer edge of their band and PMOS against the VDD
-rail, and signals run on four channel tracks per row between the two diffusions, 0.21
-wide at a 0.39 pitch, centred at y = 1.06, 1.45, 1.84 and 2.23 in the lower row and at
-their mirror images in the upper row. Gates reach their tracks in poly. A diffusion
-contact reaches its track in Metal1 where no other net's track lies in the way, and
-otherwise through Via1 and a short Metal2 riser. The first three tracks contain a
-Metal1 track line of the block; pins are placed on those.
+rail, and signals run on four channel tracks per row between the two diffusions, at a
+0.39 pitch, centred at y = 1.06, 1.45, 1.84 and 2.23 in the lower row and at their mirror
+images in the upper row. A track is drawn 0.16 wide, and 0.21 wide only where a contact,
+a Via1 or a pin bar lands on it, which keeps the coupling between neighbouring tracks
+down. The first three tracks contain a Metal1 track line of the block; pins are placed
+on those.
+
+Diffusion contacts stay outside the channel whatever the device width: in the lower row
+an NMOS contact is centred no higher than y = 0.63 and a PMOS contact no lower than
+2.66, so every track can pass over every slot and a Via1 landing on the contact nearest
+the channel still clears the first and last track. A wide device therefore has fewer
+contacts than its width would hold.
+
+Gates reach their tracks in poly. A diffusion contact reaches its track in Metal1 where
+no other net's track lies in the way, and otherwise through Via1 and a short Metal2
+riser. A net that lives in both rows crosses the VDD rail in one of two ways:
+
+- a Metal2 column, landing in each row on a slot of the net at its x (on the PMOS
+  contact, the one nearest the rail) or else on the net's track;
+- a GatPoly column through a diffusion break of each row, with the well tie opened
+  under the rail for it. The break must be widened by 0.06 over the least, so that the
+  poly keeps Gat.d (0.07) from both diffusions, and the column's contact in each row
+  moves along its track where a wide device beside the break leaves no room on the
+  column's centre.
+
+Metal2 inside a cell is an obstruction to the router, which reaches a pin through a
+Via1 on a Metal2 track. A pin bar therefore needs a stretch of at least 0.42 (one
+Metal2 pitch) of possible Via1 centres that keep 0.21 from every Metal2 shape of the
+cell at the pin's height.

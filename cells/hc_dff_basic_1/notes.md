@@ -3,53 +3,128 @@
 The reference flip-flop of the study: a positive-edge D flip-flop with transmission-gate
 master and slave latches, 24 transistors, one clock pin and two internal clock
 inverters, after the BASIC cell of Lee et al., "Design Framework for Soft-Error-Resilient
-Sequential Cells", Section IV.
+Sequential Cells", Section IV. It is 11 sites wide, 5.28 by 7.56 um (39.92 um²), against
+52.62 um² for the kit's sg13g2_dfrbp_1, which also has a reset and Q_N.
 
 ## Circuit
 
 | stage | devices | NMOS / PMOS width (um) |
 |---|---|---|
-| clock phases | MN_CKB/MP_CKB (CLK to ckb), MN_CKBB/MP_CKBB (ckb to ckbb) | 0.30 / 0.70 |
+| clock phases | MN_CKB/MP_CKB (CLK to ckb), MN_CKBB/MP_CKBB (ckb to ckbb) | 0.74 / 1.12 |
 | input inverter | MN_DI/MP_DI (D to dn) | 0.30 / 0.70 |
 | master | TG1 (dn to m, open while CLK is low), MN_M/MP_M (m to mb), MN_MF/MP_MF (mb to mf), TG2 (mf to m, open while CLK is high) | 0.30 / 0.70 |
-| slave | TG3 (mb to s, open while CLK is high), MN_S/MP_S (s to sb), MN_SF/MP_SF (sb to sf), TG4 (sf to s, open while CLK is low) | 0.30 / 0.70 |
-| output | MN_Q/MP_Q (sb to Q) | 0.74 / 1.12 |
+| slave | TG3 (mb to s, open while CLK is high), MN_SF/MP_SF (sb to sf), TG4 (sf to s, open while CLK is low) | 0.30 / 0.70 |
+| slave inverter | MN_S/MP_S (s to sb) | 0.74 / 1.12 |
+| output | MN_Q/MP_Q (sb to Q) | 0.96 / 1.24 |
 
-Every device has L = 0.13 um. Storage devices use the plan's 0.30/0.70 um, and the
-input and clock inverters the same minimum sizes. The output inverter has the sizes of
-the kit's sg13g2_inv_1, to drive four minimum inverters.
+Every device has L = 0.13 um. The storage devices and the transmission gates keep the
+0.30/0.70 um of the specification. Three stages were widened for the clock-to-Q row:
+
+- The clock inverters have the sizes of the kit's own clock inverters in sg13g2_dfrbp_1.
+  Each drives four transmission-gate gates and, for CKB, the second inverter. Wider
+  clock inverters (CKBB at 0.96/1.24, CKB with a 1.24 PMOS) gained nothing measurable
+  and cost power.
+- The slave inverter drives the output inverter, the feedback inverter and the longest
+  data wire of the cell (sb), and it sits on the clock-to-Q path of both edges. At
+  0.50/1.00 the ratio was 0.02 worse.
+- The output inverter drives four sg13g2_inv_1 and is the widest single finger of the
+  bands. It gained 0.016 at tt and 0.015 at ss over 0.74/1.12.
+
+Every DICE-type flip-flop reuses the clock inverter and output sizes.
 
 ## Layout
 
 Placement and wiring are data in `hardcells/cells/hc_dff_basic_1.py`, drawn by the row
-engine in `hardcells/rows.py`. The two rows are split by clock phase, not by latch.
-The lower row holds TG1 and TG4, whose NMOS are on ckb and PMOS on ckbb. The upper row
-holds TG2 and TG3 with the opposite phases. This split is what lets each row's channel
-carry its two clocks on fixed tracks, with every transmission-gate gate stub reaching
-its clock without a crossing.
+engine in `hardcells/rows.py`. Each row holds the transmission gates of one clock phase,
+so that its channel carries ckb and ckbb on fixed tracks with the NMOS clock nearer the
+NMOS band: TG1 and TG4 below (NMOS on ckb), TG2 and TG3 above (NMOS on ckbb). Both rows
+run m, a transmission gate, two inverters sharing VSS, a transmission gate and s in one
+shared diffusion, so m and s stand at the same x in both rows. A diffusion break then
+separates the slave's inverter and the output (below) and the clock inverters (above).
 
 | row | left to right |
 |---|---|
-| lower | DI, TG1, SF, TG4, S, Q |
-| upper | CKB, CKBB, TG2, MF, M, TG3 |
+| lower | m, TG1, dn, DI, VSS, SF, sf, TG4, s, break, sb, S, VSS, Q, Q |
+| upper | m, TG2, mf, MF, VSS, M, mb, TG3, s, break, ckbb, CKBB, VSS, CKB, ckb |
 
-Four nets change rows through Metal2: m, s, ckb and ckbb. The clock risers stand at
-x = 3.245 and 3.655, where the upper row has no Metal2 of its own. Further Metal2 joins
-the two contacts of a slot wherever another net's track runs between them (dn at the
-input, sf, mf, mb, and parts of m, s and sb). All Metal2 is an obstruction in the LEF.
+Four nets cross the VDD rail:
 
-Pins are Metal1 bars on channel tracks that contain a Metal1 track line of the block:
-D and Q in the lower row, CLK in the upper row, each 0.71 long as the template asks.
+| net | how | x |
+|---|---|---|
+| m | Metal2 between the PMOS contacts of the two m slots | 0.255 |
+| ckbb | Metal2 from the lower row's track 3 to the upper row's track 0, at the VSS slots | 1.68 |
+| s | Metal2 between the PMOS contacts of the two s slots | 3.105 |
+| ckb | GatPoly through both breaks, with the well tie opened under the rail | 3.42 |
 
-The cell is 15 sites wide, 7.20 by 7.56 um (54.4 um²). The sg13g2_dfrbp_1 of the kit,
-which has a reset, is 13.92 by 3.78 um (52.6 um²).
+The breaks are 0.11 (lower) and 0.12 (upper) wider than the least, which gives the poly
+column Gat.d from both diffusions. Metal2 otherwise joins the contacts of a slot where
+another net's track lies between them (dn, sf, mf, and one contact each of sb, s, mb and
+ckbb). All Metal2 is an obstruction in the LEF.
+
+| pin | row, track | bar x | Via1 centres clear of the cell's Metal2 |
+|---|---|---|---|
+| D | lower, 1 | 1.26 to 2.06 | 1.445 to 1.915 |
+| Q | lower, 1 | 4.435 to 5.19 | 4.58 to 5.045 |
+| CLK | upper, 1 | 3.60 to 4.765 | 4.135 to 4.62 |
+
+Each range is at least one Metal2 pitch (0.42), so a Via1 lands on a Metal2 track
+wherever the cell is placed. The ranges were worked out from the drawn coordinates and
+the Metal2 spacing of 0.21, not by a router; the first block will show pin access.
+
+## Clock-to-Q and power
+
+From `make check` on 2026-12-19 (8 cores), bench clock_to_q, both cells extracted, 40 MHz,
+D toggling every cycle, four sg13g2_inv_1 on Q:
+
+| corner | ours rise / fall (ps) | kit rise / fall (ps) | clock_to_q_ratio | ours / kit power (uW) | power_ratio |
+|---|---|---|---|---|---|
+| tt_1p20V_27C | 212.9 / 241.0 | 189.7 / 185.9 | 1.209 | 2.427 / 2.512 | 0.966 |
+| ss_1p08V_125C | 336.3 / 392.1 | 294.2 / 294.3 | 1.238 | 1.964 / 2.023 | 0.971 |
+
+clock_to_q_ratio misses its bound of 1.2 at both corners and stands on
+`signoff/pending`. The hand check of the same run found 2.039 uW against the simulated
+2.427 uW at tt (ratio 0.840, band 0.7 to 1.4).
+
+The runs below were scratch runs on 2026-12-19: the same deck on each variant's netlist
+from `signoff extract`, with the kit cells extracted the same way. The variant scripts
+were not committed. Each row changes the row above it unless it says otherwise.
+
+| variant | tt ratio | ss ratio | tt power ratio |
+|---|---|---|---|
+| the 15-site cell before this change | 1.650 | 1.726 | 0.989 |
+| 11 sites, every net across the rail in Metal2 | 1.232 | 1.261 | 1.009 |
+| ckb through poly, freeing Metal2 beside m | 1.247 | 1.279 | 0.975 |
+| tracks 0.16 wide between landings | 1.224 | 1.253 | 0.957 |
+| output inverter 0.96/1.24 (kept) | 1.208 | 1.238 | 0.966 |
+| as kept, CKBB 0.96/1.24 | 1.212 | 1.244 | 0.985 |
+| as kept, CKB PMOS 1.24 | 1.208 | 1.240 | 0.969 |
+| as kept, S PMOS 1.24 | 1.207 | 1.236 | 0.969 |
+| as kept, S 0.96/1.24 and Q 0.74/1.12 | 1.216 | 1.244 | 0.968 |
+| as kept, S 0.96/1.24 and Q 0.74/1.24 | 1.212 | 1.240 | 0.971 |
+
+Moving ckb to poly cost delay at first although it took 0.9 fF off ckb, because the
+poly column sits beside the s column and s gained coupling. The power row, though, came
+back under 1.0 there, and the narrow tracks won the delay back.
+
+A scratch probe of internal nodes at ss showed where the remaining time goes. It ran at
+ngspice's default tolerance, so its times are about 10% long, and only the comparison
+with the kit cell in the same run is used here. The master's
+output reaches s through TG3 and M, both 0.30/0.70, and s falls 85 ps after ckbb rises,
+where the kit's slave node falls 52 ps after its second clock phase through 0.74/1.00
+devices. The slave inverter then needs 112 ps to raise sb against the kit's 67 ps,
+because sb also drives the feedback inverter and crosses the cell. The clock phases
+arrive 6 to 10 ps later than the kit's.
 
 ## Weaknesses left
 
-- The upper row ends at x = 5.16, so about 2 um of it is empty; the lower row sets the
-  width, mostly through the corridor for the two clock risers.
-- The Metal2 inside the cell takes vertical Metal2 tracks from the router above it.
-  Whether the pins stay reachable in a routed block is shown only by the block.
-- The diffusions of dn, sf and s are longer than the contact rules need, to line up
-  the risers of both rows and to clear the D pin, which adds some junction capacitance
-  on those nets.
+- clock_to_q_ratio is 1.209 (tt) and 1.238 (ss) against 1.2. Wider TG3 and M were not
+  tried, because they hold the storage sizes that the study compares.
+- The wiring of the critical nets is still about twice the kit's: ckb 3.5 fF, ckbb
+  3.3 fF, s 2.4 fF and sb 1.9 fF of extracted wiring against 1.9, 2.2, 1.8 and 1.0 fF on
+  the kit's clkneg, clkpos, net5 and net1.
+- The extraction is capacitance only, so the resistance of the poly column (about 4.7 um
+  of 0.13 um GatPoly, 36 squares) is not simulated. At the 7.0 ohm per square that the
+  kit's model of a salicided poly resistor (rsil) gives, that is about 250 ohm, and with
+  about 2 fF of ckb load in the lower row it adds about 0.5 ps. This is a hand estimate,
+  not a run.
+- The Metal2 inside the cell takes Metal2 tracks from the router above it.
