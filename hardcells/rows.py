@@ -114,6 +114,12 @@ def well_tie_openings(spec):
     return [(round(x - reach, 3), round(x + reach, 3)) for x in sorted(spec.poly.values())]
 
 
+def stubs_apart(first, second):
+    """Two poly stubs of one gate column, each (y0, y1), at least Gat.b apart."""
+    (a0, a1), (b0, b1) = sorted((first, second))
+    return b0 - a1 >= POLY_SPACE - 1e-9
+
+
 def _y(row, y):
     return y if row == 0 else t.mirror(y)
 
@@ -492,10 +498,9 @@ class RowBuilder:
             stubs.append((min(ends), max(ends)))
             self.cell.box("GatPoly", x - half, min(ends), x + half, max(ends))
             self._gate_contact(x, net)
-        if len(stubs) == 2:
+        if len(stubs) == 2 and not stubs_apart(*stubs):
             (a0, a1), (b0, b1) = sorted(stubs)
-            if b0 - a1 < POLY_SPACE - 1e-9:
-                self.problems.append(f"row {self.row}: the two gate stubs at x {x} come within {b0 - a1:.3f}")
+            self.problems.append(f"row {self.row}: the two gate stubs at x {x} come within {b0 - a1:.3f}")
 
     def _gate_contact(self, x, net):
         y = self._track(net)

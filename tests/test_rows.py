@@ -60,6 +60,13 @@ def test_split_gate_on_neighbouring_tracks_fails():
         build(lower, inverter(1, {"a": 1}))
 
 
+@pytest.mark.parametrize("gap, apart", [(rows.POLY_SPACE, True), (rows.POLY_SPACE - 0.005, False)])
+def test_gate_stubs_at_the_poly_space_and_just_inside(gap, apart):
+    low, high = (0.30, 1.21), (1.21 + gap, 3.48)
+    assert rows.stubs_apart(low, high) is apart
+    assert rows.stubs_apart(high, low) is apart
+
+
 def test_rise_in_one_row_only_fails():
     with pytest.raises(RowError, match="rise at different places"):
         build(inverter(0, {"a": 1, "y": 2}, rise={"y": 1.2}), inverter(1, {"a": 1}))

@@ -35,6 +35,7 @@ def test_bands_match_the_plan():
 @pytest.mark.parametrize("rule, value, edge, expected", [
     ("PSD_J", 0.40, lambda m: m["NMOS_CHANNEL"][0], 0.58),
     ("ACT_B", 0.25, lambda m: m["NMOS_DIFF"][0], 0.40),
+    ("PSD_D", 0.25, lambda m: m["NMOS_DIFF"][0], 0.43),
     ("ACT_B", 0.25, lambda m: m["PMOS_DIFF"][1], 3.38),
     ("PSD_C", 0.22, lambda m: m["PMOS_DIFF"][1], 3.38),
     ("PSD_I", 0.40, lambda m: m["PMOS_CHANNEL"][1], 3.20),
