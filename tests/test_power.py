@@ -9,7 +9,7 @@ from hardcells.characterise.power import HandCheckError
 CASES = Path(__file__).resolve().parent / "cases"
 RUN = CASES / "clock_to_q" / "tt_1p20V_27C"
 
-# Nets of the known case, by hand: ckb 2 + 1 + 0.5, ckbb 1 + 3 at activity 1; m 4, dn 0.25
+# Expected nets of the known case: ckb 2 + 1 + 0.5, ckbb 1 + 3 at activity 1; m 4, dn 0.25
 # and Q 1 + 4 * (0.5 + 0.25) at activity 1/2. That is 11.625 fF at 1.2 V and 40 MHz.
 KNOWN_UW = 11.625e-15 * 1.2**2 * 40e6 * 1e6
 
