@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from hardcells import template as t
-from hardcells.layout import snap
+from hardcells.layout import DBU, snap
 
 # RULE VALUES (SG13G2 layout rules)
 CONT = 0.16
@@ -448,7 +448,7 @@ class RowBuilder:
         left, right = x - 1.0, x + 1.0
         for box in (active & band).each():
             b = box.bbox()
-            x0, x1 = b.left * 0.001, b.right * 0.001
+            x0, x1 = b.left * DBU, b.right * DBU
             if x1 <= x:
                 left = max(left, x1)
             elif x0 >= x:
