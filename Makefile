@@ -5,7 +5,10 @@ CONFIG := signoff/hardcells.toml
 # Each stage prints its wall time, so that the CI budget can be read from the log.
 STAGE = start=$$(date +%s); trap 'echo "stage $@: $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all check test layout views signoff handcheck refresh trials clean
+CORNERS := tt_1p20V_27C ss_1p08V_125C
+LOGIC_CELLS := hc_dff_basic_1
+
+.PHONY: all check test layout views extract lib signoff handcheck refresh trials clean
 
 all: signoff
 
@@ -29,8 +32,16 @@ layout: .venv/installed
 views: layout
 	@$(STAGE) $(PYTHON) -m hardcells.build site build/lef && $(PYTHON) -m hardcells.build lef build/lef
 
+# Netlists that signoff itself simulates, so that Liberty is characterised on the same ones.
+extract: views
+	@$(STAGE) signoff extract $(CONFIG) $(LOGIC_CELLS) --to build/extracted
+
+# Liberty at the CI corners from our own ngspice runs; signoff holds lib/ equal to build/lib/.
+lib: extract
+	@$(STAGE) for corner in $(CORNERS); do $(PYTHON) -m hardcells.characterise $$corner || exit 1; done
+
 # The verdict is signoff's last line; only SIGNOFF PASS is signed off.
-signoff: views
+signoff: views lib
 	@$(STAGE) signoff run $(CONFIG) | tee build/signoff.txt; status=$${PIPESTATUS[0]}; \
 	  echo "signed off by this run: $$(tail -n 1 build/signoff.txt)"; exit $$status
 
@@ -39,9 +50,10 @@ signoff: views
 handcheck: .venv/installed
 	@$(STAGE) $(PYTHON) -m hardcells.characterise.power
 
-# Copy freshly built views over the committed ones after a deliberate layout change.
-refresh: views
+# Copy freshly built views over the committed ones after a deliberate change.
+refresh: views lib
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
 
 # The generator 1 and 2 attempts recorded in doc/cells.md; not part of CI.
 trials: .venv/installed

@@ -1,0 +1,61 @@
+import argparse
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+from . import liberty
+from .conditions import corners
+from .flipflop import Bench, FlipFlop, MeasureError, characterise
+from .spice import SimulationError
+
+FLIP_FLOPS = {"hc_dff_basic_1": FlipFlop("CLK", "D", "Q")}
+PHYSICAL = {"hc_tap_dh": False, "hc_fill_dh": True}  # filler or not
+
+
+def area(lef):
+    match = re.search(r"(?m)^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", Path(lef).read_text())
+    if not match:
+        raise ValueError(f"{lef} gives no SIZE")
+    return float(match[1]) * float(match[2])
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python -m hardcells.characterise")
+    parser.add_argument("corner")
+    parser.add_argument("--netlists", type=Path, default=Path("build/extracted"))
+    parser.add_argument("--lef", type=Path, default=Path("build/lef"))
+    parser.add_argument("--out", type=Path, default=Path("build/lib"))
+    parser.add_argument("--runs", type=Path, default=Path("build/characterise"))
+    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    parser.add_argument("cells", nargs="*", default=[*PHYSICAL, *FLIP_FLOPS])
+    options = parser.parse_args(argv)
+
+    corner = corners()[options.corner]
+    name = f"hardcells_{corner.name}"
+    start, runs, groups = time.monotonic(), 0, []
+    for cell in options.cells:
+        size = area(options.lef / f"{cell}.lef")
+        if cell in PHYSICAL:
+            groups.append(liberty.physical_cell(cell, size, PHYSICAL[cell]))
+            continue
+        if cell not in FLIP_FLOPS:
+            raise SystemExit(f"no characterisation is known for {cell}")
+        bench = Bench(cell, options.netlists / f"{cell}.spice", corner, options.runs / corner.name / cell, options.workers, FLIP_FLOPS[cell])
+        try:
+            figures, count, _ = characterise(bench)
+        except (MeasureError, SimulationError) as error:
+            raise SystemExit(f"{cell} at {corner.name}: {error}") from None
+        runs += count
+        groups.append(liberty.flipflop_cell(cell, size, FLIP_FLOPS[cell], figures))
+    options.out.mkdir(parents=True, exist_ok=True)
+    generator = f"python -m hardcells.characterise {corner.name}"
+    (options.out / f"{name}.lib").write_text(liberty.library(name, corner, groups, generator))
+    print(f"characterise {corner.name}: {runs} runs in {time.monotonic() - start:.1f} s on {options.workers} workers, "
+          f"wrote {options.out / (name + '.lib')}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
