@@ -5,7 +5,7 @@ CONFIG := signoff/hardcells.toml
 # Each stage prints its wall time, so that the CI budget can be read from the log.
 STAGE = start=$$(date +%s); trap 'echo "stage $@: $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all check test layout views signoff handcheck refresh trials clean
+.PHONY: all check test layout views verilog signoff handcheck refresh trials clean
 
 all: signoff
 
@@ -28,6 +28,10 @@ layout: .venv/installed
 
 views: layout
 	@$(STAGE) $(PYTHON) -m hardcells.build site build/lef && $(PYTHON) -m hardcells.build lef build/lef
+
+# Verilog models whose specify blocks come from the typical Liberty.
+verilog: .venv/installed
+	@$(STAGE) $(PYTHON) -m hardcells.views.verilog lib/hardcells_tt_1p20V_27C.lib build/verilog
 
 # The verdict is signoff's last line; only SIGNOFF PASS is signed off.
 signoff: views
