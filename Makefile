@@ -8,7 +8,7 @@ STAGE = start=$$(date +%s); trap 'echo "stage $@: $$(( $$(date +%s) - start )) s
 CORNERS := tt_1p20V_27C ss_1p08V_125C
 LOGIC_CELLS := hc_dff_basic_1
 
-.PHONY: all check test layout views extract lib signoff handcheck refresh trials clean
+.PHONY: all check test layout views extract lib verilog signoff handcheck refresh trials clean
 
 all: signoff
 
@@ -40,8 +40,12 @@ extract: views
 lib: extract
 	@$(STAGE) for corner in $(CORNERS); do $(PYTHON) -m hardcells.characterise $$corner || exit 1; done
 
+# Verilog models whose specify blocks come from the typical Liberty.
+verilog: .venv/installed
+	@$(STAGE) $(PYTHON) -m hardcells.views.verilog lib/hardcells_tt_1p20V_27C.lib build/verilog
+
 # The verdict is signoff's last line; only SIGNOFF PASS is signed off.
-signoff: views lib
+signoff: views lib verilog
 	@$(STAGE) signoff run $(CONFIG) | tee build/signoff.txt; status=$${PIPESTATUS[0]}; \
 	  echo "signed off by this run: $$(tail -n 1 build/signoff.txt)"; exit $$status
 
