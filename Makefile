@@ -5,7 +5,7 @@ CONFIG := signoff/hardcells.toml
 # Each stage prints its wall time, so that the CI budget can be read from the log.
 STAGE = start=$$(date +%s); trap 'echo "stage $@: $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all check test layout views signoff handcheck refresh trials clean
+.PHONY: all check test layout views signoff handcheck pictures study refresh trials clean
 
 all: signoff
 
@@ -38,6 +38,15 @@ signoff: views
 # bench clock_to_q gave at tt_1p20V_27C. It reads the last signoff run and simulates nothing.
 handcheck: .venv/installed
 	@$(STAGE) $(PYTHON) -m hardcells.characterise.power
+
+# Layout pictures for the datasheets; they stay under build/ and are never committed.
+pictures: layout
+	@$(STAGE) $(PYTHON) -m hardcells.views.picture --to build/doc
+
+# The study table of doc/study.md, from the last signoff run and freshly extracted netlists.
+study: layout
+	@$(STAGE) signoff extract $(CONFIG) hc_dff_basic_1 sg13g2_dfrbp_1 --to build/extracted && \
+	  $(PYTHON) -m hardcells.study
 
 # Copy freshly built views over the committed ones after a deliberate layout change.
 refresh: views

@@ -1,0 +1,193 @@
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from hardcells import report as signoff_report
+from hardcells import study
+from hardcells.report import ReportError
+from hardcells.study import StudyError
+
+CASE = Path(__file__).resolve().parent / "cases" / "study"
+PROSE = f"# Study\n\nBefore the table.\n\n{study.BEGIN}\nold table\n{study.END}\n\nAfter the table.\n"
+
+
+@pytest.fixture
+def case(tmp_path):
+    shutil.copytree(CASE, tmp_path / "run")
+    (tmp_path / "study.md").write_text(PROSE)
+    return tmp_path / "run"
+
+
+def run(case, *extra):
+    return study.main(["--report", str(case / "report.json"), "--extracted", str(case / "extracted"),
+                       "--kit-lef", str(case / "kit.lef"), "--kit-cdl", str(case / "kit.cdl"),
+                       "--study", str(case.parent / "study.md"), *extra])
+
+
+def edit_values(case, old, new):
+    path = case / "spec" / "values.csv"
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new))
+
+
+def edit_report(case, change):
+    path = case / "report.json"
+    report = json.loads(path.read_text())
+    change(report)
+    path.write_text(json.dumps(report))
+
+
+# KNOWN CASE
+def test_known_case_by_cell_and_corner(case):
+    _, figures = study.gather(case / "report.json", case / "extracted", case / "kit.lef", case / "kit.cdl")
+    assert figures == {
+        "hc_dff_basic_1": {"design": "BASIC", "transistors": 3, "area": 40.5,
+                           "tt_1p20V_27C": (200.5, 220.75, 2.5), "ss_1p08V_125C": (300.25, 330.5, 2.0)},
+        "sg13g2_dfrbp_1": {"design": "kit reference", "transistors": 4, "area": pytest.approx(42.0),
+                           "tt_1p20V_27C": (180.25, 170.5, 2.75), "ss_1p08V_125C": (280.5, 260.75, 2.25)},
+    }
+
+
+def test_table_replaces_only_the_block(case):
+    assert run(case) == 0
+    text = (case.parent / "study.md").read_text()
+    assert text.startswith("# Study\n\nBefore the table.\n\n" + study.BEGIN)
+    assert text.endswith(study.END + "\n\nAfter the table.\n")
+    assert "old table" not in text
+    assert "| hc_dff_basic_1 | BASIC | 3 | 40.50 | 200.5 / 220.8 | 2.500 | 300.2 / 330.5 | 2.000 |" in text
+    assert "| sg13g2_dfrbp_1 | kit reference | 4 | 42.00 | 180.2 / 170.5 | 2.750 | 280.5 / 260.8 | 2.250 |" in text
+    # over BASIC: (180.25 + 170.5) / (200.5 + 220.75) at tt, (280.5 + 260.75) / (300.25 + 330.5) and 2.25 / 2.0 at ss
+    assert "| sg13g2_dfrbp_1 | 1.333 | 1.037 | 0.833 | 1.100 | 0.858 | 1.125 |" in text
+    assert "| tt rise, fall and power | signoff run, bench clock_to_q, tt_1p20V_27C |" in text
+
+
+def test_second_run_gives_the_same_file(case):
+    assert run(case) == 0
+    first = (case.parent / "study.md").read_text()
+    assert run(case) == 0
+    assert (case.parent / "study.md").read_text() == first
+
+
+# WHAT MUST NOT PASS
+def test_missing_report_fails(case, capsys):
+    (case / "report.json").unlink()
+    assert run(case) == 1
+    assert "report.json does not exist" in capsys.readouterr().err
+    assert "old table" in (case.parent / "study.md").read_text()
+
+
+def test_cut_report_fails(case):
+    (case / "report.json").write_text('{"figures": {"spec.dut_rise_ps": 2')
+    with pytest.raises(ReportError, match="not JSON"):
+        signoff_report.read(case / "report.json")
+
+
+def test_missing_values_table_fails(case):
+    (case / "spec" / "values.csv").unlink()
+    with pytest.raises(ReportError, match="values.csv does not exist"):
+        study.gather(case / "report.json", case / "extracted", case / "kit.lef", case / "kit.cdl")
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("kit_fall_ps,ss_1p08V_125C,260.75,ps,layout\n", "", "no value of kit_fall_ps at ss_1p08V_125C"),
+    ("dut_power_uw,ss_1p08V_125C,2.0,uW,layout", "dut_power_uw,ff_1p32V_m40C,2.0,uW,layout",
+     "no value of dut_power_uw at ss_1p08V_125C"),
+    ("dut_rise_ps,ss_1p08V_125C,300.25,", "dut_rise_ps,ss_1p08V_125C,3OO.25,", "is not a number"),
+    ("dut_rise_ps,ss_1p08V_125C,300.25,", "dut_rise_ps,ss_1p08V_125C,nan,", "is not a number"),
+    ("kit_rise_ps,ss_1p08V_125C,280.5,ps,layout", "kit_rise_ps,ss_1p08V_125C,280.5,ps", "not five columns"),
+    ("dut_fall_ps,ss_1p08V_125C,330.5,ps,layout", "dut_fall_ps,ss_1p08V_125C,330.5,ps,schematic",
+     "not of the extracted netlist"),
+    ("dut_fall_ps,tt_1p20V_27C,220.75,ps", "dut_fall_ps,tt_1p20V_27C,0.22075,ns", "not in ps"),
+    ("kit_power_uw,ss_1p08V_125C,2.25,uW,layout", "kit_power_uw,ss_1p08V_125C,2.25,uW,layout\n"
+     "kit_power_uw,ss_1p08V_125C,2.26,uW,layout", "a second value"),
+])
+def test_garbled_or_missing_value_fails(case, old, new, words):
+    edit_values(case, old, new)
+    with pytest.raises(ReportError, match=words):
+        study.gather(case / "report.json", case / "extracted", case / "kit.lef", case / "kit.cdl")
+
+
+# A table left by a later run must not pass for the report's, in either direction of each row.
+@pytest.mark.parametrize("old, new", [
+    ("dut_rise_ps,tt_1p20V_27C,200.5,", "dut_rise_ps,tt_1p20V_27C,200.6,"),
+    ("dut_rise_ps,ss_1p08V_125C,300.25,", "dut_rise_ps,ss_1p08V_125C,300.5,"),
+    ("dut_power_uw,ss_1p08V_125C,2.0,", "dut_power_uw,ss_1p08V_125C,1.9,"),
+    ("dut_power_uw,tt_1p20V_27C,2.5,", "dut_power_uw,tt_1p20V_27C,2.6,"),
+])
+def test_values_table_of_another_run_fails(case, old, new):
+    edit_values(case, old, new)
+    with pytest.raises(ReportError, match="disagrees"):
+        study.gather(case / "report.json", case / "extracted", case / "kit.lef", case / "kit.cdl")
+
+
+def test_least_and_greatest_swapped_in_the_report_fails(case):
+    def swap(report):
+        notes = report["checks"]["spec"]["notes"]
+        notes[4] = notes[4].replace("from 2 to 2.5", "from 2.5 to 2")
+    edit_report(case, swap)
+    with pytest.raises(ReportError, match="disagrees"):
+        study.gather(case / "report.json", case / "extracted", case / "kit.lef", case / "kit.cdl")
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda report: report["figures"].pop("hc_dff_basic_1.area_um2"), "no figure hc_dff_basic_1.area_um2"),
+    (lambda report: report["figures"].update({"hc_dff_basic_1.area_um2": "40.5"}), "is not a number"),
+    (lambda report: report["figures"].update({"spec.dut_fall_ps": 221.0}), "disagrees"),
+    (lambda report: report["checks"]["spec"]["notes"].pop(2), "0 summaries of the spec row kit_rise_ps"),
+    (lambda report: report["checks"]["spec"]["notes"].__setitem__(
+        0, "stretch row dut_rise_ps, measured: about two hundred"), "cannot read the spec row dut_rise_ps"),
+    (lambda report: report["checks"].pop("spec"), "no spec check"),
+    (lambda report: report["checks"]["lvs"]["items"][0].update({"status": "fail"}), "LVS of hc_dff_basic_1"),
+])
+def test_garbled_report_fails(case, change, words):
+    edit_report(case, change)
+    with pytest.raises((ReportError, StudyError), match=words):
+        study.gather(case / "report.json", case / "extracted", case / "kit.lef", case / "kit.cdl")
+
+
+def test_count_unlike_the_schematic_fails(case):
+    edit_report(case, lambda report: report["checks"]["lvs"]["items"][0].update({"text": "4 devices and 5 ports match"}))
+    with pytest.raises(StudyError, match="differ from the schematics"):
+        study.gather(case / "report.json", case / "extracted", case / "kit.lef", case / "kit.cdl")
+
+
+def test_kit_count_unlike_its_cdl_fails(case):
+    (case / "kit.cdl").write_text((case / "kit.cdl").read_text().replace("+ m=2", "+ m=3"))
+    with pytest.raises(StudyError, match="differ from the schematics"):
+        study.gather(case / "report.json", case / "extracted", case / "kit.lef", case / "kit.cdl")
+
+
+def test_missing_netlist_fails(case):
+    (case / "extracted" / "sg13g2_dfrbp_1.spice").unlink()
+    with pytest.raises(StudyError, match="does not exist"):
+        study.gather(case / "report.json", case / "extracted", case / "kit.lef", case / "kit.cdl")
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("SIZE 12 BY 3.5 ;", "", "no MACRO sg13g2_dfrbp_1 with a SIZE"),
+    ("SIZE 12 BY 3.5 ;", "SIZE 12 BY 3,5 ;", "not a number pair"),
+    ("END sg13g2_dfrbp_1", "END", "no MACRO sg13g2_dfrbp_1"),
+])
+def test_garbled_kit_lef_fails(case, old, new, words):
+    (case / "kit.lef").write_text((case / "kit.lef").read_text().replace(old, new))
+    with pytest.raises(StudyError, match=words):
+        study.gather(case / "report.json", case / "extracted", case / "kit.lef", case / "kit.cdl")
+
+
+@pytest.mark.parametrize("prose", [
+    "# Study\n\nno markers\n",
+    f"# Study\n{study.END}\n{study.BEGIN}\n",
+    f"# Study\n{study.BEGIN}\n{study.END}\n{study.BEGIN}\n{study.END}\n",
+])
+def test_study_without_one_pair_of_markers_fails(case, prose):
+    (case.parent / "study.md").write_text(prose)
+    assert run(case) == 1
+    assert (case.parent / "study.md").read_text() == prose
+
+
+def test_garbled_kit_cdl_fails(case):
+    (case / "kit.cdl").write_text((case / "kit.cdl").read_text().replace("+ m=2", "+ m=two"))
+    with pytest.raises(StudyError, match="not a number"):
+        study.gather(case / "report.json", case / "extracted", case / "kit.lef", case / "kit.cdl")
