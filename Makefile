@@ -5,7 +5,7 @@ CONFIG := signoff/hardcells.toml
 # Each stage prints its wall time, so that the CI budget can be read from the log.
 STAGE = start=$$(date +%s); trap 'echo "stage $@: $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all check test layout views signoff handcheck pictures study refresh trials clean
+.PHONY: all check test layout views signoff handcheck pictures study datasheet refresh trials clean
 
 all: signoff
 
@@ -35,9 +35,13 @@ signoff: views
 	  echo "signed off by this run: $$(tail -n 1 build/signoff.txt)"; exit $$status
 
 # Hand sum of the switched capacitance of hc_dff_basic_1 against the supply power that the
-# bench clock_to_q gave at tt_1p20V_27C. It reads the last signoff run and simulates nothing.
+# bench clock_to_q gave at tt_1p20V_27C, and the bench's clock-to-Q against the tt Liberty.
+# Both read the last signoff run and simulate nothing. The second runs even when the first fails.
 handcheck: .venv/installed
-	@$(STAGE) $(PYTHON) -m hardcells.characterise.power
+	@$(STAGE) status=0; \
+	  $(PYTHON) -m hardcells.characterise.power || status=1; \
+	  $(PYTHON) -m hardcells.characterise.liberty_delay || status=1; \
+	  exit $$status
 
 # Layout pictures for the datasheets; they stay under build/ and are never committed.
 pictures: layout
@@ -47,6 +51,10 @@ pictures: layout
 study: layout
 	@$(STAGE) signoff extract $(CONFIG) hc_dff_basic_1 sg13g2_dfrbp_1 --to build/extracted && \
 	  $(PYTHON) -m hardcells.study
+
+# One page a cell from the Liberty files at both CI corners; the pages are committed.
+datasheet: .venv/installed
+	@$(STAGE) $(PYTHON) -m hardcells.views.datasheet
 
 # Copy freshly built views over the committed ones after a deliberate layout change.
 refresh: views

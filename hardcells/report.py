@@ -55,12 +55,12 @@ def summary(report, row):
     try:
         spec = report["checks"]["spec"]
         texts = [entry["text"] for entry in spec["items"] if entry.get("name") == row]
-        texts += [note for note in spec["notes"] if note.startswith(f"stretch row {row}, ")]
+        texts += [note.split(": ", 1)[-1] for note in spec["notes"] if note.startswith(f"stretch row {row}, ")]
     except (KeyError, TypeError, AttributeError):
         raise ReportError(f"{report['path']} has no spec check with items and notes") from None
     if len(texts) != 1:
         raise ReportError(f"{report['path']} has {len(texts)} summaries of the spec row {row}, not one")
-    match = SUMMARY.search(texts[0])
+    match = SUMMARY.match(str(texts[0]))
     if not match:
         raise ReportError(f"{report['path']}: cannot read the spec row {row} from {texts[0]!r}")
     return float(match[1]), match[2], int(match[3]), float(match[4]), float(match[5])

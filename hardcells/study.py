@@ -7,6 +7,8 @@ from pathlib import Path
 from hardcells import report as signoff_report
 from hardcells.characterise import power
 from hardcells.report import ReportError
+from hardcells.views import lef
+from hardcells.views.lef import LefError
 
 STUDY = Path("doc/study.md")
 EXTRACTED = Path("build/extracted")
@@ -83,21 +85,6 @@ def lvs_transistors(report, cell):
     return int(match[1])
 
 
-# AREA
-def lef_size(path, cell):
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"{path} does not exist")
-    macro = re.search(rf"^\s*MACRO {cell}\s*$(.*?)^\s*END {cell}\s*$", path.read_text(), re.M | re.S)
-    size = macro and re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro[1], re.M)
-    if not size:
-        raise StudyError(f"{path} has no MACRO {cell} with a SIZE")
-    try:
-        return float(size[1]), float(size[2])
-    except ValueError:
-        raise StudyError(f"{path}: SIZE {size[1]} BY {size[2]} of {cell} is not a number pair") from None
-
-
 # FIGURES
 def gather(report_path, extracted=EXTRACTED, kit_lef=KIT_LEF, kit_cdl=KIT_CDL):
     report = signoff_report.read(report_path)
@@ -105,7 +92,7 @@ def gather(report_path, extracted=EXTRACTED, kit_lef=KIT_LEF, kit_cdl=KIT_CDL):
     delays = signoff_report.spec_values(report, rows, CORNERS, "ps")
     supplies = signoff_report.spec_values(report, [f"{prefix}_power_uw" for _, _, prefix in CELLS], CORNERS, "uW")
 
-    width, height = lef_size(kit_lef, KIT_CELL)
+    width, height = lef.macro_size(kit_lef, KIT_CELL)
     areas = {DUT: signoff_report.figure(report, f"{DUT}.area_um2"), KIT_CELL: width * height}
     counts = {cell: extracted_transistors(Path(extracted) / f"{cell}.spice", cell) for cell, _, _ in CELLS}
     schematic = {DUT: lvs_transistors(report, DUT), KIT_CELL: schematic_transistors(kit_cdl, KIT_CELL)}
@@ -184,7 +171,7 @@ def main(argv=None):
     try:
         report, figures = gather(args.report, args.extracted, args.kit_lef, args.kit_cdl)
         rewrite(args.study, table(report, figures))
-    except (StudyError, ReportError) as error:
+    except (StudyError, ReportError, LefError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
     print(f"study: wrote the table of {args.study} from {args.report}")

@@ -8,6 +8,7 @@ from hardcells import report as signoff_report
 from hardcells import study
 from hardcells.report import ReportError
 from hardcells.study import StudyError
+from hardcells.views.lef import LefError
 
 CASE = Path(__file__).resolve().parent / "cases" / "study"
 PROSE = f"# Study\n\nBefore the table.\n\n{study.BEGIN}\nold table\n{study.END}\n\nAfter the table.\n"
@@ -166,13 +167,13 @@ def test_missing_netlist_fails(case):
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ("SIZE 12 BY 3.5 ;", "", "no MACRO sg13g2_dfrbp_1 with a SIZE"),
+    ("SIZE 12 BY 3.5 ;", "", "MACRO sg13g2_dfrbp_1 has no SIZE"),
     ("SIZE 12 BY 3.5 ;", "SIZE 12 BY 3,5 ;", "not a number pair"),
-    ("END sg13g2_dfrbp_1", "END", "no MACRO sg13g2_dfrbp_1"),
+    ("END sg13g2_dfrbp_1", "END", "no complete MACRO sg13g2_dfrbp_1"),
 ])
 def test_garbled_kit_lef_fails(case, old, new, words):
     (case / "kit.lef").write_text((case / "kit.lef").read_text().replace(old, new))
-    with pytest.raises(StudyError, match=words):
+    with pytest.raises(LefError, match=words):
         study.gather(case / "report.json", case / "extracted", case / "kit.lef", case / "kit.cdl")
 
 
@@ -191,3 +192,9 @@ def test_garbled_kit_cdl_fails(case):
     (case / "kit.cdl").write_text((case / "kit.cdl").read_text().replace("+ m=2", "+ m=two"))
     with pytest.raises(StudyError, match="not a number"):
         study.gather(case / "report.json", case / "extracted", case / "kit.lef", case / "kit.cdl")
+
+
+def test_row_with_a_limit_reads_from_its_item(case):
+    report = signoff_report.read(case / "report.json")
+    values = signoff_report.spec_values(report, ["clock_to_q_ratio"], study.CORNERS, "")
+    assert values == {"clock_to_q_ratio": {"tt_1p20V_27C": 1.21, "ss_1p08V_125C": 1.23}}

@@ -175,3 +175,38 @@ def site():
 def macro_name(text):
     match = re.search(r"^MACRO (\S+)", text, re.M)
     return match.group(1) if match else None
+
+
+# READING A MACRO BACK
+def macro(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"{path} does not exist")
+    found = re.search(rf"^\s*MACRO {re.escape(cell)}\s*$(.*?)^\s*END {re.escape(cell)}\s*$", path.read_text(), re.M | re.S)
+    if not found:
+        raise LefError(f"{path} has no complete MACRO {cell}")
+    return found[1]
+
+
+def macro_size(path, cell):
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro(path, cell), re.M)
+    if not size:
+        raise LefError(f"{path}: MACRO {cell} has no SIZE")
+    try:
+        return float(size[1]), float(size[2])
+    except ValueError:
+        raise LefError(f"{path}: SIZE {size[1]} BY {size[2]} of {cell} is not a number pair") from None
+
+
+def macro_pins(path, cell):
+    """(name, direction, use) of every PIN of a macro, in the file's order."""
+    pins = []
+    for name, body in re.findall(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", macro(path, cell), re.M | re.S):
+        direction = re.search(r"^\s*DIRECTION (\w+) ;", body, re.M)
+        use = re.search(r"^\s*USE (\w+) ;", body, re.M)
+        if not direction or not use:
+            raise LefError(f"{path}: PIN {name} of {cell} lacks DIRECTION or USE")
+        pins.append((name, direction[1], use[1]))
+    if not pins:
+        raise LefError(f"{path}: MACRO {cell} has no PIN")
+    return pins

@@ -10,7 +10,7 @@ for the kit's 1.2 V devices `sg13_lv_nmos` and `sg13_lv_pmos`.
 |---|---|---|
 | hc_tap_dh | well and substrate ties, row ends | layout, LEF, Verilog |
 | hc_fill_dh | filler, one site | layout, LEF, Verilog |
-| hc_dff_basic_1 | positive-edge D flip-flop, transmission-gate master and slave, the study's reference | layout, schematic, LEF, Verilog |
+| hc_dff_basic_1 | positive-edge D flip-flop, transmission-gate master and slave, the study's reference | layout, schematic, LEF, Verilog, datasheet generator |
 
 What is still to come stands in `signoff/pending`, one row each.
 
@@ -18,6 +18,10 @@ What is still to come stands in `signoff/pending`, one row each.
 
     make            # builds every cell and view, runs signoff run, prints what it signed off
     make check      # unit tests, then make
+
+    make pictures   # build/doc/CELL.png of every library cell, drawn with klayout
+    make study      # the table of doc/study.md, from the last signoff run
+    make datasheet  # doc/datasheets/CELL.md, from the Liberty files at both CI corners
 
 `make` sets up `.venv` from `pyproject.toml`. GDS and LEF are written under `build/`.
 The LEF files in `lef/` are committed, and `signoff` holds them equal to the rebuilt
@@ -47,6 +51,23 @@ The clock-to-Q and power of each cell are stretch rows, so they are printed with
 hc_dff_basic_1 net by net from the netlist that signoff simulated and compares the power
 it predicts with `dut_power_uw` at tt_1p20V_27C. The two must agree within 0.7 to 1.4 of
 the simulated figure. The device constants come from `hardcells/characterise/device_capacitance.sp`.
+
+The same target compares `dut_rise_ps` and `dut_fall_ps` at tt_1p20V_27C with cell_rise and
+cell_fall of hc_dff_basic_1 in `lib/hardcells_tt_1p20V_27C.lib`, looked up at the bench's
+clock slew and load. Each Liberty figure must lie within 0.95 to 1.05 of the bench's.
+
+| input | value | from |
+|---|---|---|
+| clock slew | 30 ps | the bench's 50 ps 0-100 % clock edge, between the Liberty's 20 and 80 % thresholds |
+| load | 11.47 fF | four times the `capacitance` of pin A of sg13g2_inv_1 in the kit's typical Liberty, and nothing else |
+
+The band is narrower than the 13 % between the bench's rise and fall, so swapped edges fail.
+A scratch ngspice run on 2026-12-19 of the extracted cell at the four grid points around
+that slew and load, with a plain capacitor on Q, gave 217.1 ps (rise) and 242.7 ps (fall) by
+bilinear interpolation, 2.0 % and 0.7 % above the bench. The capacitor alone at 11.47 fF gave
+219.8 and 246.4 ps, so the kit's pin figure loads Q slightly more than the extracted inverters.
+Its deck was not committed. The four points are typed into a test case, which the tests
+hold within the band against the bench's figures.
 
 ## Layout
 
