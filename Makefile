@@ -8,9 +8,9 @@ STAGE = start=$$(date +%s); trap 'echo "stage $@: $$(( $$(date +%s) - start )) s
 CORNERS := tt_1p20V_27C ss_1p08V_125C
 LOGIC_CELLS := hc_dff_basic_1
 
-.PHONY: all check test layout views extract lib verilog signoff handcheck refresh trials clean
+.PHONY: all check test layout views extract lib verilog signoff handcheck pictures study datasheet refresh trials clean
 
-all: signoff
+all: signoff pictures
 
 # The hand check reads the signoff run, so it runs after all, and the verdict is printed again last.
 check: test all
@@ -50,9 +50,26 @@ signoff: views lib verilog
 	  echo "signed off by this run: $$(tail -n 1 build/signoff.txt)"; exit $$status
 
 # Hand sum of the switched capacitance of hc_dff_basic_1 against the supply power that the
-# bench clock_to_q gave at tt_1p20V_27C. It reads the last signoff run and simulates nothing.
+# bench clock_to_q gave at tt_1p20V_27C, and the bench's clock-to-Q against the tt Liberty.
+# Both read the last signoff run and simulate nothing. The second runs even when the first fails.
 handcheck: .venv/installed
-	@$(STAGE) $(PYTHON) -m hardcells.characterise.power
+	@$(STAGE) status=0; \
+	  $(PYTHON) -m hardcells.characterise.power || status=1; \
+	  $(PYTHON) -m hardcells.characterise.liberty_delay || status=1; \
+	  exit $$status
+
+# Layout pictures for the datasheets; they stay under build/ and are never committed.
+pictures: layout
+	@$(STAGE) $(PYTHON) -m hardcells.views.picture --to build/doc
+
+# The study table of doc/study.md, from the last signoff run and freshly extracted netlists.
+study: layout
+	@$(STAGE) signoff extract $(CONFIG) hc_dff_basic_1 sg13g2_dfrbp_1 --to build/extracted && \
+	  $(PYTHON) -m hardcells.study
+
+# One page a cell from the Liberty files at both CI corners; the pages are committed.
+datasheet: .venv/installed
+	@$(STAGE) $(PYTHON) -m hardcells.views.datasheet
 
 # Copy freshly built views over the committed ones after a deliberate change.
 refresh: views lib
