@@ -10,7 +10,7 @@ LOGIC_CELLS := hc_dff_basic_1
 
 .PHONY: all check test layout views extract lib verilog signoff handcheck pictures study datasheet refresh trials clean
 
-all: signoff pictures
+all: pictures signoff
 
 # The hand check reads the signoff run, so it runs after all, and the verdict is printed again last.
 check: test all
@@ -45,7 +45,7 @@ verilog: .venv/installed
 	@$(STAGE) $(PYTHON) -m hardcells.views.verilog lib/hardcells_tt_1p20V_27C.lib build/verilog
 
 # The verdict is signoff's last line; only SIGNOFF PASS is signed off.
-signoff: views lib verilog
+signoff: views lib verilog datasheet
 	@$(STAGE) signoff run $(CONFIG) | tee build/signoff.txt; status=$${PIPESTATUS[0]}; \
 	  echo "signed off by this run: $$(tail -n 1 build/signoff.txt)"; exit $$status
 
@@ -67,14 +67,19 @@ study: layout
 	@$(STAGE) signoff extract $(CONFIG) hc_dff_basic_1 sg13g2_dfrbp_1 --to build/extracted && \
 	  $(PYTHON) -m hardcells.study
 
-# One page a cell from the Liberty files at both CI corners; the pages are committed.
+# One page a cell from the Liberty files at both CI corners; the pages are committed, and
+# signoff holds them equal to the ones written under build/.
 datasheet: .venv/installed
-	@$(STAGE) $(PYTHON) -m hardcells.views.datasheet
+	@$(STAGE) $(PYTHON) -m hardcells.views.datasheet --to build/datasheets
 
 # Copy freshly built views over the committed ones after a deliberate change.
 refresh: views lib
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
+	$(MAKE) --no-print-directory verilog
+	cp build/verilog/*.v verilog/
+	$(MAKE) --no-print-directory datasheet
+	cp build/datasheets/*.md doc/datasheets/
 
 # The generator 1 and 2 attempts recorded in doc/cells.md; not part of CI.
 trials: .venv/installed

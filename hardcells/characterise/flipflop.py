@@ -403,6 +403,11 @@ def leakage(bench, stage):
     lines += ["quit", ".endc", ".end", ""]
     stage.add(1)
     text = spice.ngspice(bench.folder / "leakage-op", "\n".join(lines))
+    return read_leakage(text, shape, states, corner.vdd)
+
+
+def read_leakage(text, shape, states, vdd):
+    """{when: watts} from the printed operating point; every state must still hold its output."""
     values = {name.lower(): value for name, value in re.findall(r"(?m)^(\S+) = (\S+)\s*$", text)}
     found = {}
     for at, state in enumerate(states):
@@ -411,7 +416,9 @@ def leakage(bench, stage):
             output = float(values[f"v({spice.node(shape.output)}_{at})"])
         except (KeyError, ValueError):
             raise MeasureError(f"the operating point gave no figure for state {when_text(shape, *state)}") from None
-        if abs(output - state[2] * corner.vdd) > 0.1 * corner.vdd:
+        if not (np.isfinite(watts) and np.isfinite(output)):
+            raise MeasureError(f"the operating point gave no finite figure for state {when_text(shape, *state)}")
+        if abs(output - state[2] * vdd) > 0.1 * vdd:
             raise MeasureError(f"the operating point lost state {when_text(shape, *state)}")
         found[when_text(shape, *state)] = watts
     return found

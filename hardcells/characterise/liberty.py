@@ -146,6 +146,11 @@ def flipflop_cell(name, area, shape, figures):
     delay_scales, energy_scales = (TIME, CAPACITANCE, TIME), (TIME, CAPACITANCE, ENERGY)
     constraint_scales, pulse_scales, input_scales = (TIME, TIME, TIME), (TIME, TIME), (TIME, ENERGY)
     grid, constraint_grid = [SLEWS, LOADS], [CONSTRAINT_SLEWS, CONSTRAINT_SLEWS]
+    needed = {"delay": ("cell_rise", "rise_transition", "cell_fall", "fall_transition"), "energy": ("rise", "fall"),
+              "setup": ("rise", "fall"), "hold": ("rise", "fall"), "pulse": ("high", "low"), "capacitance": (clock, data)}
+    for part, keys in needed.items():
+        if missing := [key for key in keys if key not in getattr(figures, part)]:
+            raise LibertyWriteError(f"{name} has no {part} figure for {', '.join(missing)}")
     if not figures.leakage:
         raise LibertyWriteError(f"{name} has no leakage state")
     mean = sum(figures.leakage.values()) / len(figures.leakage)

@@ -168,7 +168,8 @@ def ngspice(folder, text):
     with open(folder / "ngspice.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
     text = (folder / "ngspice.log").read_text(errors="replace")
-    trouble = re.findall(r"(?im)^.*(?:error|timestep too small|aborted|singular matrix).*$", text)
+    # ngspice only warns of a malformed line and runs on without it, so any warning fails the run.
+    trouble = re.findall(r"(?im)^.*(?:error|warning|timestep too small|aborted|singular matrix).*$", text)
     if result.returncode or trouble:
         raise SimulationError(f"ngspice failed in {folder}: {(trouble or [f'exit {result.returncode}'])[0].strip()}")
     return text

@@ -8,9 +8,9 @@ for the kit's 1.2 V devices `sg13_lv_nmos` and `sg13_lv_pmos`.
 
 | cell | function | status |
 |---|---|---|
-| hc_tap_dh | well and substrate ties, row ends | layout, LEF, Verilog |
-| hc_fill_dh | filler, one site | layout, LEF, Verilog |
-| hc_dff_basic_1 | positive-edge D flip-flop, transmission-gate master and slave, the study's reference | layout, schematic, LEF, Verilog, datasheet generator |
+| hc_tap_dh | well and substrate ties, row ends | layout, LEF, Liberty, Verilog |
+| hc_fill_dh | filler, one site | layout, LEF, Liberty, Verilog |
+| hc_dff_basic_1 | positive-edge D flip-flop, transmission-gate master and slave, the study's reference | layout, schematic, LEF, Liberty, Verilog with specify, datasheet |
 
 What is still to come stands in `signoff/pending`, one row each.
 
@@ -19,13 +19,52 @@ What is still to come stands in `signoff/pending`, one row each.
     make            # builds every cell and view, runs signoff run, prints what it signed off
     make check      # unit tests, then make
 
+    make lib        # Liberty at both CI corners from our own ngspice runs, into build/lib
     make pictures   # build/doc/CELL.png of every library cell, drawn with klayout
     make study      # the table of doc/study.md, from the last signoff run
-    make datasheet  # doc/datasheets/CELL.md, from the Liberty files at both CI corners
+    make datasheet  # build/datasheets/CELL.md, from the committed Liberty at both CI corners
 
-`make` sets up `.venv` from `pyproject.toml`. GDS and LEF are written under `build/`.
-The LEF files in `lef/` are committed, and `signoff` holds them equal to the rebuilt
-ones. After a deliberate layout change, `make refresh` copies the new LEF into `lef/`.
+`make` sets up `.venv` from `pyproject.toml`. GDS, LEF, Liberty, Verilog, datasheets and
+the layout pictures are written under `build/`. The LEF in `lef/`, the Liberty in `lib/`,
+the Verilog in `verilog/` and the datasheets in `doc/datasheets/` are committed, and
+`signoff` holds each equal to the rebuilt one (Liberty figures within 1 % or 0.5 ps).
+After a deliberate change, `make refresh` copies the new views over the committed ones.
+The study table is not rebuilt by `make`, because it reads the signoff run itself.
+
+## Characterisation
+
+`make lib` extracts the logic cells with `signoff extract`, so that the netlist is the one
+that `signoff` simulates, and runs `python -m hardcells.characterise CORNER` at
+tt_1p20V_27C and ss_1p08V_125C. The corners are read from the sign-off configuration.
+Decks are plain ngspice decks, one session and one run folder per worker under
+`build/characterise/`, as many workers as cores, each point of a session set by `alter`.
+Every stage prints its run count and wall time.
+
+| figure | how |
+|---|---|
+| delay and slew, CLK to Q | 7 by 7 on the kit's index grids, two more points about a bend sharper than 10 % |
+| internal energy, CLK to Q | supply energy of the same runs less leakage, less C V² on a rising Q |
+| setup and hold | 4 by 4 on the kit's constraint grid, bisection in 8 steps after a bracket that must pass and fail |
+| minimum pulse width | CLK high and low, the same bisection, over the four constraint slews |
+| pin capacitance | charge over swing at a 50 ps edge, mean over the states with Q standing |
+| input internal energy | D with CLK high and low, CLK with D equal to Q, over the seven slews |
+| leakage | supply power at an operating point in each of the eight states of CLK, D and Q |
+
+Thresholds are 50 % for delay and 20 to 80 % for slew, and input edges are straight
+rail-to-rail ramps. A constraint holds while clock-to-Q grows by no more than 10 %
+against the same race with a long gap. These are stated once in
+`hardcells/characterise/conditions.py` and written into each Liberty header. A run that
+ngspice does not finish, a garbled output file, a warning in its log, an output that does
+not settle or a bracket that does not pass and fail stops the characterisation, so no
+number is written for it.
+
+Measured on 8 cores by `make check` on 2026-12-19: 810 ngspice runs a corner, 44 s at
+tt_1p20V_27C and 45 s at ss_1p08V_125C, of which the setup, hold and pulse-width searches
+took 720 runs and 35 to 37 s. On 3 workers the tt corner took 98 s and gave the same file.
+
+`make verilog` writes the Verilog models from the typical Liberty. The path delay is the
+table entry at the second slew and load of the template (96.6 ps, 23.4 fF), and setup,
+hold and pulse width are the greatest entries of their tables.
 
 ## Sign-off
 
