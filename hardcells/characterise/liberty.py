@@ -95,34 +95,20 @@ def header(name, corner):
              f"    temperature : {corner.temp:g};",
              f"    voltage : {corner.vdd:g};",
              "  }",
-             f"  default_operating_conditions : {corner.name};",
-             f"  lu_table_template ({DELAY_TEMPLATE}) {{",
-             "    variable_1 : input_net_transition;",
-             "    variable_2 : total_output_net_capacitance;",
-             "    " + index_line("index_1", SLEWS, TIME),
-             "    " + index_line("index_2", LOADS, CAPACITANCE),
-             "  }",
-             f"  power_lut_template ({POWER_TEMPLATE}) {{",
-             "    variable_1 : input_transition_time;",
-             "    variable_2 : total_output_net_capacitance;",
-             "    " + index_line("index_1", SLEWS, TIME),
-             "    " + index_line("index_2", LOADS, CAPACITANCE),
-             "  }",
-             f"  power_lut_template ({INPUT_POWER_TEMPLATE}) {{",
-             "    variable_1 : input_transition_time;",
-             "    " + index_line("index_1", SLEWS, TIME),
-             "  }",
-             f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
-             "    variable_1 : constrained_pin_transition;",
-             "    variable_2 : related_pin_transition;",
-             "    " + index_line("index_1", CONSTRAINT_SLEWS, TIME),
-             "    " + index_line("index_2", CONSTRAINT_SLEWS, TIME),
-             "  }",
-             f"  lu_table_template ({PULSE_TEMPLATE}) {{",
-             "    variable_1 : constrained_pin_transition;",
-             "    " + index_line("index_1", CONSTRAINT_SLEWS, TIME),
-             "  }"]
+             f"  default_operating_conditions : {corner.name};"]
+    lines += template("lu_table_template", DELAY_TEMPLATE, [("input_net_transition", SLEWS, TIME), ("total_output_net_capacitance", LOADS, CAPACITANCE)])
+    lines += template("power_lut_template", POWER_TEMPLATE, [("input_transition_time", SLEWS, TIME), ("total_output_net_capacitance", LOADS, CAPACITANCE)])
+    lines += template("power_lut_template", INPUT_POWER_TEMPLATE, [("input_transition_time", SLEWS, TIME)])
+    lines += template("lu_table_template", CONSTRAINT_TEMPLATE, [("constrained_pin_transition", CONSTRAINT_SLEWS, TIME), ("related_pin_transition", CONSTRAINT_SLEWS, TIME)])
+    lines += template("lu_table_template", PULSE_TEMPLATE, [("constrained_pin_transition", CONSTRAINT_SLEWS, TIME)])
     return lines
+
+
+def template(kind, name, axes):
+    lines = [f"  {kind} ({name}) {{"]
+    lines += [f"    variable_{number_of} : {variable};" for number_of, (variable, _, _) in enumerate(axes, 1)]
+    lines += ["    " + index_line(f"index_{number_of}", values, scale) for number_of, (_, values, scale) in enumerate(axes, 1)]
+    return lines + ["  }"]
 
 
 def supply_pins():
