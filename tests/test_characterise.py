@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hardcells.characterise import flipflop, liberty, spice
+from hardcells.characterise import flipflop, liberty, measure, spice
 from hardcells.characterise.conditions import CONSTRAINT_SLEWS, LOADS, SLEWS, Corner, corners, ramp
 from hardcells.characterise.flipflop import FlipFlop, MeasureError, BracketError, Race, Table
 from hardcells.characterise.spice import Edge, SimulationError, Waves
@@ -59,20 +59,20 @@ def test_ngspice_error_fails(tmp_path):
 
 
 def test_leakage_figures_are_read():
-    found = flipflop.read_leakage((CASES / "leakage_op.txt").read_text(), SHAPE, [(0, 0, 0), (1, 1, 1)], 1.2)
+    found = measure.read_leakage((CASES / "leakage_op.txt").read_text(), SHAPE, [(0, 0, 0), (1, 1, 1)], 1.2)
     assert found == {"!CLK&!D&!Q": pytest.approx(411.434e-12), "CLK&D&Q": pytest.approx(376.3e-12)}
 
 
 def test_leakage_lost_state_fails():
     with pytest.raises(MeasureError):
-        flipflop.read_leakage((CASES / "leakage_op.txt").read_text(), SHAPE, [(0, 0, 1), (1, 1, 1)], 1.2)
+        measure.read_leakage((CASES / "leakage_op.txt").read_text(), SHAPE, [(0, 0, 1), (1, 1, 1)], 1.2)
 
 
 @pytest.mark.parametrize("name", ["leakage_garbled.txt", "missing"])
 def test_leakage_garbled_or_missing_fails(name):
     text = (CASES / name).read_text() if name != "missing" else "power_0 = 1e-10\n"
     with pytest.raises(MeasureError):
-        flipflop.read_leakage(text, SHAPE, [(0, 0, 0), (1, 1, 1)], 1.2)
+        measure.read_leakage(text, SHAPE, [(0, 0, 0), (1, 1, 1)], 1.2)
 
 
 # MEASURES
@@ -85,35 +85,35 @@ def rising_output(final=1.2, glitch=False):
 
 
 def test_output_edge_against_hand_values():
-    delay, slew = flipflop.output_edge(rising_output(), "Q", 1.2, 0.2 * NS, 0.9 * NS, 3 * NS, 1)
+    delay, slew = measure.output_edge(rising_output(), "Q", 1.2, 0.2 * NS, 0.9 * NS, 3 * NS, 1)
     assert delay == pytest.approx(0.15 * NS)
     assert slew == pytest.approx(0.06 * NS)
 
 
 def test_output_edge_takes_the_last_crossing_after_a_glitch():
-    delay, _ = flipflop.output_edge(rising_output(glitch=True), "Q", 1.2, 0.2 * NS, 0.9 * NS, 3 * NS, 1)
+    delay, _ = measure.output_edge(rising_output(glitch=True), "Q", 1.2, 0.2 * NS, 0.9 * NS, 3 * NS, 1)
     assert delay == pytest.approx(0.15 * NS)
 
 
 def test_output_not_settled_fails():
     with pytest.raises(MeasureError):
-        flipflop.output_edge(rising_output(final=1.17), "Q", 1.2, 0.2 * NS, 0.9 * NS, 3 * NS, 1)
+        measure.output_edge(rising_output(final=1.17), "Q", 1.2, 0.2 * NS, 0.9 * NS, 3 * NS, 1)
 
 
 def test_output_just_inside_settling_passes():
-    flipflop.output_edge(rising_output(final=1.177), "Q", 1.2, 0.2 * NS, 0.9 * NS, 3 * NS, 1)
+    measure.output_edge(rising_output(final=1.177), "Q", 1.2, 0.2 * NS, 0.9 * NS, 3 * NS, 1)
 
 
 def test_output_that_never_moves_fails():
     with pytest.raises(MeasureError):
-        flipflop.output_edge(rising_output(), "Q", 1.2, 0.2 * NS, 0.9 * NS, 3 * NS, 0)
+        measure.output_edge(rising_output(), "Q", 1.2, 0.2 * NS, 0.9 * NS, 3 * NS, 0)
 
 
 def test_supply_energy_against_hand_value():
     time = np.array([0, 1, 2, 3, 4]) * NS
     amperes = np.array([1e-6, 1e-6, 11e-6, 1e-6, 1e-6])  # 10 uA peak over the standing 1 uA
     waves = Waves(time, {}, {"VDD": amperes}, {})
-    assert flipflop.energy(waves, 1.2, 0, 4 * NS) == pytest.approx(1.2 * 10e-6 * 1e-9)
+    assert measure.energy(waves, 1.2, 0, 4 * NS) == pytest.approx(1.2 * 10e-6 * 1e-9)
 
 
 # SHARP BENDS
@@ -125,11 +125,11 @@ def test_sharpest_bend_is_found_in_either_order():
     small[:, 2] += 0.3e-10
     large[:, 5] += 1.0e-10
     both = small + large - flat
-    assert flipflop.bends(both, index, 0)[1:] == (1, 5)
+    assert measure.bends(both, index, 0)[1:] == (1, 5)
     swapped = flat.copy()
     swapped[:, 2] += 1.0e-10
     swapped[:, 5] += 0.3e-10
-    assert flipflop.bends(swapped, index, 0)[1:] == (1, 2)
+    assert measure.bends(swapped, index, 0)[1:] == (1, 2)
 
 
 # BISECTION

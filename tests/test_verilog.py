@@ -247,8 +247,8 @@ def test_garbled_table_the_model_does_not_use_still_fails(tmp_path):
 @pytest.mark.parametrize("old, new, message", [
     (FF_GROUP, FF_GROUP.replace('next_state : "D";', 'next_state : "D";\n      clear : "!D";'), "ff with clear"),
     (FF_GROUP, FF_GROUP.replace('next_state : "D";', 'next_state : "D";\n      preset : "!D";'), "ff with preset"),
-    (FF_GROUP, '    statetable ("CLK D", "IQ") {\n      table : "R L : - : L";\n    }\n', "statetable groups"),
-    (FF_GROUP, FF_GROUP + FF_GROUP.replace("IQ, IQN", "IQ2"), "2 ff and latch groups"),
+    (FF_GROUP, '    statetable ("CLK D", "IQ") {\n      table : "R L : - : L";\n    }\n', "not one of levels"),
+    (FF_GROUP, FF_GROUP + FF_GROUP.replace("IQ, IQN", "IQ2"), "2 ff, latch and statetable groups"),
     (FF_GROUP, FF_GROUP.replace('"CLK"', '"CLK & D"'), "no single clock pin"),
     (FF_GROUP, FF_GROUP.replace('"D"', '"E"'), "E in 'E' is no pin"),
     ('      function : "IQ";\n', '      function : "IQ";\n      three_state : "D";\n', "three_state"),

@@ -7,10 +7,12 @@ from pathlib import Path
 
 from . import liberty
 from .conditions import corners
-from .flipflop import Bench, FlipFlop, MeasureError, characterise
+from . import celement, flipflop
+from .measure import Bench, MeasureError
 from .spice import SimulationError
 
-FLIP_FLOPS = {"hc_dff_basic_1": FlipFlop("CLK", "D", "Q")}
+SHAPES = {"hc_dff_basic_1": flipflop.FlipFlop("CLK", "D", "Q"), "hc_celem_1": celement.CElement(("A", "B"), "Y")}
+WRITERS = {flipflop.FlipFlop: (flipflop.characterise, liberty.flipflop_cell), celement.CElement: (celement.characterise, liberty.celement_cell)}
 PHYSICAL = {"hc_tap_dh": False, "hc_fill_dh": True}  # filler or not
 
 
@@ -29,7 +31,7 @@ def main(argv):
     parser.add_argument("--out", type=Path, default=Path("build/lib"))
     parser.add_argument("--runs", type=Path, default=Path("build/characterise"))
     parser.add_argument("--workers", type=int, default=os.cpu_count())
-    parser.add_argument("cells", nargs="*", default=[*PHYSICAL, *FLIP_FLOPS])
+    parser.add_argument("cells", nargs="*", default=[*PHYSICAL, *SHAPES])
     options = parser.parse_args(argv)
 
     corner = corners()[options.corner]
@@ -40,15 +42,17 @@ def main(argv):
         if cell in PHYSICAL:
             groups.append(liberty.physical_cell(cell, size, PHYSICAL[cell]))
             continue
-        if cell not in FLIP_FLOPS:
+        if cell not in SHAPES:
             raise SystemExit(f"no characterisation is known for {cell}")
-        bench = Bench(cell, options.netlists / f"{cell}.spice", corner, options.runs / corner.name / cell, options.workers, FLIP_FLOPS[cell])
+        shape = SHAPES[cell]
+        characterise, write = WRITERS[type(shape)]
+        bench = Bench(cell, options.netlists / f"{cell}.spice", corner, options.runs / corner.name / cell, options.workers, shape)
         try:
             figures, count, _ = characterise(bench)
         except (MeasureError, SimulationError) as error:
             raise SystemExit(f"{cell} at {corner.name}: {error}") from None
         runs += count
-        groups.append(liberty.flipflop_cell(cell, size, FLIP_FLOPS[cell], figures))
+        groups.append(write(cell, size, shape, figures))
     options.out.mkdir(parents=True, exist_ok=True)
     generator = f"python -m hardcells.characterise {corner.name}"
     (options.out / f"{name}.lib").write_text(liberty.library(name, corner, groups, generator))

@@ -180,6 +180,44 @@ def flipflop_cell(name, area, shape, figures):
     return lines + ["}"]
 
 
+def celement_cell(name, area, shape, figures):
+    """A C-element as a statetable: the output follows the inputs where they agree and holds where they differ."""
+    delay_scales, energy_scales, input_scales, grid = (TIME, CAPACITANCE, TIME), (TIME, CAPACITANCE, ENERGY), (TIME, ENERGY), [SLEWS, LOADS]
+    for pin in shape.inputs:
+        if pin not in figures.delay or pin not in figures.energy or pin not in figures.capacitance:
+            raise LibertyWriteError(f"{name} has no delay, energy or capacitance for {pin}")
+    if not figures.leakage:
+        raise LibertyWriteError(f"{name} has no leakage state")
+    mean = sum(figures.leakage.values()) / len(figures.leakage)
+    lines = [f"cell ({name}) {{", f"  area : {area:.6g};", f"  cell_leakage_power : {number(mean, LEAKAGE)};"]
+    for when, watts in figures.leakage.items():
+        lines += ["  leakage_power () {", f"    value : {number(watts, LEAKAGE)};", f'    when : "{when}";', "  }"]
+    lines += indent(supply_pins(), 1)
+    agree = [" ".join([word] * len(shape.inputs)) + f" : - : {word}" for word in ("L", "H")]
+    differ = [" ".join(words) + " : - : N" for words in (("L", "H"), ("H", "L"))]
+    lines += [f'  statetable ("{" ".join(shape.inputs)}", "IQ") {{', f'    table : "{", ".join(agree + differ)}";', "  }"]
+    for pin in shape.inputs:
+        body = pin_head(pin, "input") + capacitance_lines(figures.capacitance[pin])
+        body += ["  max_transition : " + number(SLEWS[-1], TIME) + ";"] + input_power_lines(figures, pin, input_scales) + ["}"]
+        lines += indent(body, 1)
+    body = pin_head(shape.output, "output") + ['  function : "IQ";', "  max_capacitance : " + number(LOADS[-1], CAPACITANCE) + ";",
+                                                "  min_capacitance : " + number(LOADS[0], CAPACITANCE) + ";"]
+    for pin in shape.inputs:
+        body += ["  timing () {", f'    related_pin : "{pin}";', "    timing_sense : positive_unate;", "    timing_type : combinational;"]
+        for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            if kind not in figures.delay[pin]:
+                raise LibertyWriteError(f"{name} has no {kind} from {pin}")
+            body += indent(table_lines(kind, DELAY_TEMPLATE, figures.delay[pin][kind], delay_scales, grid), 2)
+        body += ["  }"]
+    for pin in shape.inputs:
+        body += ["  internal_power () {", f'    related_pin : "{pin}";']
+        for word in ("rise", "fall"):
+            body += indent(table_lines(f"{word}_power", POWER_TEMPLATE, figures.energy[pin][word], energy_scales, grid), 2)
+        body += ["  }"]
+    lines += indent(body + ["}"], 1)
+    return lines + ["}"]
+
+
 def capacitance_lines(capacitance):
     rise, fall = capacitance["rise"], capacitance["fall"]
     return [f"  capacitance : {number((rise + fall) / 2, CAPACITANCE)};", f"  rise_capacitance : {number(rise, CAPACITANCE)};",

@@ -176,7 +176,7 @@ class Cell:
                 if name in self.pins:
                     raise VerilogError(f"{self.where}: pin {name} given twice")
                 self.pins[name] = (direction, pin)
-        others = sorted({child.kind for child in group.groups} - {"pin", "ff", "latch"} - CELL_GROUPS_IGNORED)
+        others = sorted({child.kind for child in group.groups} - {"pin", "ff", "latch", "statetable"} - CELL_GROUPS_IGNORED)
         if others:
             raise VerilogError(f"{self.where}: {', '.join(others)} groups, which the writer does not handle")
         self.outputs = sorted(name for name, (direction, _) in self.pins.items() if direction == "output")
@@ -200,12 +200,15 @@ class Cell:
         tables(group)
 
     def _storage(self):
-        found = self.group.all("ff") + self.group.all("latch")
+        found = self.group.all("ff") + self.group.all("latch") + self.group.all("statetable")
         if len(found) > 1:
-            raise VerilogError(f"{self.where}: {len(found)} ff and latch groups, and the writer handles one")
+            raise VerilogError(f"{self.where}: {len(found)} ff, latch and statetable groups, and the writer handles one")
         if not found:
             return None
         storage = found[0]
+        if storage.kind == "statetable":
+            self.rows = self._rows(storage)
+            return storage
         extra = sorted(set(storage.attributes) - STORAGE_ATTRIBUTES[storage.kind])
         missing = sorted(STORAGE_ATTRIBUTES[storage.kind] - set(storage.attributes))
         if extra or missing or storage.complex or storage.groups:
@@ -215,7 +218,35 @@ class Cell:
             raise VerilogError(f"{self.where}: {storage.kind} names {len(storage.names)} states")
         return storage
 
+    def _rows(self, storage):
+        """[(input pattern, next level)] of a statetable on one node whose rows depend on levels only."""
+        if len(storage.names) != 2 or len(storage.names[1].split()) != 1 or set(storage.attributes) != {"table"} or storage.groups:
+            raise VerilogError(f"{self.where}: a statetable on other than one node, or with more than its table")
+        inputs = storage.names[0].split()
+        unknown = sorted(set(inputs) - {name for name, (direction, _) in self.pins.items() if direction == "input"})
+        if unknown:
+            raise VerilogError(f"{self.where}: statetable input {unknown[0]} is no input pin")
+        rows = []
+        for row in storage.get("table").split(","):
+            words = row.replace(":", " : ").split()
+            if len(words) != len(inputs) + 4 or words[len(inputs)] != ":" or words[-2] != ":" or words[-3] != "-":
+                raise VerilogError(f"{self.where}: cannot read the statetable row {row.strip()!r}")
+            levels, following = words[:len(inputs)], words[-1]
+            if any(level not in ("L", "H", "-") for level in levels) or following not in ("L", "H", "N"):
+                raise VerilogError(f"{self.where}: the statetable row {row.strip()!r} is not one of levels, which the writer handles")
+            if following != "N":
+                pattern = "".join({"L": "0", "H": "1", "-": "?"}[level] for level in levels)
+                rows.append((inputs, pattern, following))
+        if not rows:
+            raise VerilogError(f"{self.where}: a statetable that never changes its node")
+        return rows
+
     def _state_names(self):
+        if self.storage.kind == "statetable":
+            node = self.storage.names[1]
+            if node in self.pins:
+                raise VerilogError(f"{self.where}: state {node} has the name of a pin")
+            return {node: node}
         state = self.storage.names
         clash = sorted(set(state) & set(self.pins))
         if clash:
@@ -227,7 +258,7 @@ class Cell:
 
     @property
     def state(self):
-        return self.storage.names[0]
+        return self.storage.names[1] if self.storage.kind == "statetable" else self.storage.names[0]
 
     def data(self):
         key = "next_state" if self.storage.kind == "ff" else "data_in"
@@ -248,6 +279,11 @@ class Cell:
                 else:
                     raise VerilogError(f"{self.where}: clocked_on {self.storage.get('clocked_on')!r} is no single clock pin")
                 lines += [f"  always @({edge})", f"    {self.state} <= {self.data()};", ""]
+            elif self.storage.kind == "statetable":
+                inputs = self.rows[0][0]
+                lines += ["  always @*", f"    casez ({{{', '.join(inputs)}}})"]
+                lines += [f"      {len(inputs)}'b{pattern}: {self.state} <= 1'b{int(level == 'H')};" for _, pattern, level in self.rows]
+                lines += ["    endcase", ""]
             else:
                 enable = expression(self.storage.get("enable"), {name: name for name in self.inputs})
                 lines += ["  always @*", f"    if ({enable})", f"      {self.state} <= {self.data()};", ""]
@@ -331,7 +367,7 @@ class Cell:
                 else:
                     raise VerilogError(f"{what}: the writer does not handle this timing_type")
 
-        if self.storage is not None:
+        if self.storage is not None and self.storage.kind != "statetable":
             data = {name for name in re.findall(r"\b[A-Za-z_]\w*", self.data()) if name in self.inputs}
             unchecked = sorted(data - {pin for pin, _, _ in limits})
             if unchecked:
