@@ -15,8 +15,8 @@ module hc_dff_basic_1 (Q, CLK, D);
   buf (Q, IQ);
 
   specify
-    (posedge CLK => (Q +: D)) = (0.279, 0.298);
-    $setup(D, posedge CLK, 0.629);
+    (posedge CLK => (Q +: D)) = (0.279, 0.283);
+    $setup(D, posedge CLK, 0.651);
     $hold(posedge CLK, D, 0.285);
     $width(posedge CLK, 2.351);
     $width(negedge CLK, 2.107);

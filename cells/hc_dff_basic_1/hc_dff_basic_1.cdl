@@ -11,7 +11,7 @@ MP_DI dn D VDD VDD sg13_lv_pmos W=0.70u L=0.13u
 * master, transparent while CLK is low
 MN_TG1 dn ckb m VSS sg13_lv_nmos W=0.30u L=0.13u
 MP_TG1 dn ckbb m VDD sg13_lv_pmos W=0.70u L=0.13u
-MN_M mb m VSS VSS sg13_lv_nmos W=0.30u L=0.13u
+MN_M mb m VSS VSS sg13_lv_nmos W=0.50u L=0.13u
 MP_M mb m VDD VDD sg13_lv_pmos W=0.70u L=0.13u
 MN_MF mf mb VSS VSS sg13_lv_nmos W=0.30u L=0.13u
 MP_MF mf mb VDD VDD sg13_lv_pmos W=0.70u L=0.13u

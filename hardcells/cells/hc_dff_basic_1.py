@@ -47,7 +47,7 @@ UPPER = Row(
         Slot("mf", "mf"),
         Gate("mb", "mb", names=("MN_MF", "MP_MF")),
         Slot("VSS", "VDD"),
-        Gate("m", "m", names=("MN_M", "MP_M")),
+        Gate("m", "m", wn=0.50, names=("MN_M", "MP_M")),
         Slot("mb", "mb"),
         Gate("ckbb", "ckb", names=("MN_TG3", "MP_TG3")),
         Slot("s", "s"),

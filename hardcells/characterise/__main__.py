@@ -7,6 +7,8 @@ from pathlib import Path
 
 from . import liberty
 from .conditions import corners
+from hardcells.build import CELLS
+
 from . import celement, flipflop
 from .measure import Bench, MeasureError
 from .spice import SimulationError
@@ -31,7 +33,7 @@ def main(argv):
     parser.add_argument("--out", type=Path, default=Path("build/lib"))
     parser.add_argument("--runs", type=Path, default=Path("build/characterise"))
     parser.add_argument("--workers", type=int, default=os.cpu_count())
-    parser.add_argument("cells", nargs="*", default=[*PHYSICAL, *SHAPES])
+    parser.add_argument("cells", nargs="*", default=CELLS)
     options = parser.parse_args(argv)
 
     corner = corners()[options.corner]

@@ -12,13 +12,15 @@ Sequential Cells", Section IV. It is 11 sites wide, 5.28 by 7.56 um (39.92 um²)
 |---|---|---|
 | clock phases | MN_CKB/MP_CKB (CLK to ckb), MN_CKBB/MP_CKBB (ckb to ckbb) | 0.74 / 1.12 |
 | input inverter | MN_DI/MP_DI (D to dn) | 0.30 / 0.70 |
-| master | TG1 (dn to m, open while CLK is low), MN_M/MP_M (m to mb), MN_MF/MP_MF (mb to mf), TG2 (mf to m, open while CLK is high) | 0.30 / 0.70 |
+| master | TG1 (dn to m, open while CLK is low), MN_MF/MP_MF (mb to mf), TG2 (mf to m, open while CLK is high) | 0.30 / 0.70 |
+| master inverter | MN_M/MP_M (m to mb) | 0.50 / 0.70 |
 | slave | TG3 (mb to s, open while CLK is high), MN_SF/MP_SF (sb to sf), TG4 (sf to s, open while CLK is low) | 0.30 / 0.70 |
 | slave inverter | MN_S/MP_S (s to sb) | 0.74 / 1.12 |
 | output | MN_Q/MP_Q (sb to Q) | 0.96 / 1.24 |
 
 Every device has L = 0.13 um. The storage devices and the transmission gates keep the
-0.30/0.70 um of the specification. Three stages were widened for the clock-to-Q row:
+0.30/0.70 um of the specification, with one exception below. Four stages were widened for
+the clock-to-Q row:
 
 - The clock inverters have the sizes of the kit's own clock inverters in sg13g2_dfrbp_1.
   Each drives four transmission-gate gates and, for CKB, the second inverter. Wider
@@ -29,6 +31,14 @@ Every device has L = 0.13 um. The storage devices and the transmission gates kee
   0.50/1.00 the ratio was 0.02 worse.
 - The output inverter drives four sg13g2_inv_1 and is the widest single finger of the
   bands. It gained 0.016 at tt and 0.015 at ss over 0.74/1.12.
+- The master inverter's NMOS (MN_M) pulls s down through TG3 when CLK rises with mb
+  falling, which is the slower of the two edges. At 0.50 um the falling clock-to-Q went
+  from 241.0 to 226.5 ps at tt and from 392.1 to 365.5 ps at ss, and the row was met.
+  MN_M is a storage device of the master latch, so the master holds mb low more
+  strongly than at 0.30 um. This makes the study's reference harder to upset at mb, so
+  the hardened cells are compared with a slightly stronger BASIC, not a weaker one.
+  Widening the NMOS of TG3 as well did not fit: its gate contact came too near the
+  diffusion (Cnt.e, Gat.d) in the upper row.
 
 Every DICE-type flip-flop reuses the clock inverter and output sizes.
 

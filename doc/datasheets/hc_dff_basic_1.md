@@ -27,26 +27,26 @@ Slews are transition times between 20 and 80 % of the supply. Delays run from th
 
 | CLK slew (ps) | Q load (fF) | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |
 |---|---|---|---|---|---|
-| 18.6 | 1.0 | 183.5 | 215.3 | 295.1 | 355.5 |
-| 96.6 | 23.4 | 278.7 | 297.7 | 426.5 | 468.9 |
-| 329.4 | 64.8 | 454.2 | 440.0 | 682.6 | 679.7 |
+| 18.6 | 1.0 | 183.3 | 201.6 | 294.7 | 330.3 |
+| 96.6 | 23.4 | 278.5 | 283.0 | 426.1 | 442.2 |
+| 329.4 | 64.8 | 454.0 | 425.5 | 682.1 | 652.8 |
 
 Setup and hold of D against the rising clock edge. Each figure is the greatest value of its table over every D and CLK slew of the table, so it holds at any slew inside the grid.
 
 | constraint | tt (ps) | ss (ps) |
 |---|---|---|
-| setup, D rising | 629.2 | 896.8 |
-| setup, D falling | 428.4 | 651.5 |
-| hold, D rising | 129.2 | 151.5 |
+| setup, D rising | 651.5 | 919.1 |
+| setup, D falling | 406.1 | 629.2 |
+| hold, D rising | 106.9 | 129.2 |
 | hold, D falling | 285.3 | 419.1 |
 
 Minimum pulse width of CLK:
 
 | CLK slew (ps) | tt high (ps) | tt low (ps) | ss high (ps) | ss low (ps) |
 |---|---|---|---|---|
-| 18.6 | 101.7 | 137.6 | 167.5 | 227.3 |
-| 96.6 | 172.4 | 191.1 | 235.1 | 274.0 |
-| 329.4 | 383.6 | 351.1 | 437.1 | 413.5 |
+| 18.6 | 101.7 | 143.5 | 167.5 | 239.2 |
+| 96.6 | 172.4 | 196.2 | 235.1 | 285.5 |
+| 329.4 | 383.6 | 353.3 | 437.1 | 423.8 |
 
 ## Power
 
@@ -54,12 +54,12 @@ Leakage over the states that the Liberty lists:
 
 | corner | least (pW) | in state | greatest (pW) | in state |
 |---|---|---|---|---|
-| tt_1p20V_27C | 376.3 | `CLK&D&Q` | 477.6 | `!CLK&D&!Q` |
-| ss_1p08V_125C | 2022.4 | `!CLK&!D&Q` | 2969.5 | `!CLK&D&!Q` |
+| tt_1p20V_27C | 382.4 | `CLK&D&Q` | 483.7 | `!CLK&D&!Q` |
+| ss_1p08V_125C | 2023.7 | `!CLK&!D&Q` | 3006.3 | `!CLK&D&!Q` |
 
 Internal energy per Q transition from CLK, at 96.6 ps clock slew and 23.4 fF on Q. It leaves out the energy that charges the load.
 
 | corner | Q rising (fJ) | Q falling (fJ) |
 |---|---|---|
-| tt_1p20V_27C | 25.22 | 26.55 |
-| ss_1p08V_125C | 20.60 | 21.65 |
+| tt_1p20V_27C | 25.21 | 26.59 |
+| ss_1p08V_125C | 20.60 | 21.69 |
