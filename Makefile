@@ -67,8 +67,9 @@ study: layout
 	@$(STAGE) signoff extract $(CONFIG) hc_dff_basic_1 sg13g2_dfrbp_1 --to build/extracted && \
 	  $(PYTHON) -m hardcells.study
 
-# One page a cell from the Liberty files at both CI corners; the pages are committed, and
-# signoff holds them equal to the ones written under build/.
+# One page for every cell with signal pins in the Liberty files at both CI corners, found in the
+# files themselves. Tap and fill cells have supply pins only and get none. The pages are committed,
+# and signoff holds them equal to the ones written under build/.
 datasheet: .venv/installed
 	@$(STAGE) $(PYTHON) -m hardcells.views.datasheet --to build/datasheets
 

@@ -167,3 +167,207 @@ def test_falling_edge_flip_flop_fails(libraries):
     edit(libraries / "hardcells_tt_1p20V_27C.lib", 'clocked_on : "CLK";', 'clocked_on : "!CLK";')
     with pytest.raises(DatasheetError, match="not on a rising pin"):
         write(libraries)
+
+
+# C-ELEMENT
+CELEM_LEF = Path(__file__).resolve().parent / "cases" / "lef" / "hc_celem_1.lef"
+CELEM_EXPECTED = CASES / "expected" / "hc_celem_1.md"
+REMOVED_B_ARC = re.compile(r'      timing \(\) \{\n        related_pin : "B";.*?\n      \}\n', re.S)
+
+
+@pytest.fixture
+def celem(tmp_path):
+    for corner in datasheet.CORNERS:
+        shutil.copy(CASES / f"celem_{corner}.lib", tmp_path)
+    return tmp_path
+
+
+def write_celem(libraries):
+    return datasheet.write("hc_celem_1", str(libraries / "celem_{corner}.lib"), str(CELEM_LEF), libraries / "out")
+
+
+def test_c_element_page_is_the_expected_one(celem):
+    # each delay and energy table of the case is a plane, so the page figures follow from
+    # the plane at each point (tt cell_rise from A: 0.10 + slew + 2 load, in ns and pF)
+    assert write_celem(celem).read_text() == CELEM_EXPECTED.read_text()
+
+
+def test_c_element_from_the_command_line(celem):
+    assert datasheet.main(["hc_celem_1", "--liberty", str(celem / "celem_{corner}.lib"), "--lef", str(CELEM_LEF),
+                           "--to", str(celem / "out")]) == 0
+    assert (celem / "out" / "hc_celem_1.md").read_text() == CELEM_EXPECTED.read_text()
+
+
+@pytest.mark.parametrize("first, last", [("90", "300"), ("300", "90")])
+def test_c_element_leakage_extremes_first_and_last(celem, first, last):
+    edit(celem / "celem_tt_1p20V_27C.lib", "value : 150;", f"value : {first};")
+    edit(celem / "celem_tt_1p20V_27C.lib", "value : 120;", f"value : {last};")
+    least, greatest = datasheet.corner_figures(celem / "celem_tt_1p20V_27C.lib", "hc_celem_1", "tt_1p20V_27C")["leakage"]
+    assert (least[0], greatest[0]) == (pytest.approx(90.0), pytest.approx(300.0))
+    assert (least[1], greatest[1]) == (("!A&!B&!Y", "A&B&Y") if first == "90" else ("A&B&Y", "!A&!B&!Y"))
+
+
+def test_c_element_without_the_arc_from_b_fails(celem):
+    path = celem / "celem_tt_1p20V_27C.lib"
+    text, count = REMOVED_B_ARC.subn("", path.read_text())
+    assert count == 1
+    path.write_text(text)
+    with pytest.raises(LibertyError, match="0 combinational arcs from B to Y"):
+        write_celem(celem)
+    assert not (celem / "out" / "hc_celem_1.md").exists()
+
+
+TABLE = '"L L : - : L, H H : - : H, L H : - : N, H L : - : N"'
+
+
+@pytest.mark.parametrize("old, new, words", [
+    (TABLE, '"L L : L, H H : - : H, L H : - : N, H L : - : N"', "cannot read the statetable row 'L L : L'"),
+    (TABLE, '"L L : - : L, H H : - : H, L H : - : N, H L : - :"', "cannot read the statetable row"),
+    (TABLE, '""', "cannot read the statetable row ''"),
+    (TABLE, '"L L : - : L, H H : - : H, L H : - : N, H X : - : N"', "holds an edge or the present state"),
+    (TABLE, '"L L : - : L, H H : - : H, L H : - : N, H L : - : X"', "holds an edge or the present state"),
+    (TABLE, '"L L : - : L, H H : - : H, L H : - : N"', "not a C-element of A and B"),
+    (TABLE, '"L L : - : H, H H : - : L, L H : - : N, H L : - : N"', "not a C-element of A and B"),
+    (TABLE, '"L L : - : L, H H : - : H, L H : - : N, H L : - : L"', "not a C-element of A and B"),
+    (TABLE, '"L L : - : L, H H : - : H, L - : - : N, H L : - : N"', r"gives A B = \(0, 0\) twice"),
+    (TABLE, '"L L : - : L, H H : - : H, L H : - : N, H L : - : N, ', "string is never closed"),
+    ('statetable ("A B", "IQ")', 'statetable ("A C", "IQ")', "inputs A C are not the input pins A B"),
+    ('statetable ("A B", "IQ")', 'statetable ("A B B", "IQ")', "inputs A B B are not the input pins A B"),
+    ('function : "IQ";', 'function : "!IQ";', "one output pin whose function is IQ"),
+    ("timing_sense : positive_unate;\n        timing_type : combinational;\n        cell_rise (delay_2x2) {\n"
+     '          values ("0.125', "timing_sense : non_unate;\n        timing_type : combinational;\n"
+     '        cell_rise (delay_2x2) {\n          values ("0.125', "from B to Y is non_unate, not positive_unate"),
+    ('      internal_power () {\n        related_pin : "B";', '      internal_power () {\n        related_pin : "C";',
+     "one internal_power of Y from B"),
+    ('values ("0.145, 0.445", "0.88, 1.18");', 'values ("0.145, 0.445", "0.88");', "a row of values holds"),
+    ("capacitance : 0.0012;\n", "", r"pin \(B\) has no capacitance"),
+])
+def test_garbled_c_element_fails(celem, old, new, words):
+    edit(celem / "celem_tt_1p20V_27C.lib", old, new)
+    with pytest.raises((DatasheetError, LibertyError), match=words):
+        write_celem(celem)
+    assert not (celem / "out" / "hc_celem_1.md").exists()
+
+
+# STORAGE FORMS WITHOUT A PAGE
+LATCH = '    latch (IQ, IQN) {\n      enable : "A";\n      data_in : "B";\n    }\n'
+
+
+@pytest.mark.parametrize("old, new, words", [
+    (TABLE, '"R L : - : L, H H : - : H, L H : - : N, H L : - : N"', "row 'R L : - : L' holds an edge"),
+    (TABLE, '"~F L : - : L, H H : - : H, L H : - : N, H L : - : N"', "row '~F L : - : L' holds an edge"),
+    (TABLE, '"L L : - : L, H H : - : H, L H : L : L, L H : H : H, H L : - : N"', "row 'L H : L : L' holds"),
+    ('statetable ("A B", "IQ")', 'statetable ("A B", "IQ IQN")', "statetable on other than one node"),
+    ('statetable ("A B", "IQ")', 'statetable ("A", "IQ")', "a statetable on 1 input"),
+    ('    statetable ("A B", "IQ") {\n      table : ' + TABLE + ';\n    }\n', LATCH,
+     "in a latch group, for which no datasheet is written"),
+    ('    statetable ("A B", "IQ") {\n', LATCH + '    statetable ("A B", "IQ") {\n',
+     "2 ff, latch and statetable groups"),
+    ('    statetable ("A B", "IQ") {\n      table : ' + TABLE + ';\n    }\n', "", "0 ff, latch and statetable groups"),
+])
+def test_other_c_element_storage_fails(celem, old, new, words):
+    edit(celem / "celem_tt_1p20V_27C.lib", old, new)
+    with pytest.raises(DatasheetError, match=words):
+        write_celem(celem)
+    assert not (celem / "out" / "hc_celem_1.md").exists()
+
+
+def test_one_input_statetable_fails(celem):
+    path = celem / "celem_tt_1p20V_27C.lib"
+    text = REMOVED_B_ARC.sub("", path.read_text())
+    text = re.sub(r"    pin \(B\) \{\n.*?\n    \}\n", "", text, flags=re.S)
+    text = re.sub(r'      internal_power \(\) \{\n        related_pin : "B";.*?\n      \}\n', "", text, flags=re.S)
+    path.write_text(text.replace(TABLE, '"L : - : L, H : - : H"').replace('statetable ("A B", "IQ")', 'statetable ("A", "IQ")'))
+    with pytest.raises(DatasheetError, match="a statetable on 1 input, and a C-element has two or more"):
+        write_celem(celem)
+
+
+@pytest.mark.parametrize("new, words", [
+    ('clocked_on : "CLK";\n      clear : "!D";', "ff group with clear"),
+    ('clocked_on : "CLK";\n      preset : "!D";', "ff group with preset"),
+    ('clocked_on : "CLK";\n      clear : "!D";\n      preset : "D";\n      clear_preset_var1 : L;', "ff group with clear"),
+])
+def test_flip_flop_with_clear_or_preset_fails(libraries, new, words):
+    edit(libraries / "hardcells_tt_1p20V_27C.lib", 'clocked_on : "CLK";', new)
+    with pytest.raises(DatasheetError, match=words):
+        write(libraries)
+    assert not (libraries / "out" / "hc_dff_basic_1.md").exists()
+
+
+def test_corners_with_different_functions_fail(celem):
+    edit(celem / "celem_ss_1p08V_125C.lib", 'statetable ("A B", "IQ")', 'statetable ("A B", "IQ2")')
+    edit(celem / "celem_ss_1p08V_125C.lib", 'function : "IQ";', 'function : "IQ2";')
+    with pytest.raises(DatasheetError, match="give the cell different functions"):
+        write_celem(celem)
+
+
+def test_pin_that_differs_between_corners_fails(celem):
+    edit(celem / "celem_ss_1p08V_125C.lib", "capacitance : 0.0011;", "capacitance : 0.0011;\n      clock : true;")
+    with pytest.raises(DatasheetError, match="pin B differs between the Liberty files"):
+        write_celem(celem)
+
+
+# EVERY CELL WITH SIGNAL PINS
+PHYSICAL = ("  cell (hc_tap_dh) {\n    area : 7.2576;\n    pg_pin (VDD) {\n      pg_type : primary_power;\n"
+            "    }\n  }\n  cell (hc_fill_dh) {\n    area : 3.6288;\n    is_filler_cell : true;\n  }\n")
+CELEM_CELL = re.compile(r"  cell \(hc_celem_1\) \{\n.*\n  \}\n", re.S)
+
+
+@pytest.fixture
+def library(tmp_path):
+    """Both corners with tap, fill, the flip-flop and the C-element, and the two LEFs under the cell's name."""
+    for corner in datasheet.CORNERS:
+        text = (CASES / f"hardcells_{corner}.lib").read_text()
+        celem_cell = CELEM_CELL.search((CASES / f"celem_{corner}.lib").read_text())[0]
+        # the flip-flop case gives leakage in nW and the C-element case in pW
+        celem_cell = re.sub(r"value : (\d+);", lambda match: f"value : {int(match[1]) / 1000:g};", celem_cell)
+        templates = re.findall(r"  (?:lu_table|power_lut)_template \((?:delay_2x2|energy_2x2|energy_2)\) \{\n.*?\n  \}\n",
+                               (CASES / f"celem_{corner}.lib").read_text(), re.S)
+        assert len(templates) == 3
+        text = text.replace("  cell (hc_dff_basic_1) {", "".join(templates) + PHYSICAL + "  cell (hc_dff_basic_1) {")
+        (tmp_path / f"hardcells_{corner}.lib").write_text(text[:text.rindex("}")] + celem_cell + "}\n")
+    (tmp_path / "lef").mkdir()
+    shutil.copy(LEF, tmp_path / "lef")
+    shutil.copy(CELEM_LEF, tmp_path / "lef")
+    return tmp_path
+
+
+def make_datasheet(library):
+    return datasheet.main(["--liberty", str(library / "hardcells_{corner}.lib"), "--lef", str(library / "lef" / "{cell}.lef"),
+                           "--to", str(library / "out")])
+
+
+def test_every_cell_with_signal_pins_gets_a_page(library):
+    assert datasheet.logic_cells(library / "hardcells_tt_1p20V_27C.lib") == ["hc_dff_basic_1", "hc_celem_1"]
+    assert make_datasheet(library) == 0
+    assert sorted(path.name for path in (library / "out").iterdir()) == ["hc_celem_1.md", "hc_dff_basic_1.md"]
+    assert (library / "out" / "hc_celem_1.md").read_text() == CELEM_EXPECTED.read_text()
+    assert (library / "out" / "hc_dff_basic_1.md").read_text() == write(
+        shutil.copytree(CASES, library / "dff", ignore=lambda *_: ["expected"])).read_text()
+
+
+def test_one_signal_pin_is_enough_for_a_page(library, capsys):
+    for corner in datasheet.CORNERS:
+        edit(library / f"hardcells_{corner}.lib", "    is_filler_cell : true;\n",
+             "    is_filler_cell : true;\n    pin (A) {\n      direction : input;\n    }\n")
+    assert datasheet.logic_cells(library / "hardcells_tt_1p20V_27C.lib") == ["hc_fill_dh", "hc_dff_basic_1", "hc_celem_1"]
+    assert make_datasheet(library) == 1
+    assert "cell hc_fill_dh has 0 ff, latch and statetable groups" in capsys.readouterr().err
+    assert not (library / "out").exists()
+
+
+def test_corners_with_different_cells_fail(library, capsys):
+    path = library / "hardcells_ss_1p08V_125C.lib"
+    path.write_text(CELEM_CELL.sub("", path.read_text()))
+    assert make_datasheet(library) == 1
+    assert "different cells with signal pins" in capsys.readouterr().err
+    assert not (library / "out").exists()
+
+
+def test_library_without_logic_cells_fails(tmp_path, capsys):
+    for corner in datasheet.CORNERS:
+        text = (CASES / f"hardcells_{corner}.lib").read_text()
+        cut = text.index("  cell (hc_dff_basic_1) {")
+        (tmp_path / f"hardcells_{corner}.lib").write_text(text[:cut] + PHYSICAL + "}\n")
+    assert datasheet.main(["--liberty", str(tmp_path / "hardcells_{corner}.lib"), "--to", str(tmp_path / "out")]) == 1
+    assert "hold no cell with signal pins" in capsys.readouterr().err

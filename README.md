@@ -22,7 +22,7 @@ What is still to come stands in `signoff/pending`, one row each.
     make lib        # Liberty at both CI corners from our own ngspice runs, into build/lib
     make pictures   # build/doc/CELL.png of every library cell, drawn with klayout
     make study      # the table of doc/study.md, from the last signoff run
-    make datasheet  # build/datasheets/CELL.md, from the committed Liberty at both CI corners
+    make datasheet  # build/datasheets/CELL.md of every cell with signal pins, from the committed Liberty
 
 `make` sets up `.venv` from `pyproject.toml`. GDS, LEF, Liberty, Verilog, datasheets and
 the layout pictures are written under `build/`. The LEF in `lef/`, the Liberty in `lib/`,
