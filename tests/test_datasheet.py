@@ -371,3 +371,10 @@ def test_library_without_logic_cells_fails(tmp_path, capsys):
         (tmp_path / f"hardcells_{corner}.lib").write_text(text[:cut] + PHYSICAL + "}\n")
     assert datasheet.main(["--liberty", str(tmp_path / "hardcells_{corner}.lib"), "--to", str(tmp_path / "out")]) == 1
     assert "hold no cell with signal pins" in capsys.readouterr().err
+
+
+def test_a_failing_cell_leaves_no_page_of_the_others(library, capsys):
+    edit(library / "hardcells_tt_1p20V_27C.lib", "L L : - : L", "L L : - : H")
+    assert make_datasheet(library) == 1
+    assert "not a C-element of A and B" in capsys.readouterr().err
+    assert not (library / "out").exists()
