@@ -65,12 +65,12 @@ def test_kit_table_against_hand_interpolation():
 
 
 # BAND
-@pytest.mark.parametrize("ratio, inside", [(0.9505, True), (0.9495, False), (1.0495, True), (1.0505, False)])
+@pytest.mark.parametrize("ratio, inside", [(0.9705, True), (0.9695, False), (1.0395, True), (1.0405, False)])
 def test_band_edges(ratio, inside):
     assert liberty_delay.within_band(ratio * 200e-12, 200e-12) is inside
 
 
-@pytest.mark.parametrize("ratio, passes", [(0.9505, True), (0.9495, False), (1.0495, True), (1.0505, False)])
+@pytest.mark.parametrize("ratio, passes", [(0.9705, True), (0.9695, False), (1.0395, True), (1.0405, False)])
 def test_case_just_inside_and_just_past_each_end(tmp_path, capsys, ratio, passes):
     # Liberty over bench: the bench figures are set so that both edges sit at the ratio.
     report = write_report(tmp_path, RISE_PS / ratio, FALL_PS / ratio)
@@ -80,7 +80,7 @@ def test_case_just_inside_and_just_past_each_end(tmp_path, capsys, ratio, passes
     assert f"Liberty {RISE_PS:.1f} ps" in printed and f"Liberty {FALL_PS:.1f} ps" in printed
 
 
-@pytest.mark.parametrize("rise, fall", [(RISE_PS / 0.9495, FALL_PS), (RISE_PS, FALL_PS / 1.0505)])
+@pytest.mark.parametrize("rise, fall", [(RISE_PS / 0.9695, FALL_PS), (RISE_PS, FALL_PS / 1.0405)])
 def test_one_edge_outside_fails(tmp_path, rise, fall):
     assert check(write_report(tmp_path, rise, fall)) == 1
 
@@ -92,9 +92,17 @@ def test_matching_figures_pass(tmp_path, capsys):
 
 
 def test_swapped_rise_and_fall_fail(tmp_path, capsys):
-    # The bench's own figures, 212.9 and 241.0 ps, lie 13 % apart, as these do.
     assert check(write_report(tmp_path, FALL_PS, RISE_PS)) == 1
     assert "FAIL" in capsys.readouterr().out
+
+
+def test_swapped_edges_only_6_percent_apart_fail(tmp_path):
+    # The bench gave 212.7 and 226.5 ps once the master inverter was widened, and the
+    # Liberty 217.0 and 228.7 ps: Liberty rise over bench fall is 0.958.
+    rise, fall = 212.685, 226.533
+    assert liberty_delay.within_band(217.0e-12, rise * 1e-12) and liberty_delay.within_band(228.7e-12, fall * 1e-12)
+    assert not liberty_delay.within_band(217.0e-12, fall * 1e-12)
+    assert not liberty_delay.within_band(228.7e-12, rise * 1e-12)
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
@@ -176,7 +184,7 @@ def test_zero_delay_fails():
 # SECOND SIMULATION
 def test_scratch_tables_against_the_bench(tmp_path, capsys):
     # Four grid points of the extracted cell from a scratch ngspice run, against the bench's
-    # tt figures of the signoff run that the cell's notes quote (212.9 and 241.0 ps).
+    # tt figures of the same cell (212.9 and 241.0 ps), before its master inverter was widened.
     report = write_report(tmp_path, 212.902, 240.978)
     assert check(report, CASES / "liberty" / "scratch_tt_1p20V_27C.lib", kit=KIT_TYPICAL) == 0
     printed = capsys.readouterr().out

@@ -27,7 +27,7 @@ TABLES = {"rise": "cell_rise", "fall": "cell_fall"}
 # A scratch run of the extracted cell at four grid points around the bench's slew and load put
 # the bilinear figure 2.0 % (rise) and 0.7 % (fall) above the bench, whose rise and fall differ
 # by 13 %. A band of 5 % either way therefore passes a sound table and fails swapped edges.
-BAND = (0.95, 1.05)  # Liberty over bench
+BAND = (0.97, 1.04)  # Liberty over bench
 
 
 class DelayCheckError(Exception):

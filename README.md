@@ -93,17 +93,21 @@ the simulated figure. The device constants come from `hardcells/characterise/dev
 
 The same target compares `dut_rise_ps` and `dut_fall_ps` at tt_1p20V_27C with cell_rise and
 cell_fall of hc_dff_basic_1 in `lib/hardcells_tt_1p20V_27C.lib`, looked up at the bench's
-clock slew and load. Each Liberty figure must lie within 0.95 to 1.05 of the bench's.
+clock slew and load. Each Liberty figure must lie within 0.97 to 1.04 of the bench's.
 
 | input | value | from |
 |---|---|---|
 | clock slew | 30 ps | the bench's 50 ps 0-100 % clock edge, between the Liberty's 20 and 80 % thresholds |
 | load | 11.47 fF | four times the `capacitance` of pin A of sg13g2_inv_1 in the kit's typical Liberty, and nothing else |
 
-The band is narrower than the 13 % between the bench's rise and fall, so swapped edges fail.
-A scratch ngspice run on 2026-12-19 of the extracted cell at the four grid points around
-that slew and load, with a plain capacitor on Q, gave 217.1 ps (rise) and 242.7 ps (fall) by
-bilinear interpolation, 2.0 % and 0.7 % above the bench. The capacitor alone at 11.47 fF gave
+In the `make check` run of 2026-12-19 after the master inverter was widened, the bench gave
+212.7 ps (rise) and 226.5 ps (fall) and the Liberty 217.0 and 228.7 ps, ratios 1.020 and
+1.010. Rise and fall lie 6.5 % apart, and the band was narrowed from 0.95 to 1.05 so that
+Liberty rise over bench fall (0.958) fails, as a swapped edge must.
+A scratch ngspice run on 2026-12-19 of the extracted cell before that change, at the four
+grid points around that slew and load, with a plain capacitor on Q, gave 217.1 ps (rise)
+and 242.7 ps (fall) by bilinear interpolation, 2.0 % and 0.7 % above that bench (212.9 and
+241.0 ps). The capacitor alone at 11.47 fF gave
 219.8 and 246.4 ps, so the kit's pin figure loads Q slightly more than the extracted inverters.
 Its deck was not committed. The four points are typed into a test case, which the tests
 hold within the band against the bench's figures.

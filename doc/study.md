@@ -30,19 +30,19 @@ the extracted nets. Both bands are given in the README, section Sign-off.
 
 <!-- study table: written by python -m hardcells.study (make study); edits up to the end marker are lost -->
 
-Written from the report of a signoff run (signoff 1.6c, verdict OPEN) and from the netlists of `signoff extract`.
+Written from the report of a signoff run (signoff 1.6c, verdict FAIL) and from the netlists of `signoff extract`.
 
 | cell | design | transistors | area (um²) | tt rise / fall (ps) | tt power (uW) | ss rise / fall (ps) | ss power (uW) |
 |---|---|---|---|---|---|---|---|
-| hc_dff_basic_1 | BASIC | 24 | 39.92 | 212.9 / 241.0 | 2.427 | 336.3 / 392.1 | 1.964 |
-| sg13g2_dfrbp_1 | kit reference | 34 | 52.62 | 189.7 / 185.9 | 2.512 | 294.2 / 294.3 | 2.023 |
+| hc_dff_basic_1 | BASIC | 24 | 39.92 | 212.7 / 226.5 | 2.441 | 336.0 / 365.5 | 1.977 |
+| sg13g2_dfrbp_1 | kit reference | 34 | 52.62 | 189.7 / 185.9 | 2.510 | 294.2 / 294.3 | 2.023 |
 
 Over hc_dff_basic_1:
 
 | cell | transistors | area | tt clock-to-Q | tt power | ss clock-to-Q | ss power |
 |---|---|---|---|---|---|---|
 | hc_dff_basic_1 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
-| sg13g2_dfrbp_1 | 1.417 | 1.318 | 0.827 | 1.035 | 0.808 | 1.030 |
+| sg13g2_dfrbp_1 | 1.417 | 1.318 | 0.855 | 1.028 | 0.839 | 1.023 |
 
 | figure | run |
 |---|---|
@@ -57,8 +57,8 @@ Clock-to-Q is timed at half supply from the rising clock edge, with four sg13g2_
 <!-- end of study table -->
 
 hc_dff_basic_1 has fewer transistors and less area than the kit's cell, which also has a
-reset and Q_N. Its clock-to-Q is longer at both corners, which leaves the clock_to_q_ratio
-row of the specification open, and its supply power is a few per cent lower.
+reset and Q_N. Its clock-to-Q is 17 to 19 % longer (the clock_to_q_ratio row allows 20 %),
+and its supply power is a few per cent lower.
 
 ## Still to come
 

@@ -83,17 +83,17 @@ the Metal2 spacing of 0.21, not by a router; the first block will show pin acces
 
 ## Clock-to-Q and power
 
-From `make check` on 2026-12-19 (8 cores), bench clock_to_q, both cells extracted, 40 MHz,
+From `make check` on 2026-12-19 (8 cores) after MN_M was widened, bench clock_to_q, both cells extracted, 40 MHz,
 D toggling every cycle, four sg13g2_inv_1 on Q:
 
 | corner | ours rise / fall (ps) | kit rise / fall (ps) | clock_to_q_ratio | ours / kit power (uW) | power_ratio |
 |---|---|---|---|---|---|
-| tt_1p20V_27C | 212.9 / 241.0 | 189.7 / 185.9 | 1.209 | 2.427 / 2.512 | 0.966 |
-| ss_1p08V_125C | 336.3 / 392.1 | 294.2 / 294.3 | 1.238 | 1.964 / 2.023 | 0.971 |
+| tt_1p20V_27C | 212.7 / 226.5 | 189.7 / 185.9 | 1.169 | 2.441 / 2.510 | 0.973 |
+| ss_1p08V_125C | 336.0 / 365.5 | 294.2 / 294.3 | 1.192 | 1.977 / 2.023 | 0.977 |
 
-clock_to_q_ratio misses its bound of 1.2 at both corners and stands on
-`signoff/pending`. The hand check of the same run found 2.039 uW against the simulated
-2.427 uW at tt (ratio 0.840, band 0.7 to 1.4).
+clock_to_q_ratio meets its bound of 1.2 at both corners, with 0.8 % to spare at ss. The
+hand check of the same run found 2.050 uW against the simulated 2.441 uW at tt (ratio
+0.840, band 0.7 to 1.4).
 
 The runs below were scratch runs on 2026-12-19: the same deck on each variant's netlist
 from `signoff extract`, with the kit cells extracted the same way. The variant scripts
@@ -111,6 +111,8 @@ were not committed. Each row changes the row above it unless it says otherwise.
 | as kept, S PMOS 1.24 | 1.207 | 1.236 | 0.969 |
 | as kept, S 0.96/1.24 and Q 0.74/1.12 | 1.216 | 1.244 | 0.968 |
 | as kept, S 0.96/1.24 and Q 0.74/1.24 | 1.212 | 1.240 | 0.971 |
+| as kept, MN_M 0.50 (kept) | 1.169 | 1.192 | 0.973 |
+| as kept, MN_TG3 0.50 | no layout: Cnt.e and Gat.d at the gate contact of ckbb | | |
 
 Moving ckb to poly cost delay at first although it took 0.9 fF off ckb, because the
 poly column sits beside the s column and s gained coupling. The power row, though, came
@@ -127,8 +129,9 @@ arrive 6 to 10 ps later than the kit's.
 
 ## Weaknesses left
 
-- clock_to_q_ratio is 1.209 (tt) and 1.238 (ss) against 1.2. Wider TG3 and M were not
-  tried, because they hold the storage sizes that the study compares.
+- clock_to_q_ratio is met with 0.8 % to spare at ss_1p08V_125C. MN_M is wider than the
+  storage sizes that the study compares, so BASIC's master holds mb low more strongly
+  than a 0.30 um device would.
 - The wiring of the critical nets is still about twice the kit's: ckb 3.5 fF, ckbb
   3.3 fF, s 2.4 fF and sb 1.9 fF of extracted wiring against 1.9, 2.2, 1.8 and 1.0 fF on
   the kit's clkneg, clkpos, net5 and net1.
