@@ -8,12 +8,12 @@ STAGE = start=$$(date +%s); trap 'echo "stage $@: $$(( $$(date +%s) - start )) s
 CORNERS := tt_1p20V_27C ss_1p08V_125C
 LOGIC_CELLS := hc_dff_basic_1
 
-.PHONY: all check test layout views extract lib verilog signoff handcheck pictures study datasheet refresh trials clean
+.PHONY: all check test keeper layout views extract lib verilog signoff handcheck pictures study datasheet refresh trials clean
 
 all: pictures signoff
 
 # The hand check reads the signoff run, so it runs after all, and the verdict is printed again last.
-check: test all
+check: test keeper all
 	@$(MAKE) --no-print-directory handcheck
 	@echo "signed off by this run: $$(tail -n 1 build/signoff.txt)"
 
@@ -25,6 +25,10 @@ check: test all
 
 test: .venv/installed
 	@$(STAGE) $(PYTHON) -m pytest -q
+
+# The keeper of hc_celem_1 against its stack in the schematic, at seven corners.
+keeper: .venv/installed
+	@$(STAGE) $(PYTHON) -m hardcells.keeper --to build/keeper
 
 layout: .venv/installed
 	@$(STAGE) $(PYTHON) -m hardcells.build gds build/gds

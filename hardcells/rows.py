@@ -83,6 +83,7 @@ class Gate:
     wp: float = 0.70
     names: tuple = ()       # schematic instance names of the NMOS and PMOS
     space: float = 0.0
+    length: float = GATE_L  # drawn length of both devices
 
 
 @dataclass
@@ -135,6 +136,16 @@ def track_y(row, index):
     return _y(row, round(TRACK0 + index * TRACK_PITCH, 3))
 
 
+def overhang(gate):
+    """How far a long gate reaches past a gate of the least length on each side."""
+    return (gate.length - GATE_L) / 2
+
+
+def slot_to_gate(slot, gate):
+    """Centre distance of a slot and the gate beside it."""
+    return max(SLOT_GATE if slot.supply() else SIGNAL_GATE, SLOT_GATE + overhang(gate))
+
+
 def place(spec):
     """x of every slot and gate of a row, and the row's right edge."""
     xs = []
@@ -155,8 +166,10 @@ def place(spec):
         elif isinstance(item, type(xs[-1][1])):
             raise RowError(f"row {spec.row}: two {type(item).__name__.lower()}s in a row")
         else:
-            slot = item if isinstance(item, Slot) else xs[-1][1]
-            x += (SLOT_GATE if slot.supply() else SIGNAL_GATE) + item.space
+            slot, gate = (item, xs[-1][1]) if isinstance(item, Slot) else (xs[-1][1], item)
+            x += slot_to_gate(slot, gate) + item.space
+        if isinstance(item, Gate):
+            _check_length(spec, item)
         if getattr(item, "at", None) is not None:
             if item.at < x - 1e-9:
                 raise RowError(f"row {spec.row}: slot wanted at {item.at} cannot come before {x:.3f}")
@@ -166,6 +179,14 @@ def place(spec):
     _check_pitch(spec, xs)
     right = xs[-1][0] + CONT / 2 + ACT_CONT + EDGE_ACT
     return xs, right
+
+
+def _check_length(spec, gate):
+    # Half a length must land on the 0.005 grid, so the length is kept to whole 0.01 um.
+    steps = gate.length / (2 * t.GRID)
+    if gate.length < GATE_L - 1e-9 or abs(steps - round(steps)) > 1e-6:
+        raise RowError(f"row {spec.row}: gate {'/'.join(gate.names) or gate.n or gate.p} has length "
+                       f"{gate.length}, under the {GATE_L} of Gat.a or off the {2 * t.GRID} grid")
 
 
 def _check_pitch(spec, xs):
@@ -179,7 +200,8 @@ def _check_pitch(spec, xs):
         if isinstance(a, Slot) and isinstance(b, Slot):
             least, rule = BREAK, "Act.b between the two diffusions"
         else:
-            least, rule = SLOT_GATE, "Cnt.f from the diffusion contact to the gate"
+            gate = a if isinstance(a, Gate) else b
+            least, rule = round(SLOT_GATE + overhang(gate), 3), "Cnt.f from the diffusion contact to the gate"
         if gap < least - 1e-9:
             raise RowError(f"row {spec.row}: {type(a).__name__.lower()} at {xa:.3f} and "
                            f"{type(b).__name__.lower()} at {xb:.3f} are {gap:.3f} apart, under the {least} of {rule}")
@@ -212,6 +234,7 @@ class RowBuilder:
         self.m2 = []
         self.pads = {}            # (index, kind) -> y of the contact nearest the channel
         self.columns = {}         # net -> (index, kind) of the slot contact its Metal2 column lands on
+        self.bare = self._bare_nets()
         self.segments = {}
         self.problems = []
         for index, (x, item) in enumerate(self.xs):
@@ -221,6 +244,27 @@ class RowBuilder:
                 net = getattr(item, kind)
                 if net not in SUPPLIES and abs(spec.rise.get(net, -1) - x) < 1e-6:
                     self.columns.setdefault(net, (index, kind))
+
+    def _bare_nets(self):
+        """Nets found once in the row, in a slot between two gates of their kind, and nowhere
+        in the row's tracks, pins or columns: the inner node of a series pair, left as shared
+        diffusion with neither contact nor track."""
+        places = {}
+        for index, (x, item) in enumerate(self.xs):
+            for kind in ("n", "p"):
+                net = getattr(item, kind)
+                if net not in SUPPLIES:
+                    places.setdefault(net, []).append((index, kind))
+        named = set(self.spec.tracks) | set(self.spec.pins) | set(self.spec.rise) | set(self.spec.poly)
+        bare = set()
+        for net, found in places.items():
+            if len(found) != 1 or net in named:
+                continue
+            index, kind = found[0]
+            if isinstance(self.xs[index][1], Slot) and all(
+                    self._side_span(index, kind, step) for step in (-1, 1)):
+                bare.add(net)
+        return bare
 
     # DEVICES
 
@@ -258,7 +302,7 @@ class RowBuilder:
                     if getattr(item, kind) is None:
                         continue
                     y0, y1 = self._device_span(kind, width)
-                    reach = GATE_L / 2 + ACT_EXT
+                    reach = item.length / 2 + ACT_EXT
                     x0 = min(self.xs[index - 1][0], x - reach)
                     x1 = max(self.xs[index + 1][0], x + reach)
                     self.cell.box("Activ", x0, y0, x1, y1)
@@ -273,6 +317,8 @@ class RowBuilder:
                 for span, x0, x1 in ((left, x - edge, x), (right, x, x + edge)):
                     span = span or left or right
                     self.cell.box("Activ", x0, span[0], x1, span[1])
+                if net in self.bare:
+                    continue
                 y0, y1 = self._slot_span(index, kind)
                 centres = self._contacts(x, kind, y0, y1, net)
                 near = centres[-1] if self._toward_channel(kind) > 0 else centres[0]
@@ -323,7 +369,7 @@ class RowBuilder:
             margin = CONT_END if isinstance(item, Gate) else VIA_END
             for kind in ("n", "p"):
                 net = getattr(item, kind)
-                if net is None or net in ("VSS", "VDD"):
+                if net is None or net in ("VSS", "VDD") or net in self.bare:
                     continue
                 ends.setdefault(net, []).append((x - margin, x + margin))
         for net in self.spec.pins:
@@ -396,7 +442,7 @@ class RowBuilder:
             return
         for kind in ("n", "p"):
             net = getattr(item, kind)
-            if net is None or net in ("VSS", "VDD"):
+            if net is None or net in ("VSS", "VDD") or net in self.bare:
                 continue
             self._join(x, self.pads[(index, kind)], self._track(net), net)
 
@@ -475,7 +521,7 @@ class RowBuilder:
     # GATES
 
     def _gate(self, x, gate):
-        half = GATE_L / 2
+        half = gate.length / 2
         spans = {"n": self._device_span("n", gate.wn) if gate.n else None,
                  "p": self._device_span("p", gate.wp) if gate.p else None}
 

@@ -202,3 +202,92 @@ def test_poly_column_through_a_plain_break_fails_with_the_rule():
     lower, upper = poly_rows(0.0)
     with pytest.raises(RowError, match="Gat.d"):
         build(lower, upper, sites=6)
+
+
+# GATE LENGTH
+
+def test_gate_of_the_least_length_keeps_the_old_pitch():
+    assert rows.slot_to_gate(Slot("y", "y"), Gate("a", "a")) == rows.SIGNAL_GATE
+    assert rows.slot_to_gate(Slot("VSS", "VDD"), Gate("a", "a")) == rows.SLOT_GATE
+
+
+def test_long_gate_moves_its_neighbours_by_its_overhang():
+    row = Row(row=0, items=[Slot("VSS", "VDD"), Gate("a", "a", length=0.93), Slot("y", "y")], tracks={})
+    xs, _ = place(row)
+    assert xs[1][0] - xs[0][0] == pytest.approx(rows.SLOT_GATE + 0.4)
+    assert xs[2][0] - xs[1][0] == pytest.approx(rows.SLOT_GATE + 0.4)
+
+
+def test_gate_a_little_longer_stays_at_the_signal_pitch():
+    row = Row(row=0, items=[Slot("VSS", "VDD"), Gate("a", "a", length=0.23), Slot("y", "y")], tracks={})
+    xs, _ = place(row)
+    assert xs[1][0] - xs[0][0] == pytest.approx(rows.SLOT_GATE + 0.05)
+    assert xs[2][0] - xs[1][0] == pytest.approx(rows.SIGNAL_GATE)
+
+
+@pytest.mark.parametrize("short, passes", [(0.0, True), (0.005, False)])
+def test_long_gate_at_the_contact_rule_and_just_inside(short, passes):
+    space = -short      # a long gate already stands at the least distance beside a signal slot
+    row = Row(row=0, items=[Slot("VSS", "VDD"), Gate("a", "a", length=0.53), Slot("y", "y", space=space)],
+              tracks={})
+    if passes:
+        place(row)
+    else:
+        with pytest.raises(RowError, match=r"under the 0\.455 of Cnt\.f"):
+            place(row)
+
+
+@pytest.mark.parametrize("length, passes", [(0.13, True), (0.14, True), (0.12, False), (0.135, False)])
+def test_gate_length_under_the_least_or_off_grid_fails(length, passes):
+    row = Row(row=0, items=[Slot("VSS", "VDD"), Gate("a", "a", length=length, names=("MN", "MP")), Slot("y", "y")],
+              tracks={})
+    if passes:
+        place(row)
+    else:
+        with pytest.raises(RowError, match="gate MN/MP has length"):
+            place(row)
+
+
+def test_long_gate_is_drawn_at_its_length():
+    lower = Row(row=0, items=[Slot("VSS", "VDD"), Gate("a", "a", length=0.93), Slot("y", "y")],
+                tracks={"a": 1, "y": 2})
+    cell = build(lower, inverter(1, {"a": 1, "y": 2}))
+    x = place(lower)[0][1][0]
+    cell.merge()
+    channel = cell.region("GatPoly") & cell.region("Activ")
+    widths = sorted(round(box.bbox().width() / 1000, 3) for box in channel.each()
+                    if box.bbox().left <= x * 1000 <= box.bbox().right)
+    assert widths == [0.93, 0.93]
+
+
+# BARE SERIES NODES
+
+def stack(row, **tracks):
+    return Row(row=row, items=[Slot("y", "y"), Gate("a", "a"), Slot("ns", "ps", space=-0.135),
+                               Gate("b", "b", space=-0.135), Slot("VSS", "VDD")],
+               tracks={"y": 0, "a": 1, "b": 2, **tracks})
+
+
+def contacts_at(cell, x):
+    return [box for box in cell.region("Cont").each() if box.bbox().left <= x * 1000 <= box.bbox().right
+            and t.NMOS_DIFF[0] * 1000 <= box.bbox().bottom and box.bbox().top <= t.PMOS_DIFF[1] * 1000]
+
+
+def test_inner_node_of_a_stack_is_bare_diffusion():
+    lower = stack(0)
+    cell = build(lower, inverter(1, {"a": 1, "y": 2}))
+    x = place(lower)[0][2][0]
+    assert contacts_at(cell, x) == []
+    assert RowBuilder(Cell("probe", 4 * t.SITE_WIDTH), lower).bare == {"ns", "ps"}
+
+
+def test_inner_node_given_a_track_keeps_its_contacts():
+    lower = stack(0, ns=3, ps=3)
+    builder = RowBuilder(Cell("probe", 4 * t.SITE_WIDTH), lower)
+    assert builder.bare == set()
+
+
+def test_lone_net_at_the_row_end_still_needs_a_track():
+    lower = Row(row=0, items=[Slot("VSS", "VDD"), Gate("a", "a"), Slot("y", "z")], tracks={"a": 1})
+    with pytest.raises(RowError, match="net y has no track"):
+        build(lower, inverter(1, {"a": 1}))

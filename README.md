@@ -11,18 +11,20 @@ for the kit's 1.2 V devices `sg13_lv_nmos` and `sg13_lv_pmos`.
 | hc_tap_dh | well and substrate ties, row ends | layout, LEF, Liberty, Verilog |
 | hc_fill_dh | filler, one site | layout, LEF, Liberty, Verilog |
 | hc_dff_basic_1 | positive-edge D flip-flop, transmission-gate master and slave, the study's reference | layout, schematic, LEF, Liberty, Verilog with specify, datasheet |
+| hc_celem_1 | two-input C-element with a weak keeper, Y follows A and B when they agree | layout, schematic, LEF |
 
 What is still to come stands in `signoff/pending`, one row each.
 
 ## Building
 
     make            # builds every cell and view, runs signoff run, prints what it signed off
-    make check      # unit tests, then make
+    make check      # unit tests and make keeper, then make
 
     make lib        # Liberty at both CI corners from our own ngspice runs, into build/lib
     make pictures   # build/doc/CELL.png of every library cell, drawn with klayout
     make study      # the table of doc/study.md, from the last signoff run
     make datasheet  # build/datasheets/CELL.md, from the committed Liberty at both CI corners
+    make keeper     # the keeper margin of hc_celem_1 in the schematic, at seven corners
 
 `make` sets up `.venv` from `pyproject.toml`. GDS, LEF, Liberty, Verilog, datasheets and
 the layout pictures are written under `build/`. The LEF in `lef/`, the Liberty in `lib/`,

@@ -1,7 +1,8 @@
 # How each cell is drawn
 
-Three generators were tried for every cell, in this order, on a canvas of our row
-template (half-row height 3.78, placement grid 0.48, rails 0.44, well edge 1.75):
+Three generators were tried for the tap, the fill and hc_dff_basic_1, in this order, on a
+canvas of our row template (half-row height 3.78, placement grid 0.48, rails 0.44, well
+edge 1.75):
 
 1. c4m-flexcell's factory, its row mirrored to double height, with our own tie and rail
    handling;
@@ -21,6 +22,7 @@ are not in the repository. The rule counts below come from that run.
 | hc_fill_dh | klayout.db | pSD.b (4) | clean, the same layout shape for shape |
 | hc_tap_dh | klayout.db | clean only with our rails and ties, and then its tie columns have no contacts | clean, the same layout shape for shape |
 | hc_dff_basic_1 | klayout.db row engine | no cell within our bands | transistors only, no wiring |
+| hc_celem_1 | klayout.db row engine | not tried | not tried |
 
 ## hc_fill_dh
 
@@ -82,3 +84,21 @@ the engine made that possible, and every later cell has them:
 
 `cells/hc_dff_basic_1/notes.md` describes the placement, the wiring and the delay
 figures of each step.
+
+## hc_celem_1
+
+The C-element was drawn by the row engine from the start. Generators 1 and 2 were not
+tried for it, because neither gave a wired hc_dff_basic_1. It passed `signoff run --only
+drc,lvs,pex,lef,abutment,original` at 7 sites, where the upper row's long keeper gate
+sets the width.
+
+Two changes to the engine came with it, and neither moves a shape of the earlier cells
+(`make layout` gave hc_dff_basic_1 byte for byte as before):
+
+- a gate may be longer than 0.13 um, and its neighbours then stand off by half the extra
+  length, which the keeper needs;
+- a net found once in a row, in a slot between two gates of its kind, is bare diffusion
+  with neither contact nor track, as the inner node of a series pair.
+
+`cells/hc_celem_1/notes.md` gives the circuit, the keeper margin at each corner and the
+placement.

@@ -93,6 +93,11 @@ an NMOS contact is centred no higher than y = 0.63 and a PMOS contact no lower t
 the channel still clears the first and last track. A wide device therefore has fewer
 contacts than its width would hold.
 
+A gate longer than 0.13 um keeps the same distance from its neighbours' contacts, so they
+stand off by half the extra length on each side. The inner node of a series pair, a net
+found in no other slot, gate, pin or column of its row, is left as bare diffusion with no
+contact and no track.
+
 Gates reach their tracks in poly. A diffusion contact reaches its track in Metal1 where
 no other net's track lies in the way, and otherwise through Via1 and a short Metal2
 riser. A net that lives in both rows crosses the VDD rail in one of two ways:
