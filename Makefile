@@ -6,7 +6,7 @@ CONFIG := signoff/hardcells.toml
 STAGE = start=$$(date +%s); trap 'echo "stage $@: $$(( $$(date +%s) - start )) s"' EXIT;
 
 CORNERS := tt_1p20V_27C ss_1p08V_125C
-LOGIC_CELLS := hc_dff_basic_1
+LOGIC_CELLS := hc_dff_basic_1 hc_celem_1
 
 .PHONY: all check test keeper layout views extract lib verilog signoff handcheck pictures study datasheet refresh trials clean
 

@@ -119,6 +119,26 @@ drawn coordinates, not by a router.
 no DRC violation in the kit's deck, 10 devices and 5 ports matched by LVS, and 4.72 fF of
 extracted wiring.
 
+## Liberty and Verilog
+
+The Liberty states the cell as a `statetable` on one node, IQ, with Y's function "IQ":
+
+    statetable ("A B", "IQ") {
+      table : "L L : - : L, H H : - : H, L H : - : N, H L : - : N";
+    }
+
+A latch group would need an enable made from the data pins themselves (A equal to B),
+which the tools then treat as a clock of the cell. The statetable says what the cell does
+and no more. Before the cell was drawn, a scratch `signoff run` of kind models on a
+scratch C-element netlist with this Liberty and the Verilog that
+`python -m hardcells.views.verilog` writes from it passed liberty (OpenSTA with no
+complaint, Yosys), logic (19 steps agree for Liberty and Verilog) and arcs, so the form
+needs no pending row. The arcs are combinational and positive-unate from A and from B to
+Y, each table measured with the other input already at the new level. Input energy is
+measured with the output standing, in the states !B&!Y and B&Y for A and likewise for B,
+and leakage in the six states that the cell can hold. The Verilog model holds IQ in a
+`casez` on {A, B} that only the agreeing rows change.
+
 ## Weaknesses left
 
 - The keeper is weak on purpose, so yb is held by a 0.30/1.80 NMOS or a 0.70/1.80 PMOS
@@ -133,4 +153,4 @@ extracted wiring.
   The extracted netlist couples k to yb by 0.64 fF; the share of the poly in it was not
   separated.
 - Local mismatch was not simulated, and sf and fs were not run at 1.32 V.
-- Liberty and Verilog are not written yet.
+- Only OpenSTA, Yosys and signoff have read the statetable form.
