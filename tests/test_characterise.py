@@ -6,7 +6,8 @@ import pytest
 
 from hardcells.characterise import flipflop, liberty, measure, spice
 from hardcells.characterise.conditions import CONSTRAINT_SLEWS, LOADS, SLEWS, Corner, corners, ramp
-from hardcells.characterise.flipflop import FlipFlop, MeasureError, BracketError, Race, Table
+from hardcells.characterise.flipflop import FlipFlop, Race
+from hardcells.characterise.measure import BracketError, MeasureError, Table
 from hardcells.characterise.spice import Edge, SimulationError, Waves
 from hardcells.views import liberty_reader
 

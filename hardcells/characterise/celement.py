@@ -1,10 +1,8 @@
 import dataclasses
 
-import numpy as np
-
 from . import measure
-from .conditions import LOADS, QUICK_SLEW, SETTLED, SLEWS, ramp
-from .measure import GAP, NS, MeasureError, Sequence, Table, energy, settle
+from .conditions import LOADS, ramp
+from .measure import GAP, NS, Sequence, settle
 
 
 @dataclasses.dataclass(frozen=True)
@@ -75,28 +73,7 @@ def input_trial(shape, pin, when, level, slew):
 
 
 def input_pins(bench, stage):
-    """Pin capacitance at the quick slew, and internal energy of every edge with the output standing."""
-    vdd, shape = bench.corner.vdd, bench.shape
-    slews = [QUICK_SLEW, *SLEWS]
-    cases = [(state, slew) for state in input_states(shape) for slew in slews]
-    built = [input_trial(shape, *state, slew) for state, slew in cases]
-    waves = bench.run(stage, "inputs", [trial for trial, _, _ in built])
-    charges, energies = {}, {}
-    for ((pin, when, level), slew), (trial, edges, window), wave in zip(cases, built, waves):
-        for edge, middle in edges.items():
-            begin, stop = middle - ramp(slew) / 2, middle + window
-            if abs(wave.at(shape.output, stop) - level * vdd) > 0.1 * vdd or abs(wave.at(shape.output, begin) - level * vdd) > 0.1 * vdd:
-                raise MeasureError(f"{shape.output} moves when {pin} {'rises' if edge else 'falls'} with {when}")
-            if abs(wave.at(pin, stop) - edge * vdd) > SETTLED * vdd:
-                raise MeasureError(f"{pin} did not reach its level by {stop:.4g} s")
-            if slew == QUICK_SLEW:
-                charges.setdefault((pin, edge), []).append(abs(wave.charge(pin, begin, stop)) / vdd)
-            else:
-                energies.setdefault((pin, when, edge), []).append(energy(wave, vdd, begin, stop))
-    capacitance = {pin: {"rise": float(np.mean(charges[pin, 1])), "fall": float(np.mean(charges[pin, 0]))} for pin in shape.inputs}
-    tables = {(pin, when): {word: Table([list(SLEWS)], np.array(energies[pin, when, edge])) for edge, word in ((1, "rise"), (0, "fall"))}
-              for pin, when, _ in input_states(shape)}
-    return capacitance, tables
+    return measure.input_pins(bench, stage, input_states(bench.shape), input_trial)
 
 
 # LEAKAGE

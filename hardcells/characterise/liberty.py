@@ -127,6 +127,17 @@ def pin_head(name, direction):
     return [f"pin ({name}) {{", f"  direction : {direction};", "  related_power_pin : VDD;", "  related_ground_pin : VSS;"]
 
 
+def cell_head(name, area, leakage):
+    """Area, leakage in each state with the mean as the cell's, and the supply pins."""
+    if not leakage:
+        raise LibertyWriteError(f"{name} has no leakage state")
+    mean = sum(leakage.values()) / len(leakage)
+    lines = [f"cell ({name}) {{", f"  area : {area:.6g};", f"  cell_leakage_power : {number(mean, LEAKAGE)};"]
+    for when, watts in leakage.items():
+        lines += ["  leakage_power () {", f"    value : {number(watts, LEAKAGE)};", f'    when : "{when}";', "  }"]
+    return lines + indent(supply_pins(), 1)
+
+
 def flipflop_cell(name, area, shape, figures):
     clock, data, output = shape.pins
     delay_scales, energy_scales = (TIME, CAPACITANCE, TIME), (TIME, CAPACITANCE, ENERGY)
@@ -137,13 +148,7 @@ def flipflop_cell(name, area, shape, figures):
     for part, keys in needed.items():
         if missing := [key for key in keys if key not in getattr(figures, part)]:
             raise LibertyWriteError(f"{name} has no {part} figure for {', '.join(missing)}")
-    if not figures.leakage:
-        raise LibertyWriteError(f"{name} has no leakage state")
-    mean = sum(figures.leakage.values()) / len(figures.leakage)
-    lines = [f"cell ({name}) {{", f"  area : {area:.6g};", f"  cell_leakage_power : {number(mean, LEAKAGE)};"]
-    for when, watts in figures.leakage.items():
-        lines += ["  leakage_power () {", f"    value : {number(watts, LEAKAGE)};", f'    when : "{when}";', "  }"]
-    lines += indent(supply_pins(), 1)
+    lines = cell_head(name, area, figures.leakage)
     lines += ["  ff (IQ,IQN) {", f'    clocked_on : "{clock}";', f'    next_state : "{data}";', "  }"]
 
     # CLOCK
@@ -186,13 +191,7 @@ def celement_cell(name, area, shape, figures):
     for pin in shape.inputs:
         if pin not in figures.delay or pin not in figures.energy or pin not in figures.capacitance:
             raise LibertyWriteError(f"{name} has no delay, energy or capacitance for {pin}")
-    if not figures.leakage:
-        raise LibertyWriteError(f"{name} has no leakage state")
-    mean = sum(figures.leakage.values()) / len(figures.leakage)
-    lines = [f"cell ({name}) {{", f"  area : {area:.6g};", f"  cell_leakage_power : {number(mean, LEAKAGE)};"]
-    for when, watts in figures.leakage.items():
-        lines += ["  leakage_power () {", f"    value : {number(watts, LEAKAGE)};", f'    when : "{when}";', "  }"]
-    lines += indent(supply_pins(), 1)
+    lines = cell_head(name, area, figures.leakage)
     agree = [" ".join([word] * len(shape.inputs)) + f" : - : {word}" for word in ("L", "H")]
     differ = [" ".join(words) + " : - : N" for words in (("L", "H"), ("H", "L"))]
     lines += [f'  statetable ("{" ".join(shape.inputs)}", "IQ") {{', f'    table : "{", ".join(agree + differ)}";', "  }"]

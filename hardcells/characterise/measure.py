@@ -127,6 +127,35 @@ def delay_grids(bench, stage, build):
     return {key: tuple(Table([slews, loads], grid(key, part)) for part in range(3)) for key in keys}
 
 
+def input_pins(bench, stage, states, build):
+    """Pin capacitance at the quick slew, and internal energy of every edge with the output standing.
+
+    states: (pin, when, level) each; build(shape, pin, when, level, slew) gives (trial, {edge: midpoint}, window).
+    """
+    vdd, shape = bench.corner.vdd, bench.shape
+    slews = [QUICK_SLEW, *SLEWS]
+    cases = [(state, slew) for state in states for slew in slews]
+    built = [build(shape, *state, slew) for state, slew in cases]
+    waves = bench.run(stage, "inputs", [trial for trial, _, _ in built])
+    charges, energies = {}, {}
+    for ((pin, when, level), slew), (trial, edges, window), wave in zip(cases, built, waves):
+        for edge, middle in edges.items():
+            begin, stop = middle - ramp(slew) / 2, middle + window
+            if abs(wave.at(shape.output, stop) - wave.at(shape.output, begin)) > 0.1 * vdd:
+                raise MeasureError(f"{shape.output} moves when {pin} {'rises' if edge else 'falls'} with {when}")
+            if abs(wave.at(pin, stop) - edge * vdd) > SETTLED * vdd:
+                raise MeasureError(f"{pin} did not reach its level by {stop:.4g} s")
+            if slew == QUICK_SLEW:
+                charges.setdefault((pin, edge), []).append(abs(wave.charge(pin, begin, stop)) / vdd)
+            else:
+                energies.setdefault((pin, when, edge), []).append(energy(wave, vdd, begin, stop))
+    capacitance = {pin: {"rise": float(np.mean(charges[pin, 1])), "fall": float(np.mean(charges[pin, 0]))}
+                   for pin in dict.fromkeys(pin for pin, _, _ in states)}
+    tables = {(pin, when): {word: Table([list(SLEWS)], np.array(energies[pin, when, edge])) for edge, word in ((1, "rise"), (0, "fall"))}
+              for pin, when, _ in states}
+    return capacitance, tables
+
+
 def stages(bench, steps):
     """({name: result}, run count, wall time) of the named steps, each printing its own count and time."""
     results, runs, seconds = {}, 0, 0.0

@@ -80,7 +80,7 @@ at 1.8. A 1.12 um PMOS stack with a 1.0 um keeper gave a least rise margin of 1.
 the same runs, and by the placement rules it would fit in 6 sites. It was not drawn,
 because the stack would leave the storage sizes.
 
-The deck was also run by hand on the netlist that `signoff` extracted, at tt_1p20V_27C
+The deck was also run once outside `make keeper` on the netlist that `signoff` extracted, at tt_1p20V_27C
 and ss_1p08V_125C. The margins were the same to the second decimal, and the delays were
 267.6 and 244.7 ps at tt and 452.4 and 366.1 ps at ss (rise and fall).
 
