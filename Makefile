@@ -8,12 +8,13 @@ STAGE = start=$$(date +%s); trap 'echo "stage $@: $$(( $$(date +%s) - start )) s
 CORNERS := tt_1p20V_27C ss_1p08V_125C
 LOGIC_CELLS := hc_dff_basic_1
 
-.PHONY: all check test layout views extract lib verilog signoff handcheck pictures study datasheet refresh trials clean
+.PHONY: all check test layout views extract lib verilog signoff handcheck pictures study datasheet refresh trials block clean
 
 all: pictures signoff
 
 # The hand check reads the signoff run, so it runs after all, and the verdict is printed again last.
-check: test all
+# The block comes first, because tests/test_block.py reads the routed block.
+check: block test all
 	@$(MAKE) --no-print-directory handcheck
 	@echo "signed off by this run: $$(tail -n 1 build/signoff.txt)"
 
@@ -84,6 +85,27 @@ refresh: views lib
 # The generator 1 and 2 attempts recorded in doc/cells.md; not part of CI.
 trials: .venv/installed
 	$(PYTHON) -m hardcells.trials.flexcell build/trials
+
+# The routed test block from OpenROAD-flow-scripts. HC_CELEM=kit puts the kit stand-in in
+# place of hc_celem_1. The final database, GDS and DEF are copied to build/block.
+HC_CELEM ?= cell
+BLOCK_THREADS := 4
+BLOCK_RESULTS := build/block/results/ihp-sg13g2/hc_block/$(HC_CELEM)
+
+block: layout
+	@$(STAGE) test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set" >&2; exit 1; }; \
+	  rm -rf build/block && mkdir -p build/block; \
+	  echo "block: C-element form $(HC_CELEM), $(BLOCK_THREADS) threads"; \
+	  $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	    WORK_HOME=$(CURDIR)/build/block FLOW_VARIANT=$(HC_CELEM) HC_CELEM=$(HC_CELEM) \
+	    NUM_CORES=$(BLOCK_THREADS) > build/block/flow.txt 2>&1 \
+	    || { tail -n 40 build/block/flow.txt; echo "block: the flow failed, see build/block/flow.txt" >&2; exit 1; }; \
+	  cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.def build/block/ || exit 1; \
+	  echo "$(HC_CELEM)" > build/block/celem_form.txt; \
+	  logs=build/block/logs/ihp-sg13g2/hc_block/$(HC_CELEM); \
+	  grep -h "TAP-0004\|FLW-090[12]\|DPL-0001" $$logs/*.log; \
+	  grep -h "DRT-0199" $$logs/5_2_route.log | tail -n 1; \
+	  $(PYTHON) -m hardcells.block
 
 clean:
 	rm -rf build

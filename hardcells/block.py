@@ -1,0 +1,500 @@
+import argparse
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from hardcells import template as t
+
+DEF = Path("build/block/6_final.def")
+LEF_DIR = Path("lef")
+
+RAIL_LAYER = "Metal1"
+GROUND = "VSS"
+POWER = "VDD"
+KIT_SITE = "CoreSite"
+SITE_HEIGHTS = {KIT_SITE: t.ROW_HEIGHT, t.SITE_NAME: t.HEIGHT}
+PLACEMENTS = {"N": "R0", "FS": "MX"}  # DEF names of the template's two orientations
+ORIENT_NAMES = {"N": "R0", "S": "R180", "E": "R90", "W": "R270",
+                "FN": "MY", "FS": "MX", "FE": "MX90", "FW": "MY90"}
+
+# DEF sections that these checks read; every other section is passed over whole.
+SECTIONS = ("COMPONENTS", "SPECIALNETS")
+OTHER_SECTIONS = ("VIAS", "NONDEFAULTRULES", "PINS", "NETS", "BLOCKAGES", "REGIONS", "GROUPS",
+                  "FILLS", "SCANCHAINS", "STYLES", "PINPROPERTIES", "SLOTS")
+SKIPPED_STATEMENTS = ("VERSION", "DIVIDERCHAR", "BUSBITCHARS", "DESIGN", "DIEAREA", "TRACKS",
+                      "GCELLGRID", "TECHNOLOGY", "NAMESCASESENSITIVE", "HISTORY", "COMPONENTMASKSHIFT")
+
+
+class BlockError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    site: str
+    x: int
+    y: int
+    orient: str
+    count: int
+    step: int
+
+
+@dataclass(frozen=True)
+class Component:
+    name: str
+    master: str
+    status: str
+    x: int | None
+    y: int | None
+    orient: str | None
+
+
+@dataclass(frozen=True)
+class Wire:
+    """One straight piece of a special net on one layer; a rectangle is kept as its centre line."""
+    net: str
+    layer: str
+    width: int
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+    rect: bool = False
+
+
+@dataclass
+class Design:
+    path: Path
+    units: int
+    rows: list
+    components: list
+    wires: list
+
+    def dbu(self, um):
+        return round(um * self.units)
+
+    def um(self, dbu):
+        return dbu / self.units
+
+
+# READING THE DEF
+def _tokens(text):
+    text = re.sub(r"(?m)^\s*#.*$", "", text)
+    return re.findall(r'"(?:[^"\\]|\\.)*"|\S+', text)
+
+
+def _statements(tokens, path):
+    """Statements as lists of words; END lines carry no semicolon and stand alone."""
+    statement = []
+    tokens = iter(tokens)
+    for token in tokens:
+        if token == ";":
+            yield statement
+            statement = []
+        elif token == "END" and not statement:
+            yield ["END", next(tokens, "")]
+        else:
+            statement.append(token)
+    if statement:
+        raise BlockError(f"{path}: the file ends inside a statement starting {' '.join(statement[:6])}")
+
+
+def _int(token, path, what):
+    try:
+        return int(token)
+    except ValueError:
+        raise BlockError(f"{path}: {what} {token!r} is not an integer") from None
+
+
+def _row(words, path):
+    """ROW name site x y orient DO count BY 1 STEP step 0, the only form that the flow writes."""
+    if len(words) != 13 or words[6] != "DO" or words[8] != "BY" or words[10] != "STEP":
+        raise BlockError(f"{path}: a ROW that these checks cannot read: {' '.join(words)}")
+    if words[9] != "1" or words[12] != "0":
+        raise BlockError(f"{path}: ROW {words[1]} is not one horizontal row: {' '.join(words)}")
+    if words[5] not in ORIENT_NAMES:
+        raise BlockError(f"{path}: ROW {words[1]} has no orientation {words[5]!r}")
+    return Row(words[1], words[2], _int(words[3], path, "ROW x"), _int(words[4], path, "ROW y"), words[5],
+               _int(words[7], path, "ROW count"), _int(words[11], path, "ROW step"))
+
+
+def read(path=DEF):
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"{path} does not exist")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise BlockError(f"{path} is not text") from None
+
+    units = None
+    rows, components, wires = [], [], []
+    ended = False
+    statements = _statements(_tokens(text), path)
+    for words in statements:
+        if not words:
+            raise BlockError(f"{path}: an empty statement")
+        keyword = words[0]
+        if ended:
+            raise BlockError(f"{path}: {keyword} after END DESIGN")
+        if keyword == "UNITS":
+            if words[1:3] != ["DISTANCE", "MICRONS"] or len(words) != 4:
+                raise BlockError(f"{path}: UNITS that these checks cannot read: {' '.join(words)}")
+            units = _int(words[3], path, "UNITS")
+        elif keyword == "ROW":
+            rows.append(_row(words, path))
+        elif keyword in SECTIONS:
+            items = _section(keyword, words, statements, path)
+            if keyword == "COMPONENTS":
+                components = [_component(item, path) for item in items]
+            else:
+                for item in items:
+                    wires.extend(_special_net(item, path))
+        elif keyword in OTHER_SECTIONS:
+            _section(keyword, words, statements, path)
+        elif keyword == "PROPERTYDEFINITIONS":
+            for inner in statements:
+                if inner == ["END", keyword]:
+                    break
+            else:
+                raise BlockError(f"{path}: {keyword} has no END {keyword}")
+        elif keyword == "END" and words[1:] == ["DESIGN"]:
+            ended = True
+        elif keyword not in SKIPPED_STATEMENTS:
+            raise BlockError(f"{path}: unknown statement {' '.join(words[:6])}")
+
+    if not ended:
+        raise BlockError(f"{path} has no END DESIGN")
+    if not units:
+        raise BlockError(f"{path} has no UNITS DISTANCE MICRONS")
+    return Design(path, units, rows, components, wires)
+
+
+def _section(keyword, words, statements, path):
+    """The items of a section, each a list of words from its '-' to its ';'."""
+    if len(words) != 2:
+        raise BlockError(f"{path}: section {keyword} without its count: {' '.join(words)}")
+    count = _int(words[1], path, f"{keyword} count")
+    items = []
+    for item in statements:
+        if item[:2] == ["END", keyword]:
+            if len(item) != 2:
+                raise BlockError(f"{path}: END {keyword} runs into {' '.join(item[2:6])}")
+            break
+        if not item or item[0] != "-":
+            raise BlockError(f"{path}: an item of {keyword} does not start with '-': {' '.join(item[:6])}")
+        items.append(item[1:])
+    else:
+        raise BlockError(f"{path}: section {keyword} has no END {keyword}")
+    if keyword in SECTIONS and len(items) != count:
+        raise BlockError(f"{path}: {keyword} declares {count} items and holds {len(items)}")
+    return items
+
+
+def _component(item, path):
+    if len(item) < 2:
+        raise BlockError(f"{path}: a component without its master: {' '.join(item)}")
+    name, master = item[:2]
+    status, x, y, orient = "UNPLACED", None, None, None
+    words = item[2:]
+    index = 0
+    while index < len(words):
+        if words[index] != "+":
+            raise BlockError(f"{path}: component {name}: unexpected {words[index]!r}")
+        keyword = words[index + 1] if index + 1 < len(words) else ""
+        if keyword in ("PLACED", "FIXED", "COVER"):
+            point = words[index + 2:index + 7]
+            if len(point) != 5 or point[0] != "(" or point[3] != ")" or point[4] not in ORIENT_NAMES:
+                raise BlockError(f"{path}: component {name}: a placement that these checks cannot read")
+            status, orient = keyword, point[4]
+            x, y = _int(point[1], path, f"{name} x"), _int(point[2], path, f"{name} y")
+            index += 7
+        elif keyword == "UNPLACED":
+            index += 2
+        elif keyword in ("SOURCE", "WEIGHT", "EEQMASTER", "REGION", "MASKSHIFT"):
+            index += 3
+        elif keyword == "HALO":
+            index += 2
+            if index < len(words) and words[index] == "SOFT":
+                index += 1
+            index += 4
+        elif keyword == "ROUTEHALO":
+            index += 5
+        elif keyword == "PROPERTY":
+            index += 4
+        else:
+            raise BlockError(f"{path}: component {name}: unknown option + {keyword}")
+    if index != len(words):
+        raise BlockError(f"{path}: component {name} ends inside an option")
+    return Component(name, master, status, x, y, orient)
+
+
+def _point(words, index, last, path, net):
+    """A DEF point at words[index] == '(' and the index after its ')'."""
+    end = words.index(")", index) if ")" in words[index:] else -1
+    values = words[index + 1:end]
+    if end < 0 or len(values) not in (2, 3):
+        raise BlockError(f"{path}: net {net}: a point that these checks cannot read")
+    x, y = values[:2]
+    if "*" in (x, y) and last is None:
+        raise BlockError(f"{path}: net {net}: a path starts with '*'")
+    x = last[0] if x == "*" else _int(x, path, f"net {net} x")
+    y = last[1] if y == "*" else _int(y, path, f"net {net} y")
+    return (x, y), end + 1
+
+
+def _special_net(item, path):
+    """The wires of one SPECIALNETS item."""
+    net = item[0]
+    words = item[1:]
+    index = 0
+    while index < len(words) and words[index] == "(":
+        if ")" not in words[index:]:
+            raise BlockError(f"{path}: net {net}: an unclosed connection")
+        index = words.index(")", index) + 1
+
+    wires = []
+    while index < len(words):
+        if words[index] != "+":
+            raise BlockError(f"{path}: net {net}: unexpected {words[index]!r}")
+        keyword = words[index + 1] if index + 1 < len(words) else ""
+        index += 2
+        if keyword in ("ROUTED", "FIXED", "COVER", "SHIELD"):
+            if keyword == "SHIELD":
+                index += 1
+            index = _routes(words, index, net, wires, path)
+        elif keyword in ("USE", "SOURCE", "PATTERN", "WEIGHT", "VOLTAGE", "ORIGINAL", "ESTCAP",
+                         "FIXEDBUMP"):
+            index += 0 if keyword == "FIXEDBUMP" else 1
+        elif keyword == "PROPERTY":
+            index += 2
+        elif keyword == "RECT":
+            layer = words[index]
+            index += 1
+            if words[index:index + 2] == ["+", "MASK"]:
+                index += 3
+            low, index = _point(words, index, None, path, net)
+            high, index = _point(words, index, None, path, net)
+            wires.append(_rect(net, layer, low, high))
+        else:
+            raise BlockError(f"{path}: net {net}: option + {keyword} that these checks cannot read")
+    return wires
+
+
+def _middle(low, high):
+    total = low + high
+    return total // 2 if total % 2 == 0 else total / 2
+
+
+def _rect(net, layer, low, high):
+    """A rectangle as the centre line along its longer side."""
+    left, right = sorted((low[0], high[0]))
+    bottom, top = sorted((low[1], high[1]))
+    if right - left >= top - bottom:
+        y = _middle(bottom, top)
+        return Wire(net, layer, top - bottom, left, y, right, y, rect=True)
+    x = _middle(left, right)
+    return Wire(net, layer, right - left, x, bottom, x, top, rect=True)
+
+
+def _routes(words, index, net, wires, path):
+    """Reads routes joined by NEW from words[index] and returns the index after them."""
+    while True:
+        if index + 1 >= len(words):
+            raise BlockError(f"{path}: net {net}: a route without layer and width")
+        layer, width = words[index], _int(words[index + 1], path, f"net {net} width")
+        index += 2
+        points, after_via = [], False
+        while index < len(words) and words[index] not in ("NEW",):
+            word = words[index]
+            if word == "+":
+                option = words[index + 1] if index + 1 < len(words) else ""
+                if option in ("SHAPE", "STYLE", "MASK"):
+                    index += 3
+                    continue
+                break
+            if word == "(":
+                if after_via:
+                    raise BlockError(f"{path}: net {net}: a route goes on after a via on {layer}")
+                point, index = _point(words, index, points[-1] if points else None, path, net)
+                points.append(point)
+            elif word == "DO":
+                index += 6
+            elif points and re.fullmatch(r"[A-Za-z_][\w.\-\[\]]*", word):
+                after_via = True
+                index += 1
+                if index < len(words) and words[index] in ORIENT_NAMES:
+                    index += 1
+            else:
+                raise BlockError(f"{path}: net {net}: unexpected {word!r} in a route on {layer}")
+        if not points:
+            raise BlockError(f"{path}: net {net}: a route on {layer} without a point")
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            wires.append(Wire(net, layer, width, x0, y0, x1, y1))
+        if index < len(words) and words[index] == "NEW":
+            index += 1
+            continue
+        return index
+
+
+# DOUBLE-HEIGHT MASTERS FROM LEF
+def double_height_masters(folder=LEF_DIR):
+    """{macro: (width, height)} in um of every macro on the hc_dh site in the LEF files of a folder."""
+    folder = Path(folder)
+    paths = sorted(folder.glob("*.lef"))
+    if not paths:
+        raise BlockError(f"{folder} holds no LEF")
+    masters = {}
+    for path in paths:
+        text = path.read_text()
+        for name, body in re.findall(r"(?ms)^\s*MACRO (\S+)\s*$(.*?)^\s*END \1\s*$", text):
+            site = re.search(r"(?m)^\s*SITE (\S+) ;", body)
+            size = re.search(r"(?m)^\s*SIZE (\S+) BY (\S+) ;", body)
+            if not site or not size:
+                raise BlockError(f"{path}: MACRO {name} lacks SITE or SIZE")
+            try:
+                width, height = float(size[1]), float(size[2])
+            except ValueError:
+                raise BlockError(f"{path}: SIZE {size[1]} BY {size[2]} of {name} is not a number pair") from None
+            if site[1] != t.SITE_NAME:
+                continue
+            if abs(height - t.HEIGHT) > 1e-9:
+                raise BlockError(f"{path}: {name} is on {t.SITE_NAME} and {height} um high, not {t.HEIGHT}")
+            masters[name] = (width, height)
+        if "MACRO" in text and not re.search(r"(?m)^\s*MACRO \S+\s*$", text):
+            raise BlockError(f"{path}: a MACRO line that cannot be read")
+    return masters
+
+
+# CORE
+def core(design):
+    """(left, bottom, right, top) of the core in dbu, from the rows."""
+    if not design.rows:
+        raise BlockError(f"{design.path} has no ROW")
+    bottoms, tops, lefts, rights = [], [], [], []
+    for row in design.rows:
+        if row.site not in SITE_HEIGHTS:
+            raise BlockError(f"{design.path}: ROW {row.name} is on site {row.site}, of unknown height")
+        bottoms.append(row.y)
+        tops.append(row.y + design.dbu(SITE_HEIGHTS[row.site]))
+        lefts.append(row.x)
+        rights.append(row.x + row.count * row.step)
+    return min(lefts), min(bottoms), max(rights), max(tops)
+
+
+# RAILS
+def rails(design):
+    return [wire for wire in design.wires if wire.layer == RAIL_LAYER]
+
+
+def template_net(design, y, bottom):
+    """The net that the template puts at y, or None where no rail belongs."""
+    pitch = design.dbu(t.ROW_HEIGHT)
+    offset = y - bottom
+    if offset % pitch:
+        return None
+    return POWER if (offset // pitch) % 2 else GROUND
+
+
+def rail_errors(design):
+    left, bottom, right, top = core(design)
+    pitch = design.dbu(t.ROW_HEIGHT)
+    width = design.dbu(t.RAIL_WIDTH)
+    errors = []
+
+    def where(y):
+        return f"y = {design.um(y):.3f} um ({design.um(y - bottom):.3f} above the core)"
+
+    found = {}
+
+    metal = rails(design)
+    if not metal:
+        return [f"{design.path}: no {RAIL_LAYER} wire in any special net"]
+    for wire in metal:
+        if wire.y0 != wire.y1:
+            errors.append(f"{wire.net}: a {RAIL_LAYER} wire that is not horizontal at x = "
+                          f"{design.um(wire.x0):.3f} um, {where(wire.y0)} to {design.um(wire.y1):.3f}")
+            continue
+        if wire.width != width:
+            errors.append(f"{wire.net}: a rail {design.um(wire.width):.3f} um wide at {where(wire.y0)}, "
+                          f"not {t.RAIL_WIDTH}")
+        expected = template_net(design, wire.y0, bottom)
+        if expected is None or not bottom <= wire.y0 <= top:
+            errors.append(f"{wire.net}: a rail at {where(wire.y0)}, off the template's rail positions")
+            continue
+        if wire.net != expected:
+            errors.append(f"{wire.net}: a rail at {where(wire.y0)}, where the template has {expected}")
+            continue
+        found.setdefault(wire.y0, []).append((min(wire.x0, wire.x1), max(wire.x0, wire.x1)))
+
+    # every rail position across the whole core
+    for y in range(bottom, top + 1, pitch):
+        spans = sorted(found.get(y, []))
+        reach = left
+        for start, end in spans:
+            if start > reach:
+                break
+            reach = max(reach, end)
+        if reach < right:
+            net = template_net(design, y, bottom)
+            errors.append(f"{net}: no rail across the core at {where(y)} "
+                          f"(covered from {design.um(left):.3f} to {design.um(reach):.3f} um of "
+                          f"{design.um(right):.3f})")
+    return errors
+
+
+# DOUBLE-HEIGHT PLACEMENT
+def placement_errors(design, masters):
+    """Every instance of a double-height master must sit on an hc_dh row site, in R0 or MX."""
+    rows = [row for row in design.rows if row.site == t.SITE_NAME]
+    errors = []
+    placed = 0
+    for component in design.components:
+        if component.master not in masters:
+            if component.master.startswith("hc_"):
+                errors.append(f"{component.name}: {component.master} has no LEF macro on {t.SITE_NAME}")
+            continue
+        placed += 1
+        if component.status not in ("PLACED", "FIXED"):
+            errors.append(f"{component.name} ({component.master}) is {component.status}")
+            continue
+        if component.orient not in PLACEMENTS:
+            errors.append(f"{component.name} ({component.master}) is placed "
+                          f"{ORIENT_NAMES[component.orient]}, not R0 or MX")
+        width = design.dbu(masters[component.master][0])
+        if not any(row.y == component.y and row.x <= component.x
+                   and (component.x - row.x) % row.step == 0
+                   and component.x + width <= row.x + row.count * row.step for row in rows):
+            errors.append(f"{component.name} ({component.master}) at ({design.um(component.x):.3f}, "
+                          f"{design.um(component.y):.3f}) um is not on a site of an {t.SITE_NAME} row")
+    if not placed:
+        errors.append(f"{design.path}: no instance of a double-height cell")
+    return errors
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Check the rails and double-height placement of the routed block")
+    parser.add_argument("--def", dest="def_path", type=Path, default=DEF)
+    parser.add_argument("--lef", type=Path, default=LEF_DIR, help="folder of the library's LEF")
+    args = parser.parse_args(argv)
+    try:
+        design = read(args.def_path)
+        masters = double_height_masters(args.lef)
+        errors = rail_errors(design) + placement_errors(design, masters)
+    except BlockError as error:
+        print(f"block: {error}", file=sys.stderr)
+        return 1
+    left, bottom, right, top = core(design)
+    dh = sum(component.master in masters for component in design.components)
+    print(f"block: {len(rails(design))} {RAIL_LAYER} rails over a core from y = {design.um(bottom):.3f} "
+          f"to {design.um(top):.3f} um, {dh} double-height instances")
+    for error in errors:
+        print(f"block: {error}", file=sys.stderr)
+    print(f"block: {len(errors)} errors")
+    return 1 if errors else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

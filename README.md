@@ -23,6 +23,7 @@ What is still to come stands in `signoff/pending`, one row each.
     make pictures   # build/doc/CELL.png of every library cell, drawn with klayout
     make study      # the table of doc/study.md, from the last signoff run
     make datasheet  # build/datasheets/CELL.md, from the committed Liberty at both CI corners
+    make block      # the routed test block under build/block (OpenROAD-flow-scripts, 4 threads)
 
 `make` sets up `.venv` from `pyproject.toml`. GDS, LEF, Liberty, Verilog, datasheets and
 the layout pictures are written under `build/`. The LEF in `lef/`, the Liberty in `lib/`,
@@ -30,6 +31,8 @@ the Verilog in `verilog/` and the datasheets in `doc/datasheets/` are committed,
 `signoff` holds each equal to the rebuilt one (Liberty figures within 1 % or 0.5 ps).
 After a deliberate change, `make refresh` copies the new views over the committed ones.
 The study table is not rebuilt by `make`, because it reads the signoff run itself.
+`make check` builds the block before the unit tests, because its tests read the routed block;
+`block/README.md` describes the block and its flow settings.
 
 ## Characterisation
 
