@@ -116,8 +116,11 @@ def _row(words, path):
         raise BlockError(f"{path}: ROW {words[1]} is not one horizontal row: {' '.join(words)}")
     if words[5] not in ORIENT_NAMES:
         raise BlockError(f"{path}: ROW {words[1]} has no orientation {words[5]!r}")
-    return Row(words[1], words[2], _int(words[3], path, "ROW x"), _int(words[4], path, "ROW y"), words[5],
-               _int(words[7], path, "ROW count"), _int(words[11], path, "ROW step"))
+    row = Row(words[1], words[2], _int(words[3], path, "ROW x"), _int(words[4], path, "ROW y"), words[5],
+              _int(words[7], path, "ROW count"), _int(words[11], path, "ROW step"))
+    if row.count < 1 or row.step < 1:
+        raise BlockError(f"{path}: ROW {row.name} has {row.count} sites at a step of {row.step}")
+    return row
 
 
 def read(path=DEF):
@@ -307,7 +310,7 @@ def _routes(words, index, net, wires, path):
         layer, width = words[index], _int(words[index + 1], path, f"net {net} width")
         index += 2
         points, after_via = [], False
-        while index < len(words) and words[index] not in ("NEW",):
+        while index < len(words) and words[index] != "NEW":
             word = words[index]
             if word == "+":
                 option = words[index + 1] if index + 1 < len(words) else ""
@@ -321,7 +324,7 @@ def _routes(words, index, net, wires, path):
                 point, index = _point(words, index, points[-1] if points else None, path, net)
                 points.append(point)
             elif word == "DO":
-                index += 6
+                index += 7
             elif points and re.fullmatch(r"[A-Za-z_][\w.\-\[\]]*", word):
                 after_via = True
                 index += 1
@@ -349,7 +352,10 @@ def double_height_masters(folder=LEF_DIR):
     masters = {}
     for path in paths:
         text = path.read_text()
-        for name, body in re.findall(r"(?ms)^\s*MACRO (\S+)\s*$(.*?)^\s*END \1\s*$", text):
+        macros = re.findall(r"(?ms)^\s*MACRO (\S+)\s*$(.*?)^\s*END \1\s*$", text)
+        if len(macros) != len(re.findall(r"(?m)^\s*MACRO\b", text)):
+            raise BlockError(f"{path}: a MACRO without its END")
+        for name, body in macros:
             site = re.search(r"(?m)^\s*SITE (\S+) ;", body)
             size = re.search(r"(?m)^\s*SIZE (\S+) BY (\S+) ;", body)
             if not site or not size:
@@ -363,8 +369,6 @@ def double_height_masters(folder=LEF_DIR):
             if abs(height - t.HEIGHT) > 1e-9:
                 raise BlockError(f"{path}: {name} is on {t.SITE_NAME} and {height} um high, not {t.HEIGHT}")
             masters[name] = (width, height)
-        if "MACRO" in text and not re.search(r"(?m)^\s*MACRO \S+\s*$", text):
-            raise BlockError(f"{path}: a MACRO line that cannot be read")
     return masters
 
 
@@ -402,13 +406,12 @@ def rail_errors(design):
     left, bottom, right, top = core(design)
     pitch = design.dbu(t.ROW_HEIGHT)
     width = design.dbu(t.RAIL_WIDTH)
-    errors = []
 
     def where(y):
         return f"y = {design.um(y):.3f} um ({design.um(y - bottom):.3f} above the core)"
 
+    errors = []
     found = {}
-
     metal = rails(design)
     if not metal:
         return [f"{design.path}: no {RAIL_LAYER} wire in any special net"]

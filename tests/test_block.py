@@ -53,6 +53,7 @@ def test_missing_file_fails(tmp_path):
 @pytest.mark.parametrize("old, new, message", [
     ("ROW ROW_1 CoreSite 2000 13780 FS", "ROW ROW_1 CoreSite 2000 13x80 FS", "not an integer"),
     ("DO 20 BY 1 STEP 480 0 ;\nROW ROW_2", "DO 20 BY 2 STEP 480 0 ;\nROW ROW_2", "not one horizontal row"),
+    ("DO 20 BY 1 STEP 480 0 ;\nROW ROW_3", "DO 20 BY 1 STEP 0 0 ;\nROW ROW_3", "at a step of 0"),
     ("UNITS DISTANCE MICRONS 1000 ;\n", "", "no UNITS"),
     ("END DESIGN\n", "", "no END DESIGN"),
     ("END SPECIALNETS\n", "", "runs into|no END SPECIALNETS|does not start"),
@@ -64,6 +65,7 @@ def test_missing_file_fails(tmp_path):
     ("+ PLACED ( 2960 17560 ) FS ;", "+ PLACED ( 2960 17560 ) ;", "placement"),
     ("+ SOURCE DIST", "+ SAUCE DIST", "unknown option"),
     ("DIEAREA", "DIEAREEA", "unknown statement"),
+    ("( 12600 * )", "( 12600 * ) via1_2_2200_440_1_5_410_410 DO 2 BY 1 STEP 0 0 ( 13000 * )", "after a via"),
     ("( 12600 25120 ) ;\nEND SPECIALNETS", "( 12600 25120 )\nEND SPECIALNETS", "does not start with '-'"),
 ])
 def test_garbled_def_fails(tmp_path, old, new, message):
@@ -235,6 +237,7 @@ def test_masters_of_the_library_are_on_the_site():
     ("SIZE 5.28 BY 7.56", "SIZE 5.28 BY 3.78", "not 7.56"),
     ("SIZE 5.28 BY 7.56", "SIZE 5,28 BY 7.56", "not a number pair"),
     ("  SITE hc_dh ;\nEND hc_dff_basic_1", "END hc_dff_basic_1", "lacks SITE or SIZE"),
+    ("END hc_dff_basic_1", "", "without its END"),
 ])
 def test_garbled_lef_fails(tmp_path, old, new, message):
     text = (CASE_LEF / "cells.lef").read_text()
