@@ -8,13 +8,13 @@ STAGE = start=$$(date +%s); trap 'echo "stage $@: $$(( $$(date +%s) - start )) s
 CORNERS := tt_1p20V_27C ss_1p08V_125C
 LOGIC_CELLS := hc_dff_basic_1
 
-.PHONY: all check test layout views extract lib verilog signoff handcheck pictures study datasheet refresh trials block clean
+.PHONY: all check test keeper layout views extract lib verilog signoff handcheck pictures study datasheet refresh trials block clean
 
 all: pictures signoff
 
 # The hand check reads the signoff run, so it runs after all, and the verdict is printed again last.
 # The block comes first, because tests/test_block.py reads the routed block.
-check: block test all
+check: block test keeper all
 	@$(MAKE) --no-print-directory handcheck
 	@echo "signed off by this run: $$(tail -n 1 build/signoff.txt)"
 
@@ -26,6 +26,10 @@ check: block test all
 
 test: .venv/installed
 	@$(STAGE) $(PYTHON) -m pytest -q
+
+# The keeper of hc_celem_1 against its stack in the schematic, at seven corners.
+keeper: .venv/installed
+	@$(STAGE) $(PYTHON) -m hardcells.keeper --to build/keeper
 
 layout: .venv/installed
 	@$(STAGE) $(PYTHON) -m hardcells.build gds build/gds
@@ -68,8 +72,9 @@ study: layout
 	@$(STAGE) signoff extract $(CONFIG) hc_dff_basic_1 sg13g2_dfrbp_1 --to build/extracted && \
 	  $(PYTHON) -m hardcells.study
 
-# One page a cell from the Liberty files at both CI corners; the pages are committed, and
-# signoff holds them equal to the ones written under build/.
+# One page for every cell with signal pins in the Liberty files at both CI corners, found in the
+# files themselves. Tap and fill cells have supply pins only and get none. The pages are committed,
+# and signoff holds them equal to the ones written under build/.
 datasheet: .venv/installed
 	@$(STAGE) $(PYTHON) -m hardcells.views.datasheet --to build/datasheets
 
