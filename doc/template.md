@@ -114,3 +114,10 @@ Metal2 inside a cell is an obstruction to the router, which reaches a pin throug
 Via1 on a Metal2 track. A pin bar therefore needs a stretch of at least 0.42 (one
 Metal2 pitch) of possible Via1 centres that keep 0.21 from every Metal2 shape of the
 cell at the pin's height.
+
+A Metal2 column that crosses the VDD rail cannot sit under a power stripe of the block.
+The platform's power grid joins each Metal1 followpin to the TopMetal1 stripes through a
+Via1 to TopVia1 stack, drawn before placement, whose Metal2 covers the rail for 1.84 um
+under a 2.2 um stripe. In the first routed block this shorted a column of hc_dff_basic_1
+to VDD, which only the block's LVS found, so the block keeps placement out from under the
+stripes (`block/README.md`).
