@@ -33,8 +33,8 @@ the Verilog in `verilog/` and the datasheets in `doc/datasheets/` are committed,
 `signoff` holds each equal to the rebuilt one (Liberty figures within 1 % or 0.5 ps).
 After a deliberate change, `make refresh` copies the new views over the committed ones.
 The study table is not rebuilt by `make`, because it reads the signoff run itself.
-`make check` builds the block before the unit tests, because its tests read the routed block;
-`block/README.md` describes the block and its flow settings.
+`make check` builds the block before the unit tests, because its tests read the routed block.
+The block and its flow settings are described in Test block.
 
 ## Characterisation
 

@@ -120,4 +120,4 @@ The platform's power grid joins each Metal1 followpin to the TopMetal1 stripes t
 Via1 to TopVia1 stack, drawn before placement, whose Metal2 covers the rail for 1.84 um
 under a 2.2 um stripe. In the first routed block this shorted a column of hc_dff_basic_1
 to VDD, which only the block's LVS found, so the block keeps placement out from under the
-stripes (`block/README.md`).
+stripes (Test block, section Flow).
