@@ -34,7 +34,7 @@ the Verilog in `verilog/` and the datasheets in `doc/datasheets/` are committed,
 After a deliberate change, `make refresh` copies the new views over the committed ones.
 The study table is not rebuilt by `make`, because it reads the signoff run itself.
 `make check` builds the block before the unit tests, because its tests read the routed block.
-The block and its flow settings are described in Test block.
+The notes "Test block" in the block folder describe the block and its flow settings.
 
 ## Characterisation
 
