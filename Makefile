@@ -100,6 +100,8 @@ BLOCK_RESULTS := build/block/results/ihp-sg13g2/hc_block/$(HC_CELEM)
 block: layout
 	@$(STAGE) test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set" >&2; exit 1; }; \
 	  rm -rf build/block && mkdir -p build/block; \
+	  $(PYTHON) -m hardcells.views.synthesis lib/hardcells_tt_1p20V_27C.lib \
+	    build/block/synthesis/hardcells_tt_1p20V_27C.lib || exit 1; \
 	  echo "block: C-element form $(HC_CELEM), $(BLOCK_THREADS) threads"; \
 	  $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 	    WORK_HOME=$(CURDIR)/build/block FLOW_VARIANT=$(HC_CELEM) HC_CELEM=$(HC_CELEM) \

@@ -21,6 +21,13 @@ export ADDITIONAL_TYP_LIBS  = $(HC_ROOT)/lib/hardcells_tt_1p20V_27C.lib
 export ADDITIONAL_SLOW_LIBS = $(HC_ROOT)/lib/hardcells_ss_1p08V_125C.lib
 export ADDITIONAL_SITES     = hc_dh
 
+# Yosys reads every Liberty a second time as whiteboxes and stops on the statetable node of
+# hc_celem_1, so synthesis reads a view of our typical Liberty without it, which make block
+# writes. OpenROAD reads the committed Liberty of each corner.
+export CORNERS   = typ slow
+export LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+                   $(HC_ROOT)/build/block/synthesis/hardcells_tt_1p20V_27C.lib
+
 ifeq ($(ADDITIONAL_GDS),)
   $(error no GDS of our cells in $(HC_ROOT)/build/gds; run make layout first)
 endif

@@ -16,11 +16,10 @@ the clock tree are kit cells chosen by yosys, the resizer and CTS. hc_tap_dh end
 row, hc_fill_dh fills every double-height gap, and sg13g2_fill_1 and sg13g2_fill_2 fill the
 single-row gaps beside kit cells.
 
-Until hc_celem_1 has its LEF, GDS and Liberty here, the block can be built with a kit
-stand-in for the voters (`make block HC_CELEM=kit`). The stand-in is a majority of the two
-chains and the registered vote, so it holds its output while the chains disagree, as a
-C-element does, one cycle late. The default, `HC_CELEM=cell`, instantiates hc_celem_1 and
-fails in synthesis while that cell is missing.
+The block was first built with a kit stand-in for the voters, before hc_celem_1 had its
+views, and `make block HC_CELEM=kit` still builds that form. The stand-in is a majority of
+the two chains and the registered vote, so it holds its output while the chains disagree,
+as a C-element does, one cycle late. The default, `HC_CELEM=cell`, instantiates hc_celem_1.
 
 ## Flow
 
@@ -34,6 +33,8 @@ wall time, and runs `python -m hardcells.block` on the DEF.
 | ADDITIONAL_LEFS, ADDITIONAL_GDS | `lef/hc_site.lef`, then every other `lef/*.lef`; `build/gds/*.gds` | the site must be known before the cells that name it |
 | ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS | `lib/hardcells_tt_1p20V_27C.lib`, `lib/hardcells_ss_1p08V_125C.lib` | |
 | ADDITIONAL_SITES | hc_dh | hc_dh rows from the core's bottom at a 7.56 um pitch |
+| CORNERS | typ slow | OpenROAD reads each corner's Liberty and times both |
+| LIB_FILES | the kit's typical Liberty and `build/block/synthesis/hardcells_tt_1p20V_27C.lib` | read by yosys only, see below |
 | DONT_USE_CELLS | the platform's list and `hc_*` | yosys and the resizer use kit cells only |
 | CORE_UTILIZATION, PLACE_DENSITY | 30 %, 0.60 | |
 | TAPCELL_TCL | `block/tapcell.tcl` | hc_tap_dh at both ends of every hc_dh row |
@@ -47,7 +48,14 @@ The platform's `pdn.tcl` is used unchanged. With hc_dh rows present, its Metal1 
 put VSS at 7.56 k um and VDD at 3.78 + 7.56 k um from the core's bottom, which is the
 template's VSS, VDD, VSS order for every double-height cell.
 
-Three steps of the flow needed help from us:
+Four steps of the flow needed help from us:
+
+- Yosys reads every Liberty a second time as whiteboxes and stops with "Can't resolve wire
+  name IQ in hc_celem_1", because the cell is stated as a statetable whose node IQ is Y's
+  function. `make block` therefore writes a view of the typical Liberty without statetable
+  groups and the functions that name their nodes (`python -m hardcells.views.synthesis`),
+  and only synthesis reads it. With CORNERS set, the OpenROAD steps read the committed
+  Liberty files, so timing sees the cell's arcs.
 
 - `tapcell` mirrors the right-hand endcap about y (MY or R180). hc_tap_dh is symmetric and
   the template allows R0 and MX only, so `tapcell.tcl` gives each tap its row's orientation.
@@ -76,18 +84,25 @@ GDS and checks that the block uses every row cell of the library.
 
 ## Results
 
-`make block HC_CELEM=kit` on 2026-12-19, 4 threads, on the shared 8-core machine:
+`make block` (hc_celem_1) on 2026-12-19, 4 threads, on the shared 8-core machine, then
+`signoff run signoff/hardcells.toml --only routed -v`:
 
 | figure | value |
 |---|---|
-| wall time of `make block` | 188 s (two earlier runs of the same settings: 125 s and 171 s, under less load) |
+| wall time of `make block` | 115 s |
 | core | 64.80 by 60.48 um, 16 kit rows, 8 hc_dh rows |
-| hc_tap_dh, hc_fill_dh | 16, 426 |
-| kit fill | 124 |
+| hc_dff_basic_1, hc_celem_1 | 16, 8 |
+| hc_tap_dh, hc_fill_dh | 16, 493 |
+| sg13g2_fill_1, sg13g2_fill_2 | 7, 40 |
 | clock buffers from CTS | 5 |
 | detailed-route violations | 0 |
-| `python -m hardcells.block` | 17 Metal1 rails, 458 double-height instances, 0 errors |
-| `signoff --only routed` | uses of hc_dff_basic_1, hc_fill_dh and hc_tap_dh pass, DRC passes, LVS passes (852 devices) |
+| worst setup and hold slack, from the flow's final report | 3.30 ns (slow corner) and 0.21 ns (typ corner), at a 5 ns clock |
+| `python -m hardcells.block` | 17 Metal1 rails, 533 double-height instances, 0 errors |
+| `signoff --only routed` | uses of all four row cells pass, DRC passes, LVS passes (816 devices) |
+
+The same command with `HC_CELEM=kit` took 125 to 188 s in four runs on the same machine
+under varying load, and gave 0 detailed-route violations, 0 errors from the checks, and a
+clean DRC and LVS (852 devices) in `signoff`, with hc_celem_1 reported unused.
 
 The block's timing, antennas and metal density are not judged by `signoff`, and we have not
 checked them beyond the flow's own reports.
