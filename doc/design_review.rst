@@ -26,8 +26,9 @@ First review
      - None to the power grid: a trial floorplan with the installed openroad drew VSS
        at 30.24 + 7.56 k and VDD at 34.02 + 7.56 k, with every double-height cell on a
        VSS, VDD, VSS pair.
-     - Not built yet: the block test that reads every Metal1 rail back, and ``signoff``
-       routed (pending ``hardcells:routed``, ``plan:block:routed``).
+     - ``tests/test_block.py`` reads every Metal1 rail of the routed block back and holds
+       it to the template, and a copy with two rails swapped fails. ``signoff`` routed
+       passes DRC and LVS on the block of ``make block`` of 2026-12-19.
    * - 2
      - The 2-core CI budget came to 91 minutes against 60; the study ran twice and
        censored targets paid a full sweep.
@@ -70,8 +71,9 @@ First review
      - serious
      - Single-row gaps take sg13g2_fill_1 and sg13g2_fill_2; our NWell runs from
        -0.24 to the width plus 0.24.
-     - Partly: ``signoff`` abutment among our own cells passes. Our cells beside kit
-       cells are shown only by the block's DRC, not built yet.
+     - ``signoff`` abutment among our own cells passes, and ``signoff`` routed DRC of the
+       block of ``make block`` of 2026-12-19, where our cells sit beside kit cells and
+       their fill, passes.
    * - 8
      - The sweep reported its first upsetting charge and the bisection its last safe
        one, so they disagreed for about 1 % of targets.
