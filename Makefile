@@ -93,6 +93,8 @@ trials: .venv/installed
 
 # The routed test block from OpenROAD-flow-scripts. HC_CELEM=kit puts the kit stand-in in
 # place of hc_celem_1. The final database, GDS and DEF are copied to build/block.
+# The flow is called as plain make, because a recipe that names $(MAKE) runs under make -n
+# too and would wipe build/block.
 HC_CELEM ?= cell
 BLOCK_THREADS := 4
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/hc_block/$(HC_CELEM)
@@ -103,7 +105,7 @@ block: layout
 	  $(PYTHON) -m hardcells.views.synthesis lib/hardcells_tt_1p20V_27C.lib \
 	    build/block/synthesis/hardcells_tt_1p20V_27C.lib || exit 1; \
 	  echo "block: C-element form $(HC_CELEM), $(BLOCK_THREADS) threads"; \
-	  $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	  make --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 	    WORK_HOME=$(CURDIR)/build/block FLOW_VARIANT=$(HC_CELEM) HC_CELEM=$(HC_CELEM) \
 	    NUM_CORES=$(BLOCK_THREADS) > build/block/flow.txt 2>&1 \
 	    || { tail -n 40 build/block/flow.txt; echo "block: the flow failed, see build/block/flow.txt" >&2; exit 1; }; \
