@@ -1,9 +1,17 @@
+set block [ord::get_db_block]
+
+# KEEP-OUT REMOVED
+# The blockages under the power stripes have done their work once the block is routed. Fill
+# goes under the stripes too, because a row cell beside an empty gap loses the pSD that its
+# neighbour lends it (pSD.c at the sides of hc_dff_basic_1).
+foreach blockage [$block getBlockages] {
+  odb::dbBlockage_destroy $blockage
+}
+
 # DOUBLE-HEIGHT FILL
 # filler_placement fills the kit rows first and so leaves no gap for hc_fill_dh. Every free
 # site of an hc_dh row, with both kit rows under it empty, takes hc_fill_dh here, before the
-# flow fills the single-row gaps with kit fill. Placement blockages stay empty, as kit fill
-# leaves them.
-set block [ord::get_db_block]
+# flow fills the single-row gaps with kit fill.
 set fill [[ord::get_db] findMaster hc_fill_dh]
 if {$fill eq "NULL"} {
   utl::error FLW 900 "hc_fill_dh is not in the loaded LEF"
@@ -21,14 +29,8 @@ foreach row [$block getRows] {
   set busy [lrepeat $sites 0]
 
   # occupied sites
-  set boxes {}
   foreach inst [$block getInsts] {
-    lappend boxes [$inst getBBox]
-  }
-  foreach blockage [$block getBlockages] {
-    lappend boxes [$blockage getBBox]
-  }
-  foreach box $boxes {
+    set box [$inst getBBox]
     if {[$box yMax] <= $row_y || [$box yMin] >= $row_y + $fill_height} {
       continue
     }

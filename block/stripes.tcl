@@ -3,6 +3,7 @@
 # a VDD rail that stack meets the Metal2 columns that our cells run across the rail. Placement
 # is kept out of each stripe's width plus the Metal2 space, because pdngen draws the stacks
 # before any cell is placed and nothing later checks them against cell obstructions.
+# fill.tcl removes the blockages again before filling.
 set block [ord::get_db_block]
 set tech [[ord::get_db] getTech]
 set margin [[$tech findLayer Metal2] getSpacing]

@@ -56,7 +56,6 @@ Four steps of the flow needed help from us:
   groups and the functions that name their nodes (`python -m hardcells.views.synthesis`),
   and only synthesis reads it. With CORNERS set, the OpenROAD steps read the committed
   Liberty files, so timing sees the cell's arcs.
-
 - `tapcell` mirrors the right-hand endcap about y (MY or R180). hc_tap_dh is symmetric and
   the template allows R0 and MX only, so `tapcell.tcl` gives each tap its row's orientation.
 - `pdngen` drops a Via1 to TopVia1 stack on every followpin under each TopMetal1 stripe. It
@@ -64,9 +63,15 @@ Four steps of the flow needed help from us:
   On a VDD rail the stack's Metal2 shorted a Metal2 column of hc_dff_basic_1 that crosses the
   rail, and only `signoff` LVS found it. `stripes.tcl` therefore keeps placement out of each
   stripe's width plus the Metal2 space, on both nets. This costs about 8 % of the core's width.
-- `filler_placement` fills the kit rows first and never uses hc_fill_dh. `fill.tcl` places
-  hc_fill_dh on every free hc_dh site before it, and leaves the blockages empty as the kit
-  fill does.
+- `filler_placement` fills the kit rows first and never uses hc_fill_dh. `fill.tcl` removes
+  the blockages, which are no longer needed once the block is routed, and places hc_fill_dh
+  on every free hc_dh site before the kit fill runs.
+
+Every gap must be filled, under the stripes too. hc_dff_basic_1 has P+ diffusion 0.105 um
+inside its left and right sides, and its pSD runs 0.07 um past them, so beside an empty gap
+it fails pSD.c (0.18 um) by 5 nm. A run that left the blockages empty showed four such
+errors in `signoff` routed DRC. The cell's own DRC in `signoff` passes, because there the
+cell always has a neighbour.
 
 ## Checks
 
@@ -89,20 +94,21 @@ GDS and checks that the block uses every row cell of the library.
 
 | figure | value |
 |---|---|
-| wall time of `make block` | 115 s |
+| wall time of `make block` | 119 s |
 | core | 64.80 by 60.48 um, 16 kit rows, 8 hc_dh rows |
 | hc_dff_basic_1, hc_celem_1 | 16, 8 |
-| hc_tap_dh, hc_fill_dh | 16, 493 |
+| hc_tap_dh, hc_fill_dh | 16, 597 |
 | sg13g2_fill_1, sg13g2_fill_2 | 7, 40 |
 | clock buffers from CTS | 5 |
 | detailed-route violations | 0 |
 | worst setup and hold slack, from the flow's final report | 3.30 ns (slow corner) and 0.21 ns (typ corner), at a 5 ns clock |
-| `python -m hardcells.block` | 17 Metal1 rails, 533 double-height instances, 0 errors |
+| `python -m hardcells.block` | 17 Metal1 rails, 637 double-height instances, 0 errors |
 | `signoff --only routed` | uses of all four row cells pass, DRC passes, LVS passes (816 devices) |
 
-The same command with `HC_CELEM=kit` took 125 to 188 s in four runs on the same machine
-under varying load, and gave 0 detailed-route violations, 0 errors from the checks, and a
-clean DRC and LVS (852 devices) in `signoff`, with hc_celem_1 reported unused.
+The verdict of that `signoff` run was SIGNOFF FAIL, on one item only: the pending row
+`hardcells:routed` is still listed although nothing under it fails. With the same settings,
+`make block HC_CELEM=kit` took 158 s and gave 0 detailed-route violations, 0 errors from the
+checks, and a clean DRC and LVS (852 devices) in `signoff`, with hc_celem_1 reported unused.
 
 The block's timing, antennas and metal density are not judged by `signoff`, and we have not
 checked them beyond the flow's own reports.
