@@ -139,9 +139,13 @@ def test_rail_must_reach_the_core_edge(tmp_path, end, passes):
 
 
 @pytest.mark.parametrize("start, passes", [(6000, True), (6001, False)])
-def test_rail_in_two_pieces(tmp_path, start, passes):
+@pytest.mark.parametrize("right_first", [False, True])
+def test_rail_in_two_pieces(tmp_path, start, passes, right_first):
+    left, right = "( 1000 21340 ) ( 6000 21340 )", f"( {start} 21340 ) ( 12600 21340 )"
+    if right_first:
+        left, right = right, left
     design = case(tmp_path, ("( 1000 21340 ) ( 12600 21340 )",
-                             f"( 1000 21340 ) ( 6000 21340 )\n      NEW Metal1 440 + SHAPE FOLLOWPIN ( {start} 21340 ) ( 12600 21340 )"))
+                             f"{left}\n      NEW Metal1 440 + SHAPE FOLLOWPIN {right}"))
     assert (block.rail_errors(design) == []) == passes
 
 
