@@ -50,7 +50,7 @@ verilog: .venv/installed
 	@$(STAGE) $(PYTHON) -m hardcells.views.verilog lib/hardcells_tt_1p20V_27C.lib build/verilog
 
 # The verdict is signoff's last line; only SIGNOFF PASS is signed off.
-signoff: views lib verilog datasheet
+signoff: views lib verilog datasheet block
 	@$(STAGE) signoff run $(CONFIG) | tee build/signoff.txt; status=$${PIPESTATUS[0]}; \
 	  echo "signed off by this run: $$(tail -n 1 build/signoff.txt)"; exit $$status
 
