@@ -133,7 +133,13 @@ and no more. Before the cell was drawn, a scratch `signoff run` of kind models o
 scratch C-element netlist with this Liberty and the Verilog that
 `python -m hardcells.views.verilog` writes from it passed liberty (OpenSTA with no
 complaint, Yosys), logic (19 steps agree for Liberty and Verilog) and arcs, so the form
-needs no pending row. The arcs are combinational and positive-unate from A and from B to
+needs no pending row. The full runs of `make check` pass the same checks on the drawn cell.
+
+Yosys in the block flow is another matter. OpenROAD-flow-scripts reads every Liberty a
+second time as whiteboxes, and there yosys stops with "Can't resolve wire name IQ in
+hc_celem_1". The block therefore gives yosys a copy without the statetable and without
+Y's function (`hardcells/views/synthesis.py`), so that it sees the cell as a black box,
+while OpenROAD times the block with the committed Liberty. The arcs are combinational and positive-unate from A and from B to
 Y, each table measured with the other input already at the new level. Input energy is
 measured with the output standing, in the states !B&!Y and B&Y for A and likewise for B,
 and leakage in the six states that the cell can hold. The Verilog model holds IQ in a
@@ -153,4 +159,8 @@ and leakage in the six states that the cell can hold. The Verilog model holds IQ
   The extracted netlist couples k to yb by 0.64 fF; the share of the poly in it was not
   separated.
 - Local mismatch was not simulated, and sf and fs were not run at 1.32 V.
-- Only OpenSTA, Yosys and signoff have read the statetable form.
+- Only OpenSTA, Yosys (as signoff reads it) and signoff have read the statetable form.
+  Yosys's whitebox read in the block flow refuses it, which the synthesis copy works
+  around.
+- Whether hc_celem_1 has the pSD.c problem of hc_dff_basic_1 beside an empty gap (see its
+  notes) was not checked.

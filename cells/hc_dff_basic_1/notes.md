@@ -141,3 +141,9 @@ arrive 6 to 10 ps later than the kit's.
   about 2 fF of ckb load in the lower row it adds about 0.5 ps. This is a hand estimate,
   not a run.
 - The Metal2 inside the cell takes Metal2 tracks from the router above it.
+- The first routed block (block/README.md) showed two faults of the cell that its own
+  checks do not see. The Metal2 columns that cross the VDD rail short to the via stack
+  that the platform's power grid drops on every rail under a TopMetal1 stripe, so the
+  block keeps placement out from under the stripes. The P+ diffusion sits 0.105 um inside
+  each side with pSD 0.07 um past it, so beside an empty gap the cell fails pSD.c
+  (0.18 um) by 5 nm, and every gap must be filled. Both stand until the cell is redrawn.
