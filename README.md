@@ -63,9 +63,11 @@ ngspice does not finish, a garbled output file, a warning in its log, an output 
 not settle or a bracket that does not pass and fail stops the characterisation, so no
 number is written for it.
 
-Measured on 8 cores by `make check` on 2026-12-19: 810 ngspice runs a corner, 44 s at
-tt_1p20V_27C and 45 s at ss_1p08V_125C, of which the setup, hold and pulse-width searches
-took 720 runs and 35 to 37 s. On 3 workers the tt corner took 98 s and gave the same file.
+Measured on 8 cores on 2026-12-19, with other jobs sharing the machine. The first `make check`
+ran hc_dff_basic_1 alone in 810 ngspice runs a corner, 44 s at tt_1p20V_27C and 45 s at ss_1p08V_125C, of which the
+setup, hold and pulse-width searches took 720 runs and 35 to 37 s. On 3 workers the tt
+corner took 98 s and gave the same file. In the clean-clone CI run with hc_celem_1 added
+(88 runs a corner), each corner took 898 runs in 56 s (tt) and 53 s (ss).
 
 `make verilog` writes the Verilog models from the typical Liberty. The path delay is the
 table entry at the second slew and load of the template (96.6 ps, 23.4 fF), and setup,
