@@ -7,6 +7,8 @@ STAGE = start=$$(date +%s); trap 'echo "stage $@: $$(( $$(date +%s) - start )) s
 
 CORNERS := tt_1p20V_27C ss_1p08V_125C
 LOGIC_CELLS := hc_dff_basic_1 hc_celem_1
+# Kit cells extracted for the study beside ours.
+KIT_CELLS := sg13g2_dfrbp_1
 
 .PHONY: all check test keeper layout views extract lib verilog signoff handcheck pictures study datasheet refresh trials block clean
 
@@ -39,7 +41,7 @@ views: layout
 
 # Netlists that signoff itself simulates, so that Liberty is characterised on the same ones.
 extract: views
-	@$(STAGE) signoff extract $(CONFIG) $(LOGIC_CELLS) --to build/extracted
+	@$(STAGE) signoff extract $(CONFIG) $(LOGIC_CELLS) $(KIT_CELLS) --to build/extracted
 
 # Liberty at the CI corners from our own ngspice runs; signoff holds lib/ equal to build/lib/.
 lib: extract
@@ -68,9 +70,8 @@ pictures: layout
 	@$(STAGE) $(PYTHON) -m hardcells.views.picture --to build/doc
 
 # The study table of doc/study.md, from the last signoff run and freshly extracted netlists.
-study: layout
-	@$(STAGE) signoff extract $(CONFIG) hc_dff_basic_1 sg13g2_dfrbp_1 --to build/extracted && \
-	  $(PYTHON) -m hardcells.study
+study: extract
+	@$(STAGE) $(PYTHON) -m hardcells.study
 
 # One page for every cell with signal pins in the Liberty files at both CI corners, found in the
 # files themselves. Tap and fill cells have supply pins only and get none. The pages are committed,

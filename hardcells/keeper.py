@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 from hardcells.characterise.conditions import Corner
+from hardcells.characterise import spice
 from hardcells.characterise.spice import SimulationError, ngspice
 
 CELL = "hc_celem_1"
@@ -77,9 +78,7 @@ def spice_netlist(cdl, cell=CELL):
 
 
 def corner_lines(corner):
-    return (f".lib cornerMOSlv.lib mos_{corner.process}\n"
-            f".temp {corner.temp:g}\n"
-            f".param vdd={corner.vdd:g}\n")
+    return "".join(line + "\n" for line in [*spice.corner_lines(corner), f".param vdd={corner.vdd:g}"])
 
 
 # RESULTS

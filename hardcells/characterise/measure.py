@@ -190,8 +190,7 @@ def leakage(bench, stage, states, trial):
     shape, corner = bench.shape, bench.corner
     waves = bench.run(stage, "leakage-states", [trial(shape, *state) for state in states])
     order = spice.ports(bench.netlist, bench.cell)
-    lines = [f"* {bench.cell} leakage at {corner.name}", f".lib cornerMOSlv.lib mos_{corner.process}",
-             f'.include "{Path(bench.netlist).resolve()}"', f".temp {corner.temp:g}"]
+    lines = [f"* {bench.cell} leakage at {corner.name}", *spice.corner_lines(corner), f'.include "{Path(bench.netlist).resolve()}"']
     for at, (state, wave) in enumerate(zip(states, waves)):
         levels = dict(zip(shape.pins, state))
         if abs(wave.at(shape.output, wave.time[-1]) - levels[shape.output] * corner.vdd) > SETTLED * corner.vdd:

@@ -95,6 +95,11 @@ def pwl_text(points):
     return " ".join(f"{at:.6e} {volts:.6g}" for at, volts in points)
 
 
+def corner_lines(corner):
+    """The kit's MOS models and the temperature of a corner."""
+    return [f".lib cornerMOSlv.lib mos_{corner.process}", f".temp {corner.temp:g}"]
+
+
 def deck(cell, netlist, corner, pins, outputs, trials):
     """One ngspice session that runs every trial with alter, each writing trialN.txt."""
     order = ports(netlist, cell)
@@ -102,10 +107,8 @@ def deck(cell, netlist, corner, pins, outputs, trials):
     missing = [pin for pin in [*pins, SUPPLY, GROUND] if pin not in order]
     if missing:
         raise SimulationError(f"{cell} has no port {', '.join(missing)}")
-    lines = [f"* {cell} at {corner.name}",
-             f".lib cornerMOSlv.lib mos_{corner.process}",
+    lines = [f"* {cell} at {corner.name}", *corner_lines(corner),
              f'.include "{Path(netlist).resolve()}"',
-             f".temp {corner.temp:g}",
              f"v{node(SUPPLY)} {node(SUPPLY)} 0 {corner.vdd:g}",
              f"v{node(GROUND)} {node(GROUND)} 0 0",
              f"xdut {' '.join(node(port) for port in order)} {cell}"]
