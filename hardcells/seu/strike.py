@@ -34,6 +34,7 @@ class Outcome:
     latent: bool  # Q holds, but a net of the holding latch stayed flipped
     injected_fc: tuple  # integral of each source's current
     nominal_fc: tuple
+    slow: bool = False  # read at the end of a longer run, because Q or the latch had not settled
 
     @property
     def integral_error(self):
