@@ -10,7 +10,7 @@ LOGIC_CELLS := hc_dff_basic_1 hc_celem_1
 # Kit cells extracted for the study beside ours.
 KIT_CELLS := sg13g2_dfrbp_1
 
-.PHONY: all check test keeper layout views extract lib verilog signoff handcheck pictures study datasheet refresh trials block clean
+.PHONY: all check test keeper layout views extract lib verilog signoff handcheck pictures report datasheet refresh trials block clean
 
 all: pictures signoff
 
@@ -69,8 +69,9 @@ handcheck: .venv/installed
 pictures: layout
 	@$(STAGE) $(PYTHON) -m hardcells.views.picture --to build/doc
 
-# The study table of doc/study.md, from the last signoff run and freshly extracted netlists.
-study: extract
+# The study table of doc/study.md, from the last signoff run, its bench outputs and freshly
+# extracted netlists.
+report: extract
 	@$(STAGE) $(PYTHON) -m hardcells.study
 
 # One page for every cell with signal pins in the Liberty files at both CI corners, found in the

@@ -7,6 +7,9 @@ from pathlib import Path
 from hardcells import report as signoff_report
 from hardcells.characterise import power
 from hardcells.report import ReportError
+from hardcells.seu import summary
+from hardcells.seu.strike import CEILING_FC
+from hardcells.seu.summary import SummaryError
 from hardcells.views import lef
 from hardcells.views.lef import LefError
 
@@ -16,7 +19,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2
 KIT_LEF = KIT / "lef/sg13g2_stdcell.lef"
 KIT_CDL = KIT / "cdl/sg13g2_stdcell.cdl"
 
-BEGIN = "<!-- study table: written by python -m hardcells.study (make study); edits up to the end marker are lost -->"
+BEGIN = "<!-- study table: written by python -m hardcells.study (make report); edits up to the end marker are lost -->"
 END = "<!-- end of study table -->"
 
 CORNERS = ("tt_1p20V_27C", "ss_1p08V_125C")
@@ -27,6 +30,9 @@ CELLS = (  # cell, design, prefix of its rows in the bench
     (DUT, "BASIC", "dut"),
     (KIT_CELL, "kit reference", "kit"),
 )
+CELEMENT = "hc_celem_1"
+STRIKES = {DUT: "seu_hc_dff_basic_1", KIT_CELL: "seu_sg13g2_dfrbp_1", CELEMENT: "seu_hc_celem_1"}  # cell, its bench
+STRIKE_KINDS = ("single", "pair")
 
 
 class StudyError(Exception):
@@ -108,13 +114,55 @@ def gather(report_path, extracted=EXTRACTED, kit_lef=KIT_LEF, kit_cdl=KIT_CDL):
     return report, figures
 
 
+# CRITICAL CHARGE
+def strikes_path(report, bench, corner):
+    return Path(report["path"]).parent / "spec" / bench / corner / "strikes.json"
+
+
+def critical_charges(report):
+    found = {}
+    for cell, bench in STRIKES.items():
+        for corner in CORNERS:
+            path = strikes_path(report, bench, corner)
+            try:
+                strikes = summary.read(path)
+                kinds = summary.summary(strikes)["kinds"]
+            except SummaryError as error:
+                raise StudyError(str(error)) from None
+            if (strikes["cell"], strikes["corner"]) != (cell, corner):
+                raise StudyError(f"{path} holds {strikes['cell']} at {strikes['corner']}, not {cell} at {corner}")
+            if missing := [kind for kind in STRIKE_KINDS if kind not in kinds]:
+                raise StudyError(f"{path} has no {' and no '.join(missing)} targets")
+            found.setdefault(cell, {})[corner] = {kind: kinds[kind].least for kind in STRIKE_KINDS}
+    return found
+
+
+def charge_ratio(value, reference):
+    if value is None or reference is None:
+        return "none"
+    if reference == 0:
+        raise StudyError(f"{DUT} has a least critical charge of 0 fC, which cannot be a ratio's base")
+    return f"{value / reference:.3f}"
+
+
+def charge_tables(charges, cells):
+    columns = [f"{corner[:2]} {kind}" for corner in CORNERS for kind in STRIKE_KINDS]
+    head = ["| cell | " + " | ".join(columns) + " |", "|---|" + "---|" * len(columns)]
+    least = [f"| {cell} | " + " | ".join(summary.text(charges[cell][corner][kind])
+                                          for corner in CORNERS for kind in STRIKE_KINDS) + " |" for cell in cells]
+    ratios = [f"| {cell} | " + " | ".join(charge_ratio(charges[cell][corner][kind], charges[DUT][corner][kind])
+                                           for corner in CORNERS for kind in STRIKE_KINDS) + " |" for cell in cells]
+    return head + least + ["", "Over hc_dff_basic_1:", ""] + head + ratios
+
+
 # TABLE
-def table(report, figures):
+def table(report, figures, charges):
     lines = [
         BEGIN,
         "",
         f"Written from the report of a signoff run (signoff {report.get('version', '?')}, "
-        f"verdict {report.get('verdict', '?')}) and from the netlists of `signoff extract`.",
+        f"verdict {report.get('verdict', '?')}), from the bench outputs of that run and from the netlists of "
+        "`signoff extract`.",
         "",
         "| cell | design | transistors | area (um²) | tt rise / fall (ps) | tt power (uW) "
         "| ss rise / fall (ps) | ss power (uW) |",
@@ -135,15 +183,27 @@ def table(report, figures):
             ratios += [sum(values[corner][:2]) / sum(reference[corner][:2]), values[corner][2] / reference[corner][2]]
         lines.append(f"| {cell} | " + " | ".join(f"{ratio:.3f}" for ratio in ratios) + " |")
 
+    flip_flops = [cell for cell, _, _ in CELLS]
+    lines += ["", "Least critical charge of the bisection bench, over every static state:", ""]
+    lines += charge_tables(charges, flip_flops)
+    lines += ["", f"{CELEMENT} is not a flip-flop and has a table of its own:", ""]
+    lines += charge_tables(charges, [CELEMENT])
+
     lines += ["", "| figure | run |", "|---|---|",
               "| transistors | `signoff extract` netlist, held equal to the LVS count (ours) and to the kit's CDL (kit) |",
               f"| area of {DUT} | signoff run, figure {DUT}.area_um2 |",
               f"| area of {KIT_CELL} | the kit's LEF, SIZE of the macro |"]
     for corner in CORNERS:
         lines.append(f"| {corner[:2]} rise, fall and power | signoff run, bench {BENCH}, {corner} |")
+    for cell, bench in STRIKES.items():
+        for corner in CORNERS:
+            lines.append(f"| {corner[:2]} single and pair charge of {cell} | signoff run, bench {bench}, {corner} |")
     lines += ["", "Clock-to-Q is timed at half supply from the rising clock edge, with four sg13g2_inv_1 on Q, "
               "and power is the average supply power at 40 MHz with D toggling every cycle. "
-              "Clock-to-Q in the second table is the mean of rise and fall.", "", END]
+              "Clock-to-Q in the second table is the mean of rise and fall.", "",
+              "A single target strikes one drain, and a pair strikes two drains with the same charge. "
+              f"A least written as > {CEILING_FC:g} fC means that no strike up to {CEILING_FC:g} fC upset the cell, "
+              "and it gives no ratio.", "", END]
     return "\n".join(lines)
 
 
@@ -170,7 +230,7 @@ def main(argv=None):
 
     try:
         report, figures = gather(args.report, args.extracted, args.kit_lef, args.kit_cdl)
-        rewrite(args.study, table(report, figures))
+        rewrite(args.study, table(report, figures, critical_charges(report)))
     except (StudyError, ReportError, LefError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1

@@ -198,3 +198,120 @@ def test_row_with_a_limit_reads_from_its_item(case):
     report = signoff_report.read(case / "report.json")
     values = signoff_report.spec_values(report, ["clock_to_q_ratio"], study.CORNERS, "")
     assert values == {"clock_to_q_ratio": {"tt_1p20V_27C": 1.21, "ss_1p08V_125C": 1.23}}
+
+
+# CRITICAL CHARGE
+SEU_RUNS = [(bench, corner) for bench in ("seu_hc_dff_basic_1", "seu_sg13g2_dfrbp_1", "seu_hc_celem_1")
+            for corner in study.CORNERS]
+
+
+def strikes_file(case, bench, corner):
+    return case / "spec" / bench / corner / "strikes.json"
+
+
+def edit_strikes(case, bench, corner, change):
+    path = strikes_file(case, bench, corner)
+    strikes = json.loads(path.read_text())
+    change(strikes)
+    path.write_text(json.dumps(strikes))
+
+
+def censor(kind):
+    def change(strikes):
+        for target in strikes["targets"]:
+            if target["kind"] == kind:
+                target["bisection"].update(charge_fc=None, runs=1)
+    return change
+
+
+def charge_tables(case):
+    assert run(case) == 0
+    text = (case.parent / "study.md").read_text()
+    return text[text.index("Least critical charge"):text.index("| figure | run |")]
+
+
+def test_known_critical_charges(case):
+    charges = study.critical_charges(signoff_report.read(case / "report.json"))
+    assert charges == {
+        "hc_dff_basic_1": {"tt_1p20V_27C": {"single": 12.3046875, "pair": 150.0},
+                           "ss_1p08V_125C": {"single": 9.765625, "pair": 121.09375}},
+        "sg13g2_dfrbp_1": {"tt_1p20V_27C": {"single": 14.6484375, "pair": None},
+                           "ss_1p08V_125C": {"single": 11.71875, "pair": 187.5}},
+        "hc_celem_1": {"tt_1p20V_27C": {"single": 8.7890625, "pair": None},
+                       "ss_1p08V_125C": {"single": 6.8359375, "pair": 162.109375}},
+    }
+
+
+def test_charge_tables(case):
+    tables = charge_tables(case)
+    flip_flops, celement = tables.split("hc_celem_1 is not a flip-flop")
+    assert "| hc_dff_basic_1 | 12.3 fC | 150.0 fC | 9.8 fC | 121.1 fC |" in flip_flops
+    assert "| sg13g2_dfrbp_1 | 14.6 fC | > 200 fC | 11.7 fC | 187.5 fC |" in flip_flops
+    # 14.6484375 / 12.3046875, 11.71875 / 9.765625 and 187.5 / 121.09375
+    assert "| sg13g2_dfrbp_1 | 1.190 | none | 1.200 | 1.548 |" in flip_flops
+    assert "hc_celem_1" not in flip_flops
+    assert "| hc_celem_1 | 8.8 fC | > 200 fC | 6.8 fC | 162.1 fC |" in celement
+    assert "| hc_celem_1 | 0.714 | none | 0.700 | 1.339 |" in celement
+    text = (case.parent / "study.md").read_text()
+    for bench, corner in SEU_RUNS:
+        assert f"signoff run, bench {bench}, {corner} |" in text
+
+
+def test_least_does_not_follow_the_order_of_targets(case):
+    first = charge_tables(case)
+    edit_strikes(case, "seu_hc_dff_basic_1", "tt_1p20V_27C", lambda strikes: strikes["targets"].reverse())
+    edit_strikes(case, "seu_sg13g2_dfrbp_1", "ss_1p08V_125C", lambda strikes: strikes["targets"].reverse())
+    assert charge_tables(case) == first
+
+
+def test_censored_least_of_the_reference_gives_no_ratio(case):
+    edit_strikes(case, "seu_hc_dff_basic_1", "tt_1p20V_27C", censor("single"))
+    tables = charge_tables(case)
+    assert "| hc_dff_basic_1 | > 200 fC | 150.0 fC | 9.8 fC | 121.1 fC |" in tables
+    assert "| hc_dff_basic_1 | none | 1.000 | 1.000 | 1.000 |" in tables
+    assert "| sg13g2_dfrbp_1 | none | none | 1.200 | 1.548 |" in tables
+    assert "| hc_celem_1 | none | none | 0.700 | 1.339 |" in tables
+
+
+def test_censored_single_least_of_another_cell(case):
+    edit_strikes(case, "seu_sg13g2_dfrbp_1", "ss_1p08V_125C", censor("single"))
+    tables = charge_tables(case)
+    assert "| sg13g2_dfrbp_1 | 14.6 fC | > 200 fC | > 200 fC | 187.5 fC |" in tables
+    assert "| sg13g2_dfrbp_1 | 1.190 | none | none | 1.548 |" in tables
+
+
+@pytest.mark.parametrize("bench, corner", SEU_RUNS)
+def test_missing_bench_output_fails(case, capsys, bench, corner):
+    strikes_file(case, bench, corner).unlink()
+    assert run(case) == 1
+    error = capsys.readouterr().err
+    assert str(strikes_file(case, bench, corner)) in error and "does not exist" in error
+    assert "old table" in (case.parent / "study.md").read_text()
+
+
+def test_garbled_bench_output_fails(case):
+    path = strikes_file(case, "seu_hc_celem_1", "ss_1p08V_125C")
+    path.write_text(path.read_text()[:300])
+    with pytest.raises(StudyError, match="is not JSON"):
+        study.critical_charges(signoff_report.read(case / "report.json"))
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda strikes: strikes.update(corner="tt_1p20V_27C"), "holds hc_dff_basic_1 at tt_1p20V_27C, not hc_dff_basic_1 at ss"),
+    (lambda strikes: strikes.update(cell="hc_celem_1"), "holds hc_celem_1 at ss_1p08V_125C, not hc_dff_basic_1"),
+    (lambda strikes: strikes.update(targets=[target for target in strikes["targets"] if target["kind"] != "pair"]),
+     "has no pair targets"),
+    (lambda strikes: strikes["targets"][0]["bisection"].update(charge_fc=200.5), "lies outside 0 to 200 fC"),
+])
+def test_bench_output_of_another_run_or_garbled_fails(case, change, words):
+    edit_strikes(case, "seu_hc_dff_basic_1", "ss_1p08V_125C", change)
+    with pytest.raises(StudyError, match=words):
+        study.critical_charges(signoff_report.read(case / "report.json"))
+
+
+def test_zero_least_of_the_reference_fails(case, capsys):
+    edit_strikes(case, "seu_hc_dff_basic_1", "ss_1p08V_125C",
+                 lambda strikes: strikes["targets"][0]["bisection"].update(charge_fc=0.0))
+    assert run(case) == 1
+    assert "cannot be a ratio's base" in capsys.readouterr().err
+    assert "old table" in (case.parent / "study.md").read_text()

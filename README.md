@@ -22,7 +22,7 @@ What is still to come stands in `signoff/pending`, one row each.
 
     make lib        # Liberty at both CI corners from our own ngspice runs, into build/lib
     make pictures   # build/doc/CELL.png of every library cell, drawn with klayout
-    make study      # the table of doc/study.md, from the last signoff run
+    make report     # the tables of doc/study.md, from the last signoff run and its bench outputs
     make datasheet  # build/datasheets/CELL.md of every cell with signal pins, from the committed Liberty
     make keeper     # the keeper margin of hc_celem_1 in the schematic, at seven corners
     make block      # the routed test block under build/block (OpenROAD-flow-scripts, 4 threads)
