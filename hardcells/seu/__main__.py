@@ -47,14 +47,15 @@ def main(argv=None):
         output = run(strikes, folder / "runs", arguments.workers)
         seconds = time.monotonic() - start
         write(output, folder / "strikes.json")
-        lines = summary.lines(output)
+        lines = summary.lines(summary.read(folder / "strikes.json"))
     except (OSError, NetlistError, SimulationError, summary.SummaryError) as problem:
         print(f"seu {arguments.cell} at {corner} stopped: {problem}", file=sys.stderr)
         return 1
 
     runs = {bench: sum(target[bench]["runs"] for target in output["targets"]) for bench in ("bisection", "sweep")}
+    slow = sum(target[bench]["slow"] for target in output["targets"] for bench in ("bisection", "sweep"))
     print(f"seu {arguments.cell} at {corner}: {len(output['targets'])} targets, {runs['bisection']} bisection "
-          f"and {runs['sweep']} sweep runs in {seconds:.1f} s on {arguments.workers} workers")
+          f"and {runs['sweep']} sweep runs ({slow} read late) in {seconds:.1f} s on {arguments.workers} workers")
     print("\n".join(lines))
     return 0
 
