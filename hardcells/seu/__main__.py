@@ -52,10 +52,12 @@ def main(argv=None):
         print(f"seu {arguments.cell} at {corner} stopped: {problem}", file=sys.stderr)
         return 1
 
-    runs = {bench: sum(target[bench]["runs"] for target in output["targets"]) for bench in ("bisection", "sweep")}
-    slow = sum(target[bench]["slow"] for target in output["targets"] for bench in ("bisection", "sweep"))
-    print(f"seu {arguments.cell} at {corner}: {len(output['targets'])} targets, {runs['bisection']} bisection "
-          f"and {runs['sweep']} sweep runs ({slow} read late) in {seconds:.1f} s on {arguments.workers} workers")
+    print(f"seu {arguments.cell} at {corner}: {len(output['targets'])} targets in {seconds:.1f} s on {arguments.workers} workers")
+    for bench in ("bisection", "sweep"):
+        runs = sum(target[bench]["runs"] for target in output["targets"])
+        late = sum(target[bench]["slow"] for target in output["targets"])
+        print(f"seu {arguments.cell} at {corner}, {bench}: {runs} runs, {late} of them read late, "
+              f"{output['seconds'][bench]:.1f} worker-seconds")
     print("\n".join(lines))
     return 0
 

@@ -1,11 +1,12 @@
 import concurrent.futures
 import dataclasses
 import json
+import time
 from pathlib import Path
 
 from . import bisection, sweep
 from .session import Session, SimulationError
-from .states import LOAD, SLOW_STOP, STOP, STRIKE_AT, WRITTEN
+from .states import LATE_STOPS, LOAD, STOP, STRIKE_AT, WRITTEN
 from .strike import CEILING_FC, NMOS, PROTECTIVE_SHARE, SWEEP_STEP_FC, TAU_FALL, TAU_RISE, Outcome, amplitude
 from .targets import SUPPLIES, every, holding_nets, level
 
@@ -119,7 +120,7 @@ class Strikes:
 
     # STRIKE
     def strike(self, session, state, values, held, drains, charge_fc):
-        """One strike, read a settling time later, or at SLOW_STOP where Q or the holding latch had not settled."""
+        """One strike, read a settling time later, or later still where Q or the holding latch had not settled."""
         commands = []
         for drain in drains:
             peak = amplitude(charge_fc * drain.share * 1e-15, self.tau_rise, self.tau_fall)
@@ -130,14 +131,16 @@ class Strikes:
             watched = [net for net in held if min(values[net], self.vdd - values[net]) < UNDECIDED * self.vdd]
             output, ends, injected, still = self.reading(session, held, watched, drains, STOP)
             slow = not still
-            if slow:
-                output, ends, injected, still = self.reading(session, held, watched, drains, SLOW_STOP)
+            for late in LATE_STOPS:
+                if still:
+                    break
+                output, ends, injected, still = self.reading(session, held, watched, drains, late)
         finally:
             session.command([f"alter @{source(drain)}[exp] = [ {self.waveform(0.0)} ]" for drain in drains])
 
         if not still:
             raise SimulationError(f"{self.cell.name}, {state.name}, {charge_fc:.4g} fC on {drains}: {self.kind.output} "
-                                  f"or the holding latch has not settled {(SLOW_STOP - STRIKE_AT) * 1e9:g} ns after the strike "
+                                  f"or the holding latch has not settled {(LATE_STOPS[-1] - STRIKE_AT) * 1e9:g} ns after the strike "
                                   f"({self.kind.output} at {output:.3f} V)")
         upset = (output > self.vdd / 2) != bool(state.stored)
         flipped = [net for net, end in zip(held, ends)
@@ -206,7 +209,11 @@ def run(strikes, folder, workers):
 
                     def strike(charge, index=index, held=held, target=target):
                         return strikes.strike(session, states[index], standing[index], held, target.drains, charge)
-                    done.append((target, bisection.find(strike), sweep.find(strike)))
+                    start = time.monotonic()
+                    first = bisection.find(strike)
+                    middle = time.monotonic()
+                    second = sweep.find(strike)
+                    done.append((target, first, second, middle - start, time.monotonic() - middle))
             finally:
                 if session:
                     session.close()
@@ -225,7 +232,9 @@ def run(strikes, folder, workers):
         "targets": [{"state": target.state, "kind": target.kind,
                      "drains": [dataclasses.asdict(drain) for drain in target.drains],
                      "bisection": record(first), "sweep": record(second)}
-                    for target, first, second in results],
+                    for target, first, second, _, _ in results],
+        "seconds": {"bisection": round(sum(result[3] for result in results), 1),
+                    "sweep": round(sum(result[4] for result in results), 1)},
     }
 
 

@@ -6,7 +6,7 @@ WRITTEN = 1.6e-9  # end of the write sequence, where the survey reads every net
 STRIKE_AT = 50e-12  # in a strike run, which starts from the operating point of the state
 SETTLE = 1e-9  # from the strike to the reading of Q
 STOP = STRIKE_AT + SETTLE
-SLOW_STOP = STRIKE_AT + 10e-9  # reading of a run that had not settled at STOP
+LATE_STOPS = (STRIKE_AT + 3e-9, STRIKE_AT + 10e-9)  # readings of a run that had not settled at STOP, in turn
 LOAD = 10e-15  # on every output
 
 

@@ -73,6 +73,42 @@ corner took 98 s and gave the same file. In the clean-clone CI run with hc_celem
 table entry at the second slew and load of the template (96.6 ps, 23.4 fF), and setup,
 hold and pulse width are the greatest entries of their tables.
 
+## Critical charge
+
+A strike is an ngspice `EXP` current between a drain node and its bulk rail, with
+tau_rise 50 ps and tau_fall 164 ps, so the collected charge is I0 (tau_fall - tau_rise).
+An NMOS drain strike draws current out of the net and a PMOS drain strike pushes it in.
+`python -m hardcells.seu CELL` strikes every target of a cell at one corner, and `signoff`
+runs it once a corner as the bench `seu_CELL` for hc_dff_basic_1, hc_celem_1 and the kit's
+sg13g2_dfrbp_1. The code is in `hardcells/seu/`.
+
+| step | how |
+|---|---|
+| state | the inputs write the value, the nets after the write seed `.nodeset`, and every strike run starts from that operating point with the inputs standing still |
+| states of a flip-flop | CLK low or high, 0 or 1 stored, D at the complement of the stored value |
+| states of hc_celem_1 | 0 or 1 stored, A and B apart either way round |
+| singles | every net but the supplies and inputs, with the drain type that moves it from its level (both types for a net between 20 and 80 % of the supply) |
+| holding latch | the nets of every loop from gate to channel through the devices that are on, less any loop that an input drives |
+| pairs | every two sensitive drains of the holding latch on two nets, of one type or mixed, with the same charge |
+| protective pairs | both drains of one net of the holding latch, the PMOS drain collecting 0.5 of the NMOS drain's charge |
+| reading | Q 1 ns after the strike; where Q is not within 10 % of a rail or it or a railed net of the holding latch still moves by 2 % of the supply in the last 100 ps, the run is repeated and read at 3 ns, then 10 ns |
+| upset | Q wrong at the reading; Q right with a net of the holding latch flipped is a latent flip, counted apart |
+| bench one | 200 fC first (no upset gives "> 200 fC" in one run), then 10 halvings of 0 to 200 fC |
+| bench two | 200 fC first, then 2, 4, 6 fC and on to the first upset (`hardcells/seu/sweep.py`, sharing no search code with bench one) |
+
+Each run integrates the current of every strike source over the reading window. The
+spec rows `bench_agreement` (at most one sweep step) and `charge_integral` (at most 1 %)
+bind hc_dff_basic_1 and hc_celem_1 at both CI corners. sg13g2_dfrbp_1 has the same
+figures as stretch rows, because `signoff` lets no binding row rest on a kit cell alone.
+Each run folder holds `strikes.json` with every target and both results, which
+`make report` reads for doc/study.md. The time step is fixed at 10 ps, because ngspice's
+trapezoid sum misses the strike's charge by about (step / tau_rise)² / 12 (1.3 % at 20 ps).
+
+Every strike run is one ngspice `tran` in a session that ngspice keeps open in pipe mode,
+one session and run folder a worker, with `set num_threads=1`. A run that ngspice does
+not finish, a measure that prints nothing, a state that the write sequence does not set
+or a Q that has not settled 10 ns after the strike stops the bench with a non-zero exit.
+
 ## Sign-off
 
 The project needs the installed `signoff` command, which judges the library through
