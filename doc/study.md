@@ -36,7 +36,7 @@ the extracted nets. Both bands are given in the README, section Sign-off.
 
 <!-- study table: written by python -m hardcells.study (make report); edits up to the end marker are lost -->
 
-Written from the report of a signoff run (signoff 1.6c, verdict FAIL) and from the netlists of `signoff extract`.
+Written from the report of a signoff run (signoff 1.6c, verdict PASS), from the bench outputs of that run and from the netlists of `signoff extract`.
 
 | cell | design | transistors | area (um²) | tt rise / fall (ps) | tt power (uW) | ss rise / fall (ps) | ss power (uW) |
 |---|---|---|---|---|---|---|---|
@@ -50,6 +50,32 @@ Over hc_dff_basic_1:
 | hc_dff_basic_1 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
 | sg13g2_dfrbp_1 | 1.417 | 1.318 | 0.855 | 1.028 | 0.839 | 1.023 |
 
+Least critical charge of the bisection bench, over every static state:
+
+| cell | tt single | tt pair | ss single | ss pair |
+|---|---|---|---|---|
+| hc_dff_basic_1 | 21.7 fC | 13.9 fC | 14.3 fC | 9.2 fC |
+| sg13g2_dfrbp_1 | 17.2 fC | 8.6 fC | 12.3 fC | 6.2 fC |
+
+Over hc_dff_basic_1:
+
+| cell | tt single | tt pair | ss single | ss pair |
+|---|---|---|---|---|
+| hc_dff_basic_1 | 1.000 | 1.000 | 1.000 | 1.000 |
+| sg13g2_dfrbp_1 | 0.793 | 0.620 | 0.863 | 0.681 |
+
+hc_celem_1 is not a flip-flop and has a table of its own:
+
+| cell | tt single | tt pair | ss single | ss pair |
+|---|---|---|---|---|
+| hc_celem_1 | 15.2 fC | 7.6 fC | 12.5 fC | 6.2 fC |
+
+Over hc_dff_basic_1:
+
+| cell | tt single | tt pair | ss single | ss pair |
+|---|---|---|---|---|
+| hc_celem_1 | 0.703 | 0.549 | 0.877 | 0.681 |
+
 | figure | run |
 |---|---|
 | transistors | `signoff extract` netlist, held equal to the LVS count (ours) and to the kit's CDL (kit) |
@@ -57,8 +83,16 @@ Over hc_dff_basic_1:
 | area of sg13g2_dfrbp_1 | the kit's LEF, SIZE of the macro |
 | tt rise, fall and power | signoff run, bench clock_to_q, tt_1p20V_27C |
 | ss rise, fall and power | signoff run, bench clock_to_q, ss_1p08V_125C |
+| tt single and pair charge of hc_dff_basic_1 | signoff run, bench seu_hc_dff_basic_1, tt_1p20V_27C |
+| ss single and pair charge of hc_dff_basic_1 | signoff run, bench seu_hc_dff_basic_1, ss_1p08V_125C |
+| tt single and pair charge of sg13g2_dfrbp_1 | signoff run, bench seu_sg13g2_dfrbp_1, tt_1p20V_27C |
+| ss single and pair charge of sg13g2_dfrbp_1 | signoff run, bench seu_sg13g2_dfrbp_1, ss_1p08V_125C |
+| tt single and pair charge of hc_celem_1 | signoff run, bench seu_hc_celem_1, tt_1p20V_27C |
+| ss single and pair charge of hc_celem_1 | signoff run, bench seu_hc_celem_1, ss_1p08V_125C |
 
 Clock-to-Q is timed at half supply from the rising clock edge, with four sg13g2_inv_1 on Q, and power is the average supply power at 40 MHz with D toggling every cycle. Clock-to-Q in the second table is the mean of rise and fall.
+
+A single target strikes one drain, and a pair strikes two drains with the same charge. A least written as > 200 fC means that no strike up to 200 fC upset the cell, and it gives no ratio.
 
 <!-- end of study table -->
 
@@ -66,12 +100,33 @@ hc_dff_basic_1 has fewer transistors and less area than the kit's cell, which al
 reset and Q_N. Its clock-to-Q is 17 to 19 % longer (the clock_to_q_ratio row allows 20 %),
 and its supply power is a few per cent lower.
 
-## Still to come
+## Critical charge of the unhardened cells
 
-The table above was written before the soft-error benches existed, so it holds no critical
-charge yet. `make report` adds the least single-node and least pair critical charge at the
-CI corners from the next signoff run that leaves the outputs of all three benches, and it
-stops while any of them is missing.
+The figures below come from the bench outputs of the `make check` run of 2026-12-20 on 8
+cores, the run that wrote the table above. The strike, the states and the target lists
+are described in the README, section Critical charge.
+
+- In hc_dff_basic_1 the least single-node charge is a PMOS strike on the master node m
+  with the clock high and 1 stored: 21.7 fC at tt and 14.3 fC at ss. In sg13g2_dfrbp_1 it
+  is an NMOS strike on net9, the node between the two NMOS of the master's clocked
+  feedback, with the clock high and 0 stored: 17.2 fC at tt and 12.3 fC at ss. The kit's
+  cell is therefore the softer of the two by this measure, by 21 % at tt and 14 % at ss.
+- The least pair charge is about 0.6 of the least single charge in both flip-flops. The
+  lowest pairs are two drains on nets that a conducting transistor joins (m and mf in
+  hc_dff_basic_1, net6 and net9 in the kit's cell), which act nearly as one node that
+  collects twice the charge.
+- In hc_celem_1 the least single charge is an NMOS strike on yb, the node of the stack
+  and keeper, 15.2 fC at tt and 12.5 fC at ss. With its long-channel keeper, most strikes
+  on the cell had not settled 1 ns after the strike, and the bench read them again at
+  3 ns.
+- Of the single targets, 18 of 40 in hc_dff_basic_1 and 22 of 44 in sg13g2_dfrbp_1 never
+  upset up to 200 fC. They are the nets that D, the open latch or an output stage drives.
+  About half the protective pairs read "> 200 fC" by construction, because on a net at 0
+  the NMOS drain collects the full charge and pulls the net further down.
+- The bisection and the sweep agreed within 0.99 steps of 2 fC on every target, and every
+  strike delivered its nominal charge within 0.36 %.
+
+## Still to come
 
 Each hardened cell gets a row as it is built. The columns that still need more than the CI
 benches are:
