@@ -58,11 +58,14 @@ signoff: views lib verilog datasheet block
 
 # Hand sum of the switched capacitance of hc_dff_basic_1 against the supply power that the
 # bench clock_to_q gave at tt_1p20V_27C, and the bench's clock-to-Q against the tt Liberty.
-# Both read the last signoff run and simulate nothing. The second runs even when the first fails.
+# Both read the last signoff run and simulate nothing. The third strikes one node of the
+# extracted hc_dff_basic_1 for 1 ps at tt_1p20V_27C and holds its critical charge against
+# C x VDD by hand. It runs ngspice for about 80 s. Each runs even when one before it fails.
 handcheck: .venv/installed
 	@$(STAGE) status=0; \
 	  $(PYTHON) -m hardcells.characterise.power || status=1; \
 	  $(PYTHON) -m hardcells.characterise.liberty_delay || status=1; \
+	  $(PYTHON) -m hardcells.seu.handcheck || status=1; \
 	  exit $$status
 
 # Layout pictures for the datasheets; they stay under build/ and are never committed.

@@ -119,6 +119,34 @@ and 242.7 ps (fall) by bilinear interpolation, 2.0 % and 0.7 % above that bench 
 Its deck was not committed. The four points are typed into a test case, which the tests
 hold within the band against the bench's figures.
 
+The third part of `make handcheck` checks the critical charge, which signoff takes from the
+soft-error benches without simulating it again. `python -m hardcells.seu.handcheck` strikes
+the slave node s of the extracted hc_dff_basic_1 with the clock low and 0 stored, on its PMOS
+drains, with the benches' own code and a strike of 0.25 ps rise and 1 ps fall. The least
+upsetting charge from the bisection must lie within 0.7 to 1.3 of C × VDD. C is summed by hand
+from the wiring capacitors on s, the channel, overlap and fringe of X6 and X23, and the
+zero-bias junctions and overlaps of the four drains on s, with the parameters read from the
+kit's model cards at the corner. The threshold VM of X6 and X23 comes from a DC sweep of the
+two extracted transistors, and C × VM is printed beside the hand figure. The step of 0.1 ps
+keeps every strike's charge, as the deck measures it, within 1 % of nominal, and a larger
+error fails the check.
+
+| corner | C (fF) | VM (V) | C × VDD (fC) | C × VM (fC) | simulated (fC) | ratio to C × VDD |
+|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 6.878 | 0.606 | 8.254 | 4.165 | 7.617 | 0.923 |
+| ss_1p08V_125C | 6.864 | 0.545 | 7.413 | 3.741 | 6.836 | 0.922 |
+
+The figures are from `python -m hardcells.seu.handcheck` at each corner on the netlist of
+`signoff extract`, 80 s a corner. We first held the charge against C × VM, but the simulation
+needs 1.83 times that at both corners, too close to a factor of 2 to tell a fault from the
+circuit. A fast strike has to carry the node past the node that it drives, which stands at the
+other rail, and not only past VM. The node sb, the output of X6 and X23, is a poor choice,
+because X23 pulls it back at full drive. A 1 ps strike there needed 54.9 fC at tt, 5.7 times its
+C × VDD. In scratch runs that were not committed, halving and doubling the strike amplitude
+gave ratios of 1.85 and 0.47, both outside the band, with the charge limit lifted. Strikes of
+0.5/2 ps and 2.5/10 ps gave 7.81 and 8.59 fC, both inside, so the check does not see a wrong
+time constant of that size.
+
 ## Layout
 
 The row template is described in `doc/template.md` and held once in
