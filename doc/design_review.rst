@@ -79,18 +79,29 @@ First review
        one, so they disagreed for about 1 % of targets.
      - moderate
      - Both report the first upsetting charge; the bisection takes 10 steps.
-     - Not built yet: the agreement row and the summary test.
+     - The spec row ``bench_agreement`` on hc_dff_basic_1 and hc_celem_1 at both CI
+       corners (worst 0.99 steps in the ``make check`` run of 2026-12-20), and
+       ``tests/test_seu_summary.py`` with targets just under and just over one step.
    * - 9
      - A C times V hand check against the 50/164 ps strike is off by 1.7 to 7 times.
      - moderate
-     - A 1 ps strike on one inverter node against C times the switching threshold, and
-       each deck's injected-charge integral.
-     - Not built yet: the hand-check test and the charge-integral row.
+     - A 1 ps strike on one inverter node against a hand figure from the extracted
+       capacitance, and each deck's injected-charge integral. The hand figure became
+       C times VDD, not C times the switching threshold: in the first run the 1 ps
+       strike on s of hc_dff_basic_1 needed 1.83 times C times VM at both CI corners,
+       because the struck node must pass the node that it drives, which stands at the
+       other rail, and a band around 1.83 could not exclude a factor of 2.
+     - ``python -m hardcells.seu.handcheck`` in ``make handcheck``: 7.62 fC against
+       C times VDD of 8.25 fC at tt (ratio 0.92, band 0.7 to 1.3), and
+       ``tests/test_seu_handcheck.py``. The spec row ``charge_integral`` (worst
+       0.36 %). The strike's time constants are not checked by the hand figure:
+       0.5/2 ps and 2.5/10 ps strikes also fell inside the band.
    * - 10
      - The power hand calculation counted data nets at the clock rate.
      - moderate
      - Activity one half on data nets and one on clock nets.
-     - Not built yet: the power hand check.
+     - ``python -m hardcells.characterise.power`` in ``make handcheck`` and
+       ``tests/test_power.py``.
    * - 11
      - Sweep-corner figures in committed views cannot equal CI rebuilds.
      - moderate
@@ -103,7 +114,8 @@ First review
      - moderate
      - An upset is a wrong Q once the strike has settled; a flipped copy behind a good
        Q is a latent flip, counted apart.
-     - Not built yet: hc_dff_scdmr_1 and its single-node figures.
+     - The benches count latent flips apart (``latent`` in each bench output; none in
+       the cells built so far). Not built yet: hc_dff_scdmr_1, the cell that needs it.
    * - 13
      - The 125 C column from ss_1p08V_125C mixes a supply drop into a temperature
        effect.
