@@ -168,3 +168,97 @@ parts.
      - For dice_single_node, every single target is struck at a fixed ladder of charges
        up to 200 fC inside ``signoff run``, and an upset at any step counts.
      - Not built yet; ``review:charge_ladder`` and ``plan:spec:dice_single_node``.
+
+Review of the critical-charge benches
+-------------------------------------
+
+The benches fix parts of the study that the plan left open: how a state is set, when a
+strike has settled, the polarity of a net between the rails, which latch holds, and how
+protective pairs and latent flips are counted. A fresh reviewer was given the plan's
+soft-error study and these rules, and ran the benches on the three built cells and on
+hand-written cells (a latch with clocked-inverter feedback, a DICE latch with two clock
+chains, a C-element with a skewed output inverter) at tt_1p20V_27C and ss_1p08V_125C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 21
+     - Pairs cover the holding ring only. In a DICE latch with two clock chains the
+       plan also asks for every chain-1 drain with every chain-2 drain and every chain
+       drain with the ring it writes. On the reviewer's DICE latch these 12 pairs
+       upset from 31.8 fC, below every chain single.
+     - serious for the DICE cells
+     - A cell's kind will name its two chains, and the pair list adds both sets.
+     - Not built yet: the DICE cells (``review:chain_pairs``).
+   * - 22
+     - A loop was counted as holding while it was written, when the write came through
+       an internal net rather than straight from an input: a latch with clocked-inverter
+       feedback while transparent, a DICE latch while written, and hc_celem_1 with A
+       equal to B.
+     - moderate
+     - A loop is written, and holds nothing, when one of its storage nets reaches a
+       supply or an input through conducting devices that are all gated from outside
+       the loop. The holding sets of the three built cells did not change.
+     - ``tests/test_seu_targets.py`` on ``clocked_latch.spice`` and ``celement.spice``;
+       the old rule fails three of the new tests.
+   * - 23
+     - On a net at 0 the protective pair pulls the net further down, so about half the
+       protective pairs read "> 200 fC" by construction. The reviewer proposed giving
+       the full charge to the sensitive drain.
+     - moderate as reported
+     - Not taken. The share stands for the smaller charge that a PMOS drain in its
+       NWell collects on the same track, so it stays on the PMOS drain whatever the
+       net's level. Each such pair costs one run, and ``doc/study.md`` says why it reads
+       "> 200 fC".
+     - The bench outputs of every run list these pairs.
+   * - 24
+     - ``latent_flips`` summed runs over both searches, so it measured the length of
+       the search rather than the flips.
+     - moderate
+     - The figure is now ``latent_targets``, targets with a latent flip in either
+       bench, and each search records ``latent_fc``, the least charge that left one.
+     - ``tests/test_seu_summary.py``, figures of the recorded case.
+   * - 25
+     - A struck node regenerating slowly near mid-rail, with Q already at a rail, can be
+       read as settled. Shown on a copy of hc_celem_1 with a skewed output inverter at
+       ss, read at 3 ns as an upset that recovered by 40 ns.
+     - minor
+     - Not taken. Asking every watched net to end within 10 % of a rail stops the bench
+       on sg13g2_dfrbp_1, whose net7 settles near 0.4 V after an upset. The real
+       hc_celem_1 showed no wrong verdict in the reviewer's scans.
+     - None. It stays a known weakness of the reading rule.
+   * - 26
+     - A strike within about 1e-4 fC of the critical charge of the weak keeper has not
+       settled at 10 ns, and the bench stops without an output.
+     - minor
+     - Not taken. An undecided reading must fail. The charges of both searches are
+       fixed, so such a stop repeats on every run and cannot pass unseen.
+     - None.
+   * - 27
+     - The operating point was checked on Q alone, so a storage net could start at the
+       wrong level unnoticed.
+     - minor
+     - Every net of the holding latch that stood within 10 % of a rail after the write
+       sequence must keep its level at the operating point.
+     - ``tests/test_seu_bench.py``, a feedback node seeded at the wrong rail.
+   * - 28
+     - ``runs`` counted strikes, and a strike read late takes two or three ngspice runs.
+     - minor
+     - Each search records ``simulations``, and the bench prints both counts.
+     - The bench's own lines in every signoff run.
+   * - 29
+     - ngspice folds the case of node names, so nets ``d`` and ``D`` of one cell would be
+       one node in the decks.
+     - minor
+     - A netlist with such nets is refused.
+     - ``tests/test_seu_targets.py``.
+
+Findings 22, 24, 27 and 28 were fixed in the benches. The reviewer also swept every
+"> 200 fC" target of the three cells at tt from 4 to 200 fC in 4 fC steps and found no
+band of upsets below 200 fC.

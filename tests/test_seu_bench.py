@@ -111,3 +111,12 @@ def test_stopped_ngspice_fails(tmp_path):
     with pytest.raises(SimulationError):
         session.command(["tran 1n 10n"])
     session.close()
+
+
+def test_operating_point_that_leaves_the_written_level_fails(latch, tmp_path):
+    # The feedback node is seeded at the wrong rail; the loop pulls it back to the stored value.
+    strikes, state = latch[0], latch[1]
+    written = strikes.written(tmp_path / "write", state)
+    written["f"] = 0.0
+    with pytest.raises(SimulationError, match="f of the holding latch left the level"):
+        strikes.start(tmp_path / "start", state, written)

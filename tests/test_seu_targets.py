@@ -137,3 +137,48 @@ def test_every_target_of_the_ring():
 def test_drain_kind_is_checked():
     with pytest.raises(ValueError):
         Drain("a", "nfet")
+
+
+# LOOPS WRITTEN FROM OUTSIDE
+def clocked_values(gate, stored):
+    """Levels of the clocked-inverter latch; while G is high it follows D, here at the complement."""
+    value = (1 - stored) if gate else stored
+    level = {"G": gate, "gb": 1 - gate, "D": 1 - stored, "dn": stored, "s": value, "sb": 1 - value, "Q": value}
+    values = {net: state * VDD for net, state in level.items()} | {"VDD": VDD, "VSS": 0.0}
+    values["kp"] = VDD if not gate else values["s"]
+    values["kn"] = 0.0 if not gate else values["s"]
+    return values
+
+
+def test_clocked_inverter_loop_holds_only_while_its_clock_devices_are_on():
+    latch = cell("clocked_latch.spice", "clatch")
+    held = targets.holding_nets(latch, clocked_values(0, 1), VDD, ("D", "G"))
+    assert set(held) >= {"s", "sb"}
+    # Transparent: the loop is still closed through the data devices, but s reaches a supply through
+    # the input switch and the input inverter, every one of them gated from outside the loop.
+    assert targets.holding_nets(latch, clocked_values(1, 1), VDD, ("D", "G")) == []
+
+
+def celement_values(a, b, stored):
+    yb = (1 - a) if a == b else 1 - stored
+    level = {"A": a, "B": b, "yb": yb, "k": 1 - yb, "Y": 1 - yb,
+             "pstack": 1 if not b else yb, "nstack": 0 if b else yb}
+    return {net: state * VDD for net, state in level.items()} | {"VDD": VDD, "VSS": 0.0}
+
+
+def test_celement_holds_while_its_inputs_differ():
+    celem = cell("celement.spice", "celem")
+    assert targets.holding_nets(celem, celement_values(1, 0, 0), VDD, ("A", "B")) == ["yb", "nstack", "k"]
+    assert targets.holding_nets(celem, celement_values(0, 1, 1), VDD, ("A", "B")) == ["pstack", "yb", "k"]
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_celement_with_equal_inputs_is_driven_not_holding(level):
+    celem = cell("celement.spice", "celem")
+    assert targets.holding_nets(celem, celement_values(level, level, 1 - level), VDD, ("A", "B")) == []
+
+
+def test_nets_that_differ_only_in_case_are_refused():
+    text = ".subckt odd D Y VDD VSS\nX1 Y d VSS VSS sg13_lv_nmos w=1u\nX2 d D VSS VSS sg13_lv_nmos w=1u\n.ends\n"
+    with pytest.raises(NetlistError, match="only in case"):
+        targets.read_cell(text, "odd")

@@ -56,8 +56,9 @@ def main(argv=None):
     for bench in ("bisection", "sweep"):
         runs = sum(target[bench]["runs"] for target in output["targets"])
         late = sum(target[bench]["slow"] for target in output["targets"])
-        print(f"seu {arguments.cell} at {corner}, {bench}: {runs} runs, {late} of them read late, "
-              f"{output['seconds'][bench]:.1f} worker-seconds")
+        simulations = sum(target[bench]["simulations"] for target in output["targets"])
+        print(f"seu {arguments.cell} at {corner}, {bench}: {runs} strikes in {simulations} ngspice runs "
+              f"({late} strikes read late), {output['seconds'][bench]:.1f} worker-seconds")
     print("\n".join(lines))
     return 0
 

@@ -116,6 +116,13 @@ class Strikes:
         session.command([self.tran(STOP)])
         values = self.levels(session, STRIKE_AT)
         self.holds(session, state, values, "at the operating point")
+        railed = [net for net in holding_nets(self.cell, values, self.vdd, self.kind.inputs)
+                  if min(written[net], self.vdd - written[net]) < UNDECIDED * self.vdd]
+        moved = [net for net in railed if level(values[net], self.vdd) != level(written[net], self.vdd)]
+        if moved:
+            session.close()
+            raise SimulationError(f"{self.cell.name} in state {state.name}: {', '.join(moved)} of the holding latch "
+                                  f"left the level of the write sequence at the operating point; see {folder}")
         return session, values
 
     # STRIKE
@@ -130,11 +137,12 @@ class Strikes:
             # A net that stood away from the rails, such as one passed by a single NMOS, moves slowly by leakage.
             watched = [net for net in held if min(values[net], self.vdd - values[net]) < UNDECIDED * self.vdd]
             output, ends, injected, still = self.reading(session, held, watched, drains, STOP)
-            slow = not still
+            slow, simulations = not still, 1
             for late in LATE_STOPS:
                 if still:
                     break
                 output, ends, injected, still = self.reading(session, held, watched, drains, late)
+                simulations += 1
         finally:
             session.command([f"alter @{source(drain)}[exp] = [ {self.waveform(0.0)} ]" for drain in drains])
 
@@ -146,7 +154,7 @@ class Strikes:
         flipped = [net for net, end in zip(held, ends)
                    if level(values[net], self.vdd) is not None and level(end, self.vdd) not in (None, level(values[net], self.vdd))]
         nominal = tuple(charge_fc * drain.share for drain in drains)
-        return Outcome(charge_fc, upset, not upset and bool(flipped), injected, nominal, slow)
+        return Outcome(charge_fc, upset, not upset and bool(flipped), injected, nominal, slow, simulations)
 
     def reading(self, session, held, watched, drains, at):
         """Q, the holding latch and the injected charges at a time, and whether Q and the watched nets stood still."""
@@ -173,8 +181,10 @@ def read(printed, name, session):
 # THE TWO BENCHES
 def record(found):
     errors = [outcome.integral_error for outcome in found.runs]
-    return {"charge_fc": found.charge_fc, "runs": len(found.runs), "latent": sum(outcome.latent for outcome in found.runs),
-            "slow": sum(outcome.slow for outcome in found.runs), "integral_error_pct": round(100 * max(errors, default=0.0), 4)}
+    latent = [outcome.charge_fc for outcome in found.runs if outcome.latent]
+    return {"charge_fc": found.charge_fc, "runs": len(found.runs), "latent": len(latent), "latent_fc": min(latent, default=None),
+            "slow": sum(outcome.slow for outcome in found.runs), "simulations": sum(outcome.simulations for outcome in found.runs),
+            "integral_error_pct": round(100 * max(errors, default=0.0), 4)}
 
 
 def run(strikes, folder, workers):

@@ -35,6 +35,7 @@ class Outcome:
     injected_fc: tuple  # integral of each source's current
     nominal_fc: tuple
     slow: bool = False  # read at the end of a longer run, because Q or the latch had not settled
+    simulations: int = 1  # transient runs that the strike took, one for each reading
 
     @property
     def integral_error(self):

@@ -210,7 +210,8 @@ def figures(strikes):
         "runs_sweep": sum(target["sweep"]["runs"] for target in targets),
         "bench_agreement": agreement_steps(strikes),
         "charge_integral": integral_error_pct(strikes),
-        "latent_flips": sum(target[bench]["latent"] for target in targets for bench in BENCHES),
+        # A target counts once, however many runs of its two searches left a latent flip.
+        "latent_targets": sum(any(target[bench]["latent"] for bench in BENCHES) for target in targets),
     }
     for kind, span_of_kind in summary(strikes)["kinds"].items():
         if span_of_kind.least is not None:

@@ -83,9 +83,14 @@ def read_cell(text, name):
         raise NetlistError(f"the netlist has no complete .subckt {name}")
     if not devices:
         raise NetlistError(f".subckt {name} has no transistors")
-    odd = [net for net in Cell(name, ports, tuple(devices)).nets if not re.fullmatch(r"[A-Za-z_][\w]*", net)]
+    nets = Cell(name, ports, tuple(devices)).nets
+    odd = [net for net in nets if not re.fullmatch(r"[A-Za-z_][\w]*", net)]
     if odd:
         raise NetlistError(f".subckt {name} has nets that ngspice cannot name from the top: {', '.join(odd)}")
+    # ngspice folds case, so two such nets would be one node in the decks.
+    folded = [net for net in nets if [other.lower() for other in nets].count(net.lower()) > 1]
+    if folded:
+        raise NetlistError(f".subckt {name} has nets that differ only in case: {', '.join(folded)}")
     return Cell(name, ports, tuple(devices))
 
 
@@ -108,10 +113,12 @@ def sensitive_kinds(cell, net, volts, vdd):
 
 # HOLDING LATCH
 def holding_nets(cell, values, vdd, inputs):
-    """Nets of every closed loop, where a loop runs from gate to channel through the devices that are on.
+    """Nets of every closed loop that nothing outside it drives.
 
     Nets joined by conducting channels form one region, and a device's gate drives the regions of
-    its channel. A region that holds an input is driven from outside and holds nothing.
+    its channel. A loop is a strongly connected set of regions. It is written, not holding, when one
+    of its storage nets (a net that gates a device of the loop) reaches a supply or an input through
+    conducting devices that are all gated from outside the loop.
     """
     fixed = set(SUPPLIES)
     parent = {net: net for net in cell.nets if net not in fixed}
@@ -122,16 +129,17 @@ def holding_nets(cell, values, vdd, inputs):
             net = parent[net]
         return net
 
-    for device in cell.devices:
+    def on(device):
         gate = values[device.gate]
-        on = gate >= vdd / 2 if device.kind == NMOS else gate < vdd / 2
-        if on and device.drain not in fixed and device.source not in fixed:
+        return gate >= vdd / 2 if device.kind == NMOS else gate < vdd / 2
+
+    for device in cell.devices:
+        if on(device) and device.drain not in fixed and device.source not in fixed:
             parent[root(device.drain)] = root(device.source)
 
     regions = {}
     for net in parent:
         regions.setdefault(root(net), set()).add(net)
-    driven = {region for region, nets in regions.items() if nets & set(inputs)}
     edges = {region: set() for region in regions}
     for device in cell.devices:
         if device.gate in fixed:
@@ -143,9 +151,27 @@ def holding_nets(cell, values, vdd, inputs):
     held = set()
     for component in _strong_components(edges):
         looped = len(component) > 1 or any(region in edges[region] for region in component)
-        if looped and not component & driven:
-            held |= {net for region in component for net in regions[region]}
+        nets = {net for region in component for net in regions[region]}
+        if looped and not _written(cell, nets, on, set(inputs) | fixed):
+            held |= nets
     return sorted(held - set(inputs), key=cell.nets.index)
+
+
+def _written(cell, loop, on, sources):
+    storage = {device.gate for device in cell.devices if device.gate in loop and set(device.diffusions) & loop}
+    outside = [device for device in cell.devices if device.gate not in loop and on(device)]
+    reached, todo = set(storage), list(storage)
+    while todo:
+        net = todo.pop()
+        if net in sources:
+            return True
+        for device in outside:
+            if net in device.diffusions:
+                other = device.source if device.drain == net else device.drain
+                if other not in reached:
+                    reached.add(other)
+                    todo.append(other)
+    return False
 
 
 def _strong_components(edges):

@@ -84,15 +84,15 @@ sg13g2_dfrbp_1. The code is in `hardcells/seu/`.
 
 | step | how |
 |---|---|
-| state | the inputs write the value, the nets after the write seed `.nodeset`, and every strike run starts from that operating point with the inputs standing still |
+| state | the inputs write the value, the nets after the write seed `.nodeset`, and every strike run starts from that operating point with the inputs standing still; a railed net of the holding latch that changes level between the two stops the bench |
 | states of a flip-flop | CLK low or high, 0 or 1 stored, D at the complement of the stored value |
 | states of hc_celem_1 | 0 or 1 stored, A and B apart either way round |
 | singles | every net but the supplies and inputs, with the drain type that moves it from its level (both types for a net between 20 and 80 % of the supply) |
-| holding latch | the nets of every loop from gate to channel through the devices that are on, less any loop that an input drives |
+| holding latch | the nets of every loop from gate to channel through the devices that are on, less any loop whose storage nets reach a supply or an input through conducting devices gated from outside it |
 | pairs | every two sensitive drains of the holding latch on two nets, of one type or mixed, with the same charge |
 | protective pairs | both drains of one net of the holding latch, the PMOS drain collecting 0.5 of the NMOS drain's charge |
 | reading | Q 1 ns after the strike; where Q is not within 10 % of a rail or it or a railed net of the holding latch still moves by 2 % of the supply in the last 100 ps, the run is repeated and read at 3 ns, then 10 ns |
-| upset | Q wrong at the reading; Q right with a net of the holding latch flipped is a latent flip, counted apart |
+| upset | Q wrong at the reading; Q right with a net of the holding latch flipped is a latent flip, counted apart, once a target |
 | bench one | 200 fC first (no upset gives "> 200 fC" in one run), then 10 halvings of 0 to 200 fC |
 | bench two | 200 fC first, then 2, 4, 6 fC and on to the first upset (`hardcells/seu/sweep.py`, sharing no search code with bench one) |
 
@@ -104,8 +104,9 @@ Each run folder holds `strikes.json` with every target and both results, which
 `make report` reads for doc/study.md. The time step is fixed at 10 ps, because ngspice's
 trapezoid sum misses the strike's charge by about (step / tau_rise)² / 12 (1.3 % at 20 ps).
 
-Every strike run is one ngspice `tran` in a session that ngspice keeps open in pipe mode,
-one session and run folder a worker, with `set num_threads=1`. A run that ngspice does
+Every reading is one ngspice `tran` in a session that ngspice keeps open in pipe mode,
+one session and run folder a worker, with `set num_threads=1`. The bench prints, for each
+search, the strikes and the ngspice runs that they took. A run that ngspice does
 not finish, a measure that prints nothing, a state that the write sequence does not set
 or a Q that has not settled 10 ns after the strike stops the bench with a non-zero exit.
 
