@@ -7,6 +7,7 @@ from pathlib import Path
 from hardcells import report as signoff_report
 from hardcells.characterise import power
 from hardcells.report import ReportError
+from hardcells.spice_lines import joined
 from hardcells.seu import summary
 from hardcells.seu.strike import CEILING_FC
 from hardcells.seu.summary import SummaryError
@@ -57,12 +58,7 @@ def schematic_transistors(path, cell):
     path = Path(path)
     if not path.is_file():
         raise StudyError(f"{path} does not exist")
-    lines = []
-    for line in path.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = joined(path.read_text())
     inside, count = False, None
     for line in lines:
         words = line.split()

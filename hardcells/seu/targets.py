@@ -2,6 +2,8 @@ import dataclasses
 import itertools
 import re
 
+from hardcells.spice_lines import joined
+
 from .strike import NMOS, PMOS, PROTECTIVE_SHARE, Drain
 
 SUPPLIES = ("VDD", "VSS")
@@ -53,12 +55,7 @@ class Target:
 # NETLIST
 def read_cell(text, name):
     """The transistors of one .subckt of an extracted netlist; wiring capacitors are left to ngspice."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = joined(text)
 
     ports, devices, inside = None, [], False
     for number, line in enumerate(lines, 1):
