@@ -209,7 +209,7 @@ class Models:
 #   net brings its junction and the overlap and fringe of its own side, but no share of the channel.
 # - Junctions count at zero bias and at the cards' reference temperature.
 def node_capacitance(cell, net, models):
-    """The parts of a net's capacitance by hand: wiring, gates on the net, and drains and sources on it."""
+    """The parts of a net's capacitance in closed form: wiring, gates on the net, and drains and sources on it."""
     known = {name for _, first, second, _ in cell.capacitors for name in (first, second)}
     known |= {terminal for device in cell.devices for terminal in (device.drain, device.gate, device.source)}
     if net in SUPPLIES or net not in known:
@@ -328,7 +328,7 @@ def accepted(found, limit=INTEGRAL_LIMIT):
 def main(argv=None):
     known = corners()
     parser = argparse.ArgumentParser(prog="python -m hardcells.seu.handcheck",
-                                     description=f"Critical charge of a 1 ps strike on {NET} of {CELL} against C x VDD by hand")
+                                     description=f"Critical charge of a 1 ps strike on {NET} of {CELL} against C x VDD from the extracted capacitance")
     parser.add_argument("--netlist", type=Path, default=NETLIST)
     parser.add_argument("--corner", choices=sorted(known), default=CORNER)
     parser.add_argument("--to", type=Path, help="run folder, default build/handcheck/CORNER")

@@ -157,9 +157,9 @@ def holding_nets(cell, values, vdd, inputs):
 def _written(cell, loop, on, sources):
     storage = {device.gate for device in cell.devices if device.gate in loop and set(device.diffusions) & loop}
     outside = [device for device in cell.devices if device.gate not in loop and on(device)]
-    reached, todo = set(storage), list(storage)
-    while todo:
-        net = todo.pop()
+    reached, waiting = set(storage), list(storage)
+    while waiting:
+        net = waiting.pop()
         if net in sources:
             return True
         for device in outside:
@@ -167,7 +167,7 @@ def _written(cell, loop, on, sources):
                 other = device.source if device.drain == net else device.drain
                 if other not in reached:
                     reached.add(other)
-                    todo.append(other)
+                    waiting.append(other)
     return False
 
 

@@ -160,7 +160,7 @@ The third part of `make handcheck` checks the critical charge, which signoff tak
 soft-error benches without simulating it again. `python -m hardcells.seu.handcheck` strikes
 the slave node s of the extracted hc_dff_basic_1 with the clock low and 0 stored, on its PMOS
 drains, with the benches' own code and a strike of 0.25 ps rise and 1 ps fall. The least
-upsetting charge from the bisection must lie within 0.7 to 1.3 of C × VDD. C is summed by hand
+upsetting charge from the bisection must lie within 0.7 to 1.3 of C × VDD. C is summed in closed form
 from the wiring capacitors on s, the channel, overlap and fringe of X6 and X23, and the
 zero-bias junctions and overlaps of the four drains on s, with the parameters read from the
 kit's model cards at the corner. The threshold VM of X6 and X23 comes from a DC sweep of the
