@@ -10,15 +10,13 @@ from c4m.pdk.ihpsg13g2 import pdkmaster as kit
 from c4m.pdk.ihpsg13g2 import stdcell as kitcells
 from pdkmaster.design import library
 from pdkmaster.io.klayout import export2db
-from pdkmaster.technology import geometry, property_
+from pdkmaster.technology import geometry
 
 from hardcells import template as t
 from hardcells.cells import hc_tap_dh as tap_data
 from hardcells.layout import LAYERS, Cell, frame
+from hardcells.primitives import ACTIV, CONT, NMOS, PMOS, POLY, PRIMS, PSD, put, tie_contact
 
-PRIMS = kit.tech.primitives
-ACTIV, POLY, CONT, PSD = PRIMS["Activ"], PRIMS["GatPoly"], PRIMS["Cont"], PRIMS["pSD"]
-NMOS, PMOS = PRIMS["sg13g2_lv_nmos"], PRIMS["sg13g2_lv_pmos"]
 
 # The factory's rail width only decides where its diffusion starts. 0.44 is our rail taken
 # as the factory's, 0.71 puts the gates in our bands (NMOS from 0.48, PMOS up to 3.30),
@@ -128,32 +126,11 @@ def flexcell(name, rail, kind, own_frame):
 
 # GENERATOR 2
 
-def put(cell, layout, x, y, row=0):
-    """A PDKMaster layout at (x, y) of the lower row, or at its mirror in the upper row."""
-    exported = export2db(layout, gds_layers=kit.gds_layers, cell_name="part")
-    top = exported.cell("part")
-    if row == 0:
-        trans = db.ICplxTrans(1, 0, False, round(x * 1000), round(y * 1000))
-    else:
-        trans = db.ICplxTrans(1, 0, True, round(x * 1000), round(t.mirror(y) * 1000))
-    for key, gds in LAYERS.items():
-        index = exported.find_layer(*gds)
-        if index is not None and not key.endswith(".text"):
-            cell.cell.shapes(cell.index[key]).insert(db.Region(top.shapes(index)).transformed(trans))
-
-
 def box(cell, layer, x0, y0, x1, y1, row=0):
     if row == 0:
         cell.box(layer, x0, y0, x1, y1)
     else:
         cell.box(layer, x0, t.mirror(y0), x1, t.mirror(y1))
-
-
-def tie_contact(p_type):
-    if p_type:
-        return kit.layoutfab.layout_primitive(prim=CONT, bottom=ACTIV, bottom_implant=PSD,
-                                              bottom_implant_enclosure=property_.Enclosure(t.PSD_C1))
-    return kit.layoutfab.layout_primitive(prim=CONT, bottom=ACTIV)
 
 
 def primitive_frame(cell):
