@@ -54,6 +54,9 @@ class Cell:
         y0, y1 = sorted((snap(y0), snap(y1)))
         self.cuts.setdefault(layer, db.Region()).insert(db.DBox(x0, y0, x1, y1).to_itype(DBU))
 
+    def insert(self, layer, region):
+        self.cell.shapes(self.index[layer]).insert(region)
+
     def rect(self, layer, rect):
         """A box given as (x0, x1, y0, y1, ...)."""
         self.box(layer, rect[0], rect[2], rect[1], rect[3])

@@ -1,7 +1,11 @@
 """Transistor rows on the hc_dh template, placed and wired from each cell's data."""
 
 from dataclasses import dataclass, field
+from functools import lru_cache
 
+import klayout.db as db
+
+from hardcells import primitives as pdk
 from hardcells import template as t
 from hardcells.layout import DBU, snap
 
@@ -62,6 +66,28 @@ PMOS_PAD_MIN = round(TRACK_LAST + TRACK_W / 2 + M1_SPACE + LANDING / 2, 3)    # 
 
 
 SUPPLIES = ("VSS", "VDD", None)
+
+
+# PDKMASTER LAYOUTS
+
+@lru_cache(maxsize=None)
+def mosfet(kind, length, width, sd_width):
+    prim = pdk.NMOS if kind == "n" else pdk.PMOS
+    return pdk.layout_primitive(prim=prim, l=length, w=width, sd_width=sd_width)
+
+
+@lru_cache(maxsize=None)
+def diffusion_contact(kind, count):
+    if kind == "p":
+        return pdk.layout_primitive(prim=pdk.CONT, bottom=pdk.ACTIV, bottom_implant=pdk.PSD, rows=count)
+    return pdk.layout_primitive(prim=pdk.CONT, bottom=pdk.ACTIV, rows=count)
+
+
+# The default Metal1 of a gate contact is long in y and would stand 0.025 past the track's
+# landing toward the next track, so it is drawn long in x inside the landing.
+@lru_cache(maxsize=None)
+def gate_contact():
+    return pdk.layout_primitive(prim=pdk.CONT, bottom=pdk.POLY, top_enclosure="wide")
 
 
 @dataclass
@@ -170,6 +196,7 @@ def place(spec):
             x += slot_to_gate(slot, gate) + item.space
         if isinstance(item, Gate):
             _check_length(spec, item)
+            _check_widths(spec, item)
         if getattr(item, "at", None) is not None:
             if item.at < x - 1e-9:
                 raise RowError(f"row {spec.row}: slot wanted at {item.at} cannot come before {x:.3f}")
@@ -187,6 +214,16 @@ def _check_length(spec, gate):
     if gate.length < GATE_L - 1e-9 or abs(steps - round(steps)) > 1e-6:
         raise RowError(f"row {spec.row}: gate {'/'.join(gate.names) or gate.n or gate.p} has length "
                        f"{gate.length}, under the {GATE_L} of Gat.a or off the {2 * t.GRID} grid")
+
+
+def _check_widths(spec, gate):
+    # PDKMaster centres a device on its width, so a width off the 0.01 grid puts both
+    # diffusion edges off the 0.005 grid.
+    for kind, width in (("n", gate.wn), ("p", gate.wp)):
+        steps = width / (2 * t.GRID)
+        if getattr(gate, kind) is not None and abs(steps - round(steps)) > 1e-6:
+            raise RowError(f"row {spec.row}: gate {'/'.join(gate.names) or getattr(gate, kind)} has "
+                           f"{kind.upper()}MOS width {width}, off the {2 * t.GRID} grid")
 
 
 def _check_pitch(spec, xs):
@@ -231,6 +268,8 @@ class RowBuilder:
         if self.right > cell.width + 1e-9:
             raise RowError(f"row {self.row} needs {self.right:.3f}, wider than the cell's {cell.width}")
         self.m1 = []              # (x0, x1, y0, y1, net) of the channel
+        self.held = []            # Metal1 that the contact layouts bring, kept for the spacing checks
+        self.rest = None          # Activ of the row that no PDKMaster layout drew
         self.m2 = []
         self.pads = {}            # (index, kind) -> y of the contact nearest the channel
         self.columns = {}         # net -> (index, kind) of the slot contact its Metal2 column lands on
@@ -295,7 +334,14 @@ class RowBuilder:
         """+1 where the channel lies above this kind's band, else -1."""
         return 1 if (kind == "n") == (self.row == 0) else -1
 
-    def diffusion(self):
+    def _outline(self):
+        """The row's diffusion: each device from slot to slot, and each half of a slot at the
+        span of the device on that side."""
+        outline = db.Region()
+
+        def add(x0, y0, x1, y1):
+            outline.insert(db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)).to_itype(DBU))
+
         for index, (x, item) in enumerate(self.xs):
             if isinstance(item, Gate):
                 for kind, width in (("n", item.wn), ("p", item.wp)):
@@ -303,21 +349,30 @@ class RowBuilder:
                         continue
                     y0, y1 = self._device_span(kind, width)
                     reach = item.length / 2 + ACT_EXT
-                    x0 = min(self.xs[index - 1][0], x - reach)
-                    x1 = max(self.xs[index + 1][0], x + reach)
-                    self.cell.box("Activ", x0, y0, x1, y1)
+                    add(min(self.xs[index - 1][0], x - reach), y0, max(self.xs[index + 1][0], x + reach), y1)
                 continue
             for kind in ("n", "p"):
-                net = getattr(item, kind)
-                if net is None:
+                if getattr(item, kind) is None:
                     continue
                 left = self._side_span(index, kind, -1)
                 right = self._side_span(index, kind, 1)
                 edge = CONT / 2 + ACT_CONT
                 for span, x0, x1 in ((left, x - edge, x), (right, x, x + edge)):
                     span = span or left or right
-                    self.cell.box("Activ", x0, span[0], x1, span[1])
-                if net in self.bare:
+                    add(x0, span[0], x1, span[1])
+        return outline
+
+    def diffusion(self):
+        outline = self._outline()
+        for index, (x, item) in enumerate(self.xs):
+            if isinstance(item, Gate):
+                for kind in ("n", "p"):
+                    if getattr(item, kind) is not None:
+                        self._device(index, kind, outline)
+                continue
+            for kind in ("n", "p"):
+                net = getattr(item, kind)
+                if net is None or net in self.bare:
                     continue
                 y0, y1 = self._slot_span(index, kind)
                 centres = self._contacts(x, kind, y0, y1, net)
@@ -325,6 +380,39 @@ class RowBuilder:
                 self.pads[(index, kind)] = near
                 if net in ("VSS", "VDD"):
                     self._strap(x, centres, kind)
+
+        # A device off-centre between its slots cannot always reach its far slot without
+        # passing its near one, so the diffusion it leaves is drawn here. Its P+ part gets pSD
+        # at the devices' own enclosure, which holds pSD.c beside an empty site too.
+        self.rest = outline - self.cell.region("Activ")
+        self.cell.insert("Activ", self.rest)
+        pmos = self.cell.probe((0, self.cell.width) + t.band("p", self.row, "diff"), 0)
+        self.cell.insert("pSD", (self.rest & pmos).sized(round(t.PSD_C / DBU)))
+
+    def _device(self, index, kind, outline):
+        """One MOSFET at the widest source and drain that stay inside the row's diffusion, at
+        most up to both slot centres and over the outer half of a slot at a row end."""
+        x, gate = self.xs[index]
+        width = gate.wn if kind == "n" else gate.wp
+        y0, y1 = self._device_span(kind, width)
+        half = gate.length / 2
+        reach, full = [], []
+        for step in (-1, 1):
+            slot = index + step
+            distance = round(abs(self.xs[slot][0] - x) - half, 3)
+            reach.append(distance)
+            end = self._side_span(slot, kind, step) is None
+            full.append(round(distance + (CONT / 2 + ACT_CONT if end else 0.0), 3))
+
+        def inside(sd_width):
+            box = (x - half - sd_width, x + half + sd_width, y0, y1)
+            return (self.cell.probe(box, 0) - outline).is_empty()
+
+        sd_width = max(full)
+        while sd_width > min(reach) and not inside(sd_width):
+            sd_width = round(sd_width - t.GRID, 3)
+        centre = t.NMOS_CHANNEL[0] + width / 2 if kind == "n" else t.PMOS_CHANNEL[1] - width / 2
+        pdk.put(self.cell, mosfet(kind, gate.length, width, sd_width), x, round(centre, 3), self.row)
 
     def _contacts(self, x, kind, y0, y1, net):
         """A stack of diffusion contacts in the part of the slot that lies outside the channel."""
@@ -339,15 +427,11 @@ class RowBuilder:
             raise RowError(f"row {self.row}: slot {net} at x {x} has no room for a contact outside the channel")
         count = int((high - low - CONT) / (CONT + CONT_SPACE) + 1e-6) + 1
         stack = count * CONT + (count - 1) * CONT_SPACE
-        first = (low + high) / 2 - stack / 2
-        centres = []
-        for k in range(count):
-            c0 = first + k * (CONT + CONT_SPACE)
-            centres.append(_y(self.row, round(c0 + CONT / 2, 4)))
-        centres.sort()
-        for c in centres:
-            self.cell.box("Cont", x - CONT / 2, c - CONT / 2, x + CONT / 2, c + CONT / 2)
-        self.m1.append((x - M1_W / 2, x + M1_W / 2, centres[0] - CONT_END, centres[-1] + CONT_END, net))
+        middle = snap((low + high) / 2)
+        pdk.put(self.cell, diffusion_contact(kind, count), x, middle, self.row)
+        centres = sorted(_y(self.row, round(middle - stack / 2 + CONT / 2 + k * (CONT + CONT_SPACE), 3))
+                         for k in range(count))
+        self.held.append((x - M1_W / 2, x + M1_W / 2, centres[0] - CONT_END, centres[-1] + CONT_END, net))
         return centres
 
     def _strap(self, x, centres, kind):
@@ -453,7 +537,7 @@ class RowBuilder:
         """
         y0, y1 = sorted((ya, yb))
         rect = (x - M1_W / 2, x + M1_W / 2, y0, y1, net)
-        if self._clear(rect, self.m1, M1_SPACE):
+        if self._clear(rect, self.m1 + self.held, M1_SPACE):
             self.m1.append(rect)
             return
         self._via(x, ya, net, along=ends[0])
@@ -466,7 +550,7 @@ class RowBuilder:
             landing = (x - LANDING / 2, x + LANDING / 2, y - TRACK_W / 2, y + TRACK_W / 2, net)
         else:
             landing = (x - PAD_LANDING_W / 2, x + PAD_LANDING_W / 2, y - LANDING / 2, y + LANDING / 2, net)
-        if not self._clear(landing, self.m1, M1_SPACE):
+        if not self._clear(landing, self.m1 + self.held, M1_SPACE):
             self.problems.append(f"row {self.row}: no room for a Via1 of {net} at ({x}, {y})")
         self.cell.box("Via1", x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2)
         self.m1.append(landing)
@@ -506,10 +590,9 @@ class RowBuilder:
         if low > high + 1e-9:
             raise RowError(f"row {self.row}: no room for the contact of the poly column of {net} at x {x}")
         centre = snap(min(max(x, low), high))
-        self.cell.rect("GatPoly", (centre - PAD / 2, centre + PAD / 2, y - PAD / 2, y + PAD / 2))
-        self.cell.rect("Cont", (centre - CONT / 2, centre + CONT / 2, y - CONT / 2, y + CONT / 2))
+        pdk.put(self.cell, gate_contact(), centre, _y(self.row, y), self.row)
         land = (centre - CONT_END, centre + CONT_END, y - TRACK_W / 2, y + TRACK_W / 2, net)
-        if not self._clear(land, self.m1, M1_SPACE):
+        if not self._clear(land, self.m1 + self.held, M1_SPACE):
             self.problems.append(f"row {self.row}: contact of the poly column of {net} at x {x} runs into other Metal1")
         self.m1.append(land)
         return y
@@ -531,7 +614,7 @@ class RowBuilder:
 
         if gate.n and gate.p and gate.n == gate.p:
             ends = caps("n") + caps("p")
-            self.cell.box("GatPoly", x - half, min(ends), x + half, max(ends))
+            self._stub(x, half, (min(ends), max(ends)), (caps("n"), caps("p")))
             self._gate_contact(x, gate.n)
             return
         stubs = []
@@ -542,11 +625,18 @@ class RowBuilder:
             y = self._track(net)
             ends = caps(kind) + (y - PAD / 2, y + PAD / 2)
             stubs.append((min(ends), max(ends)))
-            self.cell.box("GatPoly", x - half, min(ends), x + half, max(ends))
+            self._stub(x, half, stubs[-1], (caps(kind),))
             self._gate_contact(x, net)
         if len(stubs) == 2 and not stubs_apart(*stubs):
             (a0, a1), (b0, b1) = sorted(stubs)
             self.problems.append(f"row {self.row}: the two gate stubs at x {x} come within {b0 - a1:.3f}")
+
+    def _stub(self, x, half, span, devices):
+        """GatPoly of a gate from its devices to its contact, where the MOSFETs have none."""
+        poly = self.cell.probe((snap(x - half), snap(x + half), snap(span[0]), snap(span[1])), 0)
+        for low, high in devices:
+            poly -= self.cell.probe((snap(x - half), snap(x + half), snap(low), snap(high)), 0)
+        self.cell.insert("GatPoly", poly)
 
     def _gate_contact(self, x, net):
         y = self._track(net)
@@ -556,10 +646,9 @@ class RowBuilder:
         for box, space, rule in ((pad, POLY_ACT, "Gat.d"), (cont, POLY_CONT_ACT, "Cnt.e")):
             if not (active & self.cell.probe(box, space)).is_empty():
                 self.problems.append(f"row {self.row}: gate contact of {net} at x {x} is too near Activ ({rule})")
-        self.cell.rect("GatPoly", pad)
-        self.cell.rect("Cont", cont)
+        pdk.put(self.cell, gate_contact(), x, _y(self.row, y), self.row)
         land = (x - CONT_END, x + CONT_END, y - TRACK_W / 2, y + TRACK_W / 2, net)
-        if not self._clear(land, self.m1, M1_SPACE):
+        if not self._clear(land, self.m1 + self.held, M1_SPACE):
             self.problems.append(f"row {self.row}: gate contact of {net} at x {x} runs into other Metal1")
         self.m1.append(land)
 
