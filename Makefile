@@ -92,9 +92,10 @@ refresh: views lib
 	$(MAKE) --no-print-directory datasheet
 	cp build/datasheets/*.md doc/datasheets/
 
-# The generator 1 and 2 attempts recorded in doc/cells.md; not part of CI.
-trials: .venv/installed
-	$(PYTHON) -m hardcells.trials.flexcell build/trials
+# The generator 1 and 2 attempts recorded in doc/cells.md; not part of CI. Each attempt is staged
+# under build/trials/NAME/ and judged alone beside hc_tap_dh by signoff's drc, one after another.
+trials: layout
+	@$(STAGE) $(PYTHON) -m hardcells.trials.drc build/trials
 
 # The routed test block from OpenROAD-flow-scripts. HC_CELEM=kit puts the kit stand-in in
 # place of hc_celem_1. The final database, GDS and DEF are copied to build/block.

@@ -121,6 +121,7 @@ def flexcell(name, rail, kind, own_frame):
                 cell.cut("pSD", x0, t.mirror(t.ROW_HEIGHT), x1, t.mirror(t.PSD_BOTTOM))
 
     frame(cell)
+    cell.circuit = source.circuit
     return cell
 
 
