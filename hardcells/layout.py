@@ -3,6 +3,7 @@
 import klayout.db as db
 
 from hardcells import template as t
+from hardcells.primitives import tie as pdkmaster_tie
 
 # GDS LAYERS (layer, datatype) of SG13G2
 LAYERS = {
@@ -99,11 +100,11 @@ class Cell:
 
 # TEMPLATE PIECES
 
-def frame(cell, vss_labels=("VSS",), skip_well_tie=()):
+def frame(cell, vss_labels=("VSS",), skip_well_tie=(), tie=pdkmaster_tie):
     """Boundary, rails with their pins, wells, implants and the ties under the rails.
 
     skip_well_tie lists (x0, x1) spans where the well tie Activ is left open, so that
-    GatPoly can pass under the VDD rail.
+    GatPoly can pass under the VDD rail. tie draws one contact, as primitives.tie does.
     """
     w = cell.width
     cell.box("prBoundary", 0, 0, w, t.HEIGHT)
@@ -119,11 +120,11 @@ def frame(cell, vss_labels=("VSS",), skip_well_tie=()):
 
     for y0, y1 in (t.SUB_TIE_ACT, (t.mirror(t.SUB_TIE_ACT[1]), t.mirror(t.SUB_TIE_ACT[0]))):
         cell.box("Activ", 0, y0, w, y1)
-        tie_contacts(cell, y0, y1, [])
-    _well_tie(cell, skip_well_tie)
+        tie_contacts(cell, (y0 + y1) / 2, True, [], tie)
+    _well_tie(cell, skip_well_tie, tie)
 
 
-def _well_tie(cell, skip):
+def _well_tie(cell, skip, tie):
     y0, y1 = t.WELL_TIE_ACT
     spans = [(0.0, cell.width)]
     for a, b in sorted(skip):
@@ -141,16 +142,23 @@ def _well_tie(cell, skip):
         if s1 - s0 < 0.15:
             raise ValueError(f"{cell.name}: well tie piece {s0}..{s1} under Act.a")
         cell.box("Activ", s0, y0, s1, y1)
-    tie_contacts(cell, y0, y1, skip)
+    tie_contacts(cell, (y0 + y1) / 2, False, skip, tie)
 
 
-def tie_contacts(cell, y0, y1, skip):
+def tie_contacts(cell, y, p_type, skip, tie):
     """Contacts on the tie pitch, where each sits 0.07 inside Activ (Cnt.c)."""
     half = 0.08
-    yc = (y0 + y1) / 2
     x = t.TIE_CONT_OFFSET
     while x + half <= cell.width:
         clear = all(x + half + 0.07 <= a or x - half - 0.07 >= b for a, b in skip)
         if clear:
-            cell.box("Cont", x - half, yc - half, x + half, yc + half)
+            tie(cell, x, y, p_type)
         x = round(x + t.TIE_CONT_PITCH, 3)
+
+
+def drawn_tie(cell, x, y, p_type, row=0):
+    """A bare Cont square drawn by klayout.db; Activ, pSD and Metal1 come from the boxes around it."""
+    half = 0.08
+    if row == 1:
+        y = t.mirror(y)
+    cell.box("Cont", x - half, y - half, x + half, y + half)

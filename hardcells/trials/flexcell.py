@@ -13,9 +13,9 @@ from pdkmaster.io.klayout import export2db
 from pdkmaster.technology import geometry
 
 from hardcells import template as t
-from hardcells.cells import hc_tap_dh as tap_data
+from hardcells.cells import hc_fill_dh, hc_tap_dh
 from hardcells.layout import LAYERS, Cell, frame
-from hardcells.primitives import ACTIV, CONT, NMOS, PMOS, POLY, PRIMS, PSD, put, tie_contact
+from hardcells.primitives import ACTIV, CONT, NMOS, PMOS, POLY, PRIMS, PSD, put
 
 
 # The factory's rail width only decides where its diffusion starts. 0.44 is our rail taken
@@ -134,53 +134,19 @@ def box(cell, layer, x0, y0, x1, y1, row=0):
         cell.box(layer, x0, t.mirror(y0), x1, t.mirror(y1))
 
 
-def primitive_frame(cell):
-    """Our frame, with the tie contacts taken from PDKMaster."""
-    width = cell.width
-    cell.box("prBoundary", 0, 0, width, t.HEIGHT)
-    cell.box("NWell", *t.nwell(width))
-    for psd_box in t.psd_boxes(width):
-        cell.box("pSD", *psd_box)
-    for net, (y0, y1) in (("VSS", t.VSS_RAILS[0]), ("VDD", t.VDD_RAIL), ("VSS", t.VSS_RAILS[1])):
-        cell.box("Metal1", 0, y0, width, y1)
-        cell.pin(net, 0, y0, width, y1)
-    for y, contact in ((0.0, tie_contact(True)), (t.ROW_HEIGHT, tie_contact(False)), (t.HEIGHT, tie_contact(True))):
-        cell.box("Activ", 0, y - t.TIE_HALF, width, y + t.TIE_HALF)
-        x = t.TIE_CONT_OFFSET
-        while x + 0.08 <= width:
-            put(cell, contact, x, y)
-            x = round(x + t.TIE_CONT_PITCH, 3)
-
-
-def primitive_fill():
-    cell = Cell("pdkmaster_hc_fill_dh", t.SITE_WIDTH)
-    primitive_frame(cell)
+def renamed(cell, name):
+    cell.name = name
+    cell.cell.name = name
     return cell
+
+
+# The library's tap and fill are built by this generator, so the trials take them as they are.
+def primitive_fill():
+    return renamed(hc_fill_dh.build(), "pdkmaster_hc_fill_dh")
 
 
 def primitive_tap():
-    cell = Cell("pdkmaster_hc_tap_dh", 2 * t.SITE_WIDTH)
-    primitive_frame(cell)
-    x0, x1 = tap_data.COLUMN
-    x = tap_data.CONT_X
-    for row in (0, 1):
-        # substrate tie column
-        box(cell, "Activ", x0, 0, x1, tap_data.SUB_COLUMN_TOP, row)
-        box(cell, "pSD", x0 - t.PSD_C1, 0, x1 + t.PSD_C1, tap_data.SUB_COLUMN_TOP + t.PSD_C1, row)
-        for y in tap_data.SUB_CONT_Y:
-            put(cell, tie_contact(True), x, y, row)
-        box(cell, "Metal1", x - 0.1, 0, x + 0.1, tap_data.SUB_CONT_Y[-1] + 0.13, row)
-
-        # well tie column
-        box(cell, "Activ", x0, tap_data.WELL_COLUMN_BOTTOM, x1, t.ROW_HEIGHT, row)
-        y0, y1 = tap_data.WELL_COLUMN_BOTTOM - t.PSD_D1, t.ROW_HEIGHT
-        if row == 1:
-            y0, y1 = t.mirror(y1), t.mirror(y0)
-        cell.cut("pSD", x0 - t.PSD_D1, y0, x1 + t.PSD_D1, y1)
-        for y in tap_data.WELL_CONT_Y:
-            put(cell, tie_contact(False), x, y, row)
-        box(cell, "Metal1", x - 0.1, tap_data.WELL_CONT_Y[0] - 0.13, x + 0.1, t.ROW_HEIGHT, row)
-    return cell
+    return renamed(hc_tap_dh.build(), "pdkmaster_hc_tap_dh")
 
 
 # DFF DEVICES, lower row (the upper row is mirrored)
@@ -202,7 +168,7 @@ DFF_COLUMNS = (
 def primitive_dff():
     """The 24 transistors with contacts, gate pads and supply straps; no signal wiring."""
     cell = Cell("pdkmaster_hc_dff_basic_1", 18 * t.SITE_WIDTH)
-    primitive_frame(cell)
+    frame(cell)
     primitive = kit.layoutfab.layout_primitive
     nmos = primitive(prim=NMOS, l=0.13, w=NMOS_WIDTH, sd_width=0.34)
     pmos = primitive(prim=PMOS, l=0.13, w=PMOS_WIDTH, sd_width=0.34)
