@@ -126,48 +126,101 @@ First review
 Second review
 -------------
 
-The second review worked from the plan and the specification without simulating. Each
-case below holds for the plan as written. None could be simulated here, because the
-parts they concern are not built. Each rule is written into the pending rows of those
-parts.
+A second reading of the plan and the specification found three cases, all by reasoning.
+The first was then run at schematic level (kit devices, tt and ss, the study's strike)
+in a scratch study, and the plan was changed for all three.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 34 8 28 26
+   :widths: 4 30 8 30 28
 
    * - #
-     - case
+     - failing case
      - severity
-     - rule carried forward
-     - status
-   * - 1
-     - In the DICE and LEAP flip-flops, CLK_B and CLK_BB are single nets. A strike on
-       CLK_B holds it low for a few hundred ps, which closes the master and opens the
-       slave, so every write device of the slave loads the master's value at once and
-       the interlock cannot resist. The single-node row would see an upset.
+     - fix, or reason for none
+     - test or run
+   * - 14
+     - With one internal clock chain, a strike on CLK_B or CLK_BB opens every write
+       device of a DICE latch at once, so the latch takes D and Q ends wrong. The
+       scratch run upset a one-chain DICE flip-flop from 60 fC at tt and 40 fC at ss
+       on the clock nets, and on no other net up to 200 fC.
      - serious
-     - Each DICE-type flip-flop gets clock phases whose single-net strike cannot open
-       a latch (for example two independent inverter chains, each gating part of the
-       write devices), and the study strikes the clock nets too.
-     - Not built yet; ``review:clock_net_strike`` and the rows of hc_dff_dice_1 and
+     - Every DICE-type cell has two independent clock chains from its one pin, each
+       gating the write of one node of each latch, and Q is taken from a node that no
+       write device drives. Clock nets are single targets of the study.
+     - Partly: the benches strike every net but the supplies and inputs, internal
+       clock nets included (``hardcells/seu/targets.py``). Not built yet:
+       hc_latch_dice_1, hc_dff_dice_1 and dice_single_node.
+   * - 15
+     - A PMOS drain of one DICE node and an NMOS drain of the next, struck together,
+       turn off every device that drives the two nodes, and the ring can flip. A
+       protective drain "of the opposite type to the struck drains" does not exist for
+       a mixed pair.
+     - serious
+     - Mixed pairs are pairs. A protective drain is on one of the pair's nets and of
+       the opposite type to the struck drain on that net.
+     - Partly: the pair list holds the mixed pairs of a hand-written DICE ring
+       (``tests/test_seu_targets.py``). Not built yet: leap_interposition and
        hc_dff_leap_1.
-   * - 2
-     - A strike on the PMOS drain of one DICE node and the NMOS drain of the next moves
-       both nodes the wrong way and leaves all four devices that drive them off, so the
-       latch flips. The LEAP rule defines a protective drain only for pairs of one
-       device type, so such mixed pairs are either unplaceable or unchecked.
+   * - 16
+     - A target that upsets between 60 and 120 fC and recovers at 200 fC reads
+       "> 200 fC" in both benches, because both strike 200 fC first.
      - serious
-     - Mixed pairs that flip the latch are sensitive pairs; a protective drain is one
-       on either struck net, of the opposite type to that net's struck drain.
-     - Not built yet; ``review:mixed_pair_rule`` and ``plan:spec:leap_interposition``.
-   * - 3
-     - Both benches strike at 200 fC first. A DICE net that upsets between two smaller
-       charges but recovers at 200 fC reads "> 200 fC" in both, so the single-node row
-       counts no upset.
+     - dice_single_node strikes every single target of a DICE-type cell at a fixed
+       ladder (5, 10, 20, 40, 60, 80, 100, 150, 200 fC) inside ``signoff run``.
+     - Not built yet: the ladder bench and dice_single_node. The bisection tests
+       record that a band below an upset at 200 fC is missed
+       (``tests/test_seu_bisection.py``).
+
+Review of the plan change
+-------------------------
+
+The changes above were reviewed once more by reading, against the requirements and the
+whole plan. No simulation was run for these findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 17
+     - The LEAP rules conflict for one unfolded ring holding 0 1 0 1: the NMOS pair
+       b, d goes one drain in each row, the mixed pairs then put a and c in opposite
+       rows, and the PMOS pair a, c must be side by side in one band.
      - serious
-     - For dice_single_node, every single target is struck at a fixed ladder of charges
-       up to 200 fC inside ``signoff run``, and an upset at any step counts.
-     - Not built yet; ``review:charge_ladder`` and ``plan:spec:dice_single_node``.
+     - hc_dff_leap_1 starts from a worked placement of both rings and both clock
+       chains, made with the geometry tool before wiring. A pair that cannot be
+       interposed stays listed as a miss.
+     - Not built yet: the geometry tool and hc_dff_leap_1.
+   * - 18
+     - With two clock chains, one track through a drain of each chain opens every
+       write, and a glitch on one chain leaves a node undriven for a small strike on
+       its neighbour. Pairs were taken only within the holding latch.
+     - serious
+     - The chains' drains are sensitive drains; pairs include every chain-1 drain with
+       every chain-2 drain and every chain drain with the ring it writes.
+     - Not built yet: the pair list covers the holding latch only
+       (``review:chain_pairs``, row 21).
+   * - 19
+     - On one extracted node a protective pair is a single strike of less charge, so
+       once dice_single_node passes, the n1/n2-type pair always reads "> 200 fC" and
+       dice_pair_order holds by construction.
+     - serious
+     - The row stays, and the study states beside it that it follows from
+       dice_single_node. The protective drain is measured by the track strike.
+     - Partly: protective pairs are struck with the PMOS drain at 0.5 of the NMOS
+       drain's charge. Not built yet: dice_pair_order and the track strikes.
+   * - 20
+     - A clocked ring restores a struck node through two devices in series and holds
+       it flipped about 110 ps longer, so a choice of ring on area, power and delay
+       alone could pick the weaker one.
+     - moderate
+     - The comparison includes the least single and pair critical charge at ss.
+     - Not built yet: the DICE latch's notes with both forms' figures.
 
 Review of the critical-charge benches
 -------------------------------------
