@@ -167,7 +167,9 @@ parts.
      - serious
      - For dice_single_node, every single target is struck at a fixed ladder of charges
        up to 200 fC inside ``signoff run``, and an upset at any step counts.
-     - Not built yet; ``review:charge_ladder`` and ``plan:spec:dice_single_node``.
+     - The ladder bench is in ``hardcells/seu/ladder.py``. Its ``[[bench]]`` and spec
+       row wait for hc_latch_dice_1; ``review:charge_ladder`` and
+       ``plan:spec:dice_single_node``.
 
 Review of the critical-charge benches
 -------------------------------------

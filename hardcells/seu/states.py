@@ -63,6 +63,15 @@ def celement(first="A", second="B", output="Y"):
     return Kind((first, second), output, tuple(states))
 
 
+def latch(gate="GATE", data="D", output="Q"):
+    """Gate low with 0 or 1 stored, D at the complement of the stored value."""
+    states = []
+    for stored in (0, 1):
+        edges = ((gate, 0.3e-9, 0), (data, 0.7e-9, 1 - stored))
+        states.append(State(f"g0_q{stored}", stored, ((gate, 1), (data, stored)), edges))
+    return Kind((gate, data), output, tuple(states))
+
+
 KINDS = {
     "hc_dff_basic_1": flipflop(),
     "sg13g2_dfrbp_1": flipflop(held=(("RESET_B", 1),)),

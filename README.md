@@ -88,6 +88,7 @@ sg13g2_dfrbp_1. The code is in `hardcells/seu/`.
 | state | the inputs write the value, the nets after the write seed `.nodeset`, and every strike run starts from that operating point with the inputs standing still; a railed net of the holding latch that changes level between the two stops the bench |
 | states of a flip-flop | CLK low or high, 0 or 1 stored, D at the complement of the stored value |
 | states of hc_celem_1 | 0 or 1 stored, A and B apart either way round |
+| states of a latch | written with the gate high, then the gate low with 0 or 1 stored and D at the complement of the stored value |
 | singles | every net but the supplies and inputs, with the drain type that moves it from its level (both types for a net between 20 and 80 % of the supply) |
 | holding latch | the nets of every loop from gate to channel through the devices that are on, less any loop whose storage nets reach a supply or an input through conducting devices gated from outside it |
 | pairs | every two sensitive drains of the holding latch on two nets, of one type or mixed, with the same charge |
@@ -110,6 +111,31 @@ one session and run folder a worker, with `set num_threads=1`. The bench prints,
 search, the strikes and the ngspice runs that they took. A run that ngspice does
 not finish, a measure that prints nothing, a state that the write sequence does not set
 or a Q that has not settled 10 ns after the strike stops the bench with a non-zero exit.
+
+The ladder bench, `python -m hardcells.seu.ladder CELL`, is written for the single-node
+row of the DICE-type cells. Both searches strike 200 fC first, so a net that upsets within a
+band of charge and recovers above it reads "> 200 fC" in both. The ladder instead strikes
+every drain of every net but the supplies and inputs, gate and clock chains included, in
+every state of the cell's kind, at 5, 10, 20, 40, 60, 80, 100, 150 and 200 fC. A net with
+drains of both types is struck on both, whatever its level. Every rung is struck, whatever
+the rungs below it did. The bench uses the write sequence, operating point and reading of
+the searches, takes the same variables from `signoff` and the same fallbacks when run alone,
+and writes every strike and its outcome to `ladder.json` in its run folder.
+
+| figure | meaning |
+|---|---|
+| upsets | strikes that left Q wrong |
+| strikes | strikes made, nine for each target |
+| latent_flips | targets with a latent flip at any rung |
+| charge_integral | worst error of a strike's injected charge against its nominal charge, in percent |
+
+No `[[bench]]` runs the ladder yet, because hc_latch_dice_1 is not built. We ran it once on
+the hand-written latch `tests/cases/seu/latch.spice` at tt_1p20V_27C, with G as the gate
+pin, as a check of the whole command. That latch has no hardening, so it upsets.
+
+| strikes | targets | ngspice runs | upsets | latent_flips | charge_integral | wall time |
+|---|---|---|---|---|---|---|
+| 180 | 20 | 180 | 41 | 0 | 0.31 % | 6.2 and 6.8 s in two runs on 2 workers |
 
 ## Sign-off
 
