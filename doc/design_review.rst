@@ -168,9 +168,11 @@ in a scratch study, and the plan was changed for all three.
      - serious
      - dice_single_node strikes every single target of a DICE-type cell at a fixed
        ladder (5, 10, 20, 40, 60, 80, 100, 150, 200 fC) inside ``signoff run``.
-     - Not built yet: the ladder bench and dice_single_node. The bisection tests
-       record that a band below an upset at 200 fC is missed
-       (``tests/test_seu_bisection.py``).
+     - Partly: the ladder bench is in ``hardcells/seu/ladder.py``, and
+       ``tests/test_seu_ladder.py`` counts a recorded target that upsets only at 60
+       and 80 fC. Its ``[[bench]]`` and the row dice_single_node wait for
+       hc_latch_dice_1. The bisection tests record that a band below an upset at
+       200 fC is missed (``tests/test_seu_bisection.py``).
 
 Review of the plan change
 -------------------------
