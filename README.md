@@ -129,9 +129,10 @@ and writes every strike and its outcome to `ladder.json` in its run folder.
 | latent_flips | targets with a latent flip at any rung |
 | charge_integral | worst error of a strike's injected charge against its nominal charge, in percent |
 
-No `[[bench]]` runs the ladder yet, because hc_latch_dice_1 is not built. We ran it once on
-the hand-written latch `tests/cases/seu/latch.spice` at tt_1p20V_27C, with G as the gate
-pin, as a check of the whole command. That latch has no hardening, so it upsets.
+No `[[bench]]` runs the ladder yet, because hc_latch_dice_1 is not built. We ran it twice on
+2026-12-20 on the hand-written latch `tests/cases/seu/latch.spice` at tt_1p20V_27C, with G
+as the gate pin, as a check of the whole command, and both runs gave the counts below.
+That latch has no hardening, so it upsets.
 
 | strikes | targets | ngspice runs | upsets | latent_flips | charge_integral | wall time |
 |---|---|---|---|---|---|---|
