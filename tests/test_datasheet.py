@@ -2,8 +2,12 @@ import re
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
+from hardcells.characterise import latch, liberty
+from hardcells.characterise.conditions import CONSTRAINT_SLEWS, LOADS, SLEWS, Corner
+from hardcells.characterise.measure import Table
 from hardcells.views import datasheet
 from hardcells.views.datasheet import DatasheetError
 from hardcells.views.lef import LefError
@@ -259,8 +263,6 @@ LATCH = '    latch (IQ, IQN) {\n      enable : "A";\n      data_in : "B";\n    }
     (TABLE, '"L L : - : L, H H : - : H, L H : L : L, L H : H : H, H L : - : N"', "row 'L H : L : L' holds"),
     ('statetable ("A B", "IQ")', 'statetable ("A B", "IQ IQN")', "statetable on other than one node"),
     ('statetable ("A B", "IQ")', 'statetable ("A", "IQ")', "a statetable on 1 input"),
-    ('    statetable ("A B", "IQ") {\n      table : ' + TABLE + ';\n    }\n', LATCH,
-     "in a latch group, for which no datasheet is written"),
     ('    statetable ("A B", "IQ") {\n', LATCH + '    statetable ("A B", "IQ") {\n',
      "2 ff, latch and statetable groups"),
     ('    statetable ("A B", "IQ") {\n      table : ' + TABLE + ';\n    }\n', "", "0 ff, latch and statetable groups"),
@@ -268,6 +270,13 @@ LATCH = '    latch (IQ, IQN) {\n      enable : "A";\n      data_in : "B";\n    }
 def test_other_c_element_storage_fails(celem, old, new, words):
     edit(celem / "celem_tt_1p20V_27C.lib", old, new)
     with pytest.raises(DatasheetError, match=words):
+        write_celem(celem)
+    assert not (celem / "out" / "hc_celem_1.md").exists()
+
+
+def test_c_element_written_as_a_latch_fails(celem):
+    edit(celem / "celem_tt_1p20V_27C.lib", '    statetable ("A B", "IQ") {\n      table : ' + TABLE + ';\n    }\n', LATCH)
+    with pytest.raises(LibertyError, match="0 rising_edge arcs from A to Y"):
         write_celem(celem)
     assert not (celem / "out" / "hc_celem_1.md").exists()
 
@@ -378,3 +387,106 @@ def test_a_failing_cell_leaves_no_page_of_the_others(library, capsys):
     assert make_datasheet(library) == 1
     assert "not a C-element of A and B" in capsys.readouterr().err
     assert not (library / "out").exists()
+
+
+# LATCH
+LATCH_LEF = Path(__file__).resolve().parent / "cases" / "lef" / "hc_latch_case_1.lef"
+LATCH_EXPECTED = CASES / "expected" / "hc_latch_case_1.md"
+LATCH_GROUP = '    latch (IQ,IQN) {\n      enable : "GATE";\n      data_in : "D";\n    }\n'
+
+
+def latch_figures(scale):
+    """Plane tables: delays in ns are base + slope * slew (ns) + 2 * load (pF), all scaled at the slow corner."""
+    slews, loads = np.meshgrid(SLEWS, LOADS, indexing="ij")
+
+    def plane(base, slope):
+        return Table([list(SLEWS), list(LOADS)], scale * (base * 1e-9 + slope * slews + 2e3 * loads))
+
+    def delays(rise, fall, slope):
+        return {"cell_rise": plane(rise, slope), "rise_transition": plane(0.02, 0.5),
+                "cell_fall": plane(fall, slope), "fall_transition": plane(0.02, 0.5)}
+
+    def energy(base):
+        return {word: Table([list(SLEWS), list(LOADS)], scale * (base * 1e-15 + 1e-5 * slews + 0.05 * loads)) for word in ("rise", "fall")}
+
+    def constraint(greatest):
+        return Table([list(CONSTRAINT_SLEWS)] * 2, scale * (greatest * 1e-9 - np.arange(16).reshape(4, 4)[::-1] * 1e-11))
+
+    return latch.Figures(
+        delay={"D": delays(0.10, 0.12, 1.0), "GATE": delays(0.15, 0.16, 0.5)},
+        energy={"D": energy(5), "GATE": energy(8)},
+        setup={"rise": constraint(0.25), "fall": constraint(0.30)},
+        hold={"rise": constraint(-0.02), "fall": constraint(0.01)},
+        pulse={"high": Table([list(CONSTRAINT_SLEWS)], scale * (0.07e-9 + np.array(CONSTRAINT_SLEWS)))},
+        capacitance={"GATE": {"rise": 5.0e-15, "fall": 5.0e-15}, "D": {"rise": 3.3e-15 * scale, "fall": 3.4e-15 * scale}},
+        input_energy={("D", "!GATE&Q"): {word: Table([list(SLEWS)], np.full(7, 1e-17)) for word in ("rise", "fall")}},
+        leakage={"!D&!GATE&!Q": 210e-12 * scale, "!D&!GATE&Q": 222e-12 * scale, "!D&GATE&!Q": 219e-12 * scale,
+                 "D&!GATE&!Q": 209e-12 * scale, "D&!GATE&Q": 174e-12 * scale, "D&GATE&Q": 163e-12 * scale})
+
+
+@pytest.fixture
+def latches(tmp_path):
+    shape = latch.Latch("GATE", "D", "Q")
+    for corner, scale in ((Corner("tt_1p20V_27C", "tt", 1.2, 27), 1.0), (Corner("ss_1p08V_125C", "ss", 1.08, 125), 1.5)):
+        cell = liberty.latch_cell("hc_latch_case_1", 32.6592, shape, latch_figures(scale))
+        (tmp_path / f"latch_{corner.name}.lib").write_text(liberty.library(f"hardcells_{corner.name}", corner, [cell], "a test"))
+    return tmp_path
+
+
+def write_latch(libraries):
+    return datasheet.write("hc_latch_case_1", str(libraries / "latch_{corner}.lib"), str(LATCH_LEF), libraries / "out")
+
+
+def test_latch_figures_by_hand(latches):
+    figures = datasheet.corner_figures(latches / "latch_tt_1p20V_27C.lib", "hc_latch_case_1", "tt_1p20V_27C")
+    # at 18.6 ps and 1 fF: 0.10 + 0.0186 + 2 * 0.001 ns from D, 0.15 + 0.5 * 0.0186 + 0.002 from GATE
+    assert figures["delay"]["D"][0] == pytest.approx((120.6, 140.6))
+    assert figures["delay"]["GATE"][0] == pytest.approx((161.3, 171.3))
+    assert figures["constraints"] == pytest.approx({("setup", "rising"): 250.0, ("setup", "falling"): 300.0,
+                                                    ("hold", "rising"): -20.0, ("hold", "falling"): 10.0})
+    assert figures["pulse"] == pytest.approx([88.6, 166.6, 399.4])
+    # 5 fJ + 10 fJ/ns * 0.0966 ns + 0.05 fJ/fF * 23.4 fF
+    assert figures["energy"]["D"]["rise"] == pytest.approx(7.136)
+    assert figures["leakage"] == ((pytest.approx(163.0), "D&GATE&Q"), (pytest.approx(222.0), "!D&!GATE&Q"))
+    assert figures["pins"]["GATE"] == ("input", None, True, pytest.approx(5.0))
+
+
+def test_latch_page_is_the_expected_one(latches):
+    assert write_latch(latches).read_text() == LATCH_EXPECTED.read_text()
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('      data_in : "D";\n', "", "latch group with groups inside, or without enable or data_in"),
+    ('      data_in : "D";\n', '      data_in : "D";\n      clear : "!D";\n', "latch group with clear"),
+    ('enable : "GATE";', 'enable : "!GATE";', "enabled by '!GATE', not by a pin that opens it while high"),
+    ('data_in : "D";', 'data_in : "GATE";', "the latch takes 'GATE', not a data pin of its own"),
+    ('data_in : "D";', 'data_in : "!D";', "the latch takes '!D'"),
+    ('function : "IQ";', 'function : "IQN";', "one output pin whose function is IQ"),
+    ("timing_type : setup_falling;", "timing_type : setup_rising;", "0 setup_falling arcs from GATE to D"),
+    ("timing_type : hold_falling;", "timing_type : hold_rising;", "0 hold_falling arcs from GATE to D"),
+    ("timing_type : rising_edge;", "timing_type : falling_edge;", "0 rising_edge arcs from GATE to Q"),
+    ("timing_sense : positive_unate;", "timing_sense : non_unate;", "from D to Q is non_unate, not positive_unate"),
+    ("timing_type : min_pulse_width;\n        rise_constraint (pulse_4)", "timing_type : min_pulse_width;\n        fall_constraint (pulse_4)",
+     "no rise_constraint group"),
+    ('      internal_power () {\n        related_pin : "GATE";', '      internal_power () {\n        related_pin : "D";',
+     "one internal_power of Q from D"),
+    ("capacitance : 0.00335;\n", "", r"pin \(D\) has no capacitance"),
+])
+def test_garbled_latch_fails(latches, old, new, words):
+    edit(latches / "latch_tt_1p20V_27C.lib", old, new)
+    with pytest.raises((DatasheetError, LibertyError), match=words):
+        write_latch(latches)
+    assert not (latches / "out" / "hc_latch_case_1.md").exists()
+
+
+def test_latch_with_two_groups_fails(latches):
+    edit(latches / "latch_tt_1p20V_27C.lib", LATCH_GROUP, LATCH_GROUP + LATCH_GROUP.replace("IQ,IQN", "IQ2,IQ2N"))
+    with pytest.raises(DatasheetError, match="2 ff, latch and statetable groups"):
+        write_latch(latches)
+
+
+def test_latch_corners_with_different_functions_fail(latches):
+    edit(latches / "latch_ss_1p08V_125C.lib", LATCH_GROUP, LATCH_GROUP.replace("IQ,IQN", "IQ2,IQN2"))
+    edit(latches / "latch_ss_1p08V_125C.lib", 'function : "IQ";', 'function : "IQ2";')
+    with pytest.raises(DatasheetError, match="give the cell different functions"):
+        write_latch(latches)

@@ -18,6 +18,7 @@ CONSTRAINT_SLEWS = (0.0186e-9, 0.51636e-9, 1.263e-9, 2.5074e-9)
 # SEARCHES
 QUICK_SLEW = 50e-12  # edges that only lead up to a measurement, and pin capacitance
 PUSH_OUT = 0.10  # a constraint holds while clock-to-Q grows by no more than this share
+HELD = 0.10  # a latch's hold holds while Q strays from its level by no more than this share of the supply
 BISECTION_STEPS = 8
 SHARP_BEND = 0.1  # deviation from the chord, over the value plus a quarter of the slew and 2 ps
 SETTLED = 0.02  # share of the swing left at the end of a window

@@ -4,8 +4,8 @@ import itertools
 import numpy as np
 
 from . import measure
-from .conditions import BISECTION_STEPS, CONSTRAINT_SLEWS, LOADS, OUTPUT_THRESHOLD, PUSH_OUT, ramp
-from .measure import GAP, NS, BracketError, Sequence, Table, settle
+from .conditions import CONSTRAINT_SLEWS, LOADS, ramp
+from .measure import GAP, NS, Race, Sequence, Table, outcome, settle
 
 
 @dataclasses.dataclass(frozen=True)
@@ -64,16 +64,6 @@ def delay_tables(bench, stage):
     return tables
 
 
-@dataclasses.dataclass(frozen=True)
-class Race:
-    """One search: a trial at each gap, the event from which the output is timed, and its final level."""
-    kind: str
-    edge: int
-    slews: tuple
-    low: float
-    high: float
-
-
 def race_trial(shape, race, gap):
     """(trial, the event that times the output, the level it must end at, window)."""
     load = LOADS[0]
@@ -115,41 +105,15 @@ def race_trial(shape, race, gap):
     return sequence.trial(load, fall + gap + window), fall + gap, 1, window
 
 
-def outcome(waves, pin, vdd, event, target, stop):
-    """Clock-to-output delay of the move to target, or None where the output ends wrong."""
-    if abs(waves.at(pin, stop) - target * vdd) > 0.1 * vdd:
-        return None
-    found = [at for at in waves.crossings(pin, OUTPUT_THRESHOLD * vdd, target) if at >= event - 1e-9]
-    return found[-1] - event if found else None
-
-
 def races(bench, stage, all_races):
     """{race: least passing gap}, every search stepping in the same rounds."""
     vdd, pin = bench.corner.vdd, bench.shape.output
-    bounds = {race: [race.low, race.high] for race in all_races}
-    reference = {}
 
-    def evaluate(name, gaps):
-        built = [race_trial(bench.shape, race, gap) for race, gap in gaps.items()]
-        waves = bench.run(stage, name, [trial for trial, _, _, _ in built])
-        return {race: outcome(wave, pin, vdd, event, target, event + window)
-                for race, (trial, event, target, window), wave in zip(gaps, built, waves)}
+    def judge(wave, race, built):
+        _, event, target, window = built
+        return outcome(wave, pin, vdd, event, target, event + window)
 
-    highs = evaluate("bracket-high", {race: race.high for race in all_races})
-    lows = evaluate("bracket-low", {race: race.low for race in all_races})
-    for race in all_races:
-        if highs[race] is None:
-            raise BracketError(f"{race.kind} {race.edge} at slews {race.slews}: fails at the upper end {race.high:.4g} s")
-        reference[race] = highs[race]
-        if lows[race] is not None and lows[race] <= (1 + PUSH_OUT) * reference[race]:
-            raise BracketError(f"{race.kind} {race.edge} at slews {race.slews}: passes at the lower end {race.low:.4g} s")
-    for step in range(BISECTION_STEPS):
-        middles = {race: sum(bounds[race]) / 2 for race in all_races}
-        delays_found = evaluate(f"step{step}", middles)
-        for race, delay in delays_found.items():
-            passes = delay is not None and delay <= (1 + PUSH_OUT) * reference[race]
-            bounds[race][1 if passes else 0] = middles[race]
-    return {race: bounds[race][1] for race in all_races}
+    return measure.races(bench, stage, all_races, race_trial, judge)
 
 
 def constraint_races():

@@ -3,7 +3,7 @@ import math
 import numpy as np
 
 from .conditions import (INPUT_THRESHOLD, LOADS, OUTPUT_THRESHOLD, SLEW_DERATE, SLEW_LOWER, SLEW_UPPER, SLEWS,
-                         CONSTRAINT_SLEWS, WAVEFORM, QUICK_SLEW, PUSH_OUT, BISECTION_STEPS)
+                         CONSTRAINT_SLEWS, WAVEFORM, QUICK_SLEW, PUSH_OUT, HELD, BISECTION_STEPS)
 
 TIME = 1e-9  # ns
 CAPACITANCE = 1e-12  # pF
@@ -15,6 +15,9 @@ POWER_TEMPLATE = "energy_7x7"
 INPUT_POWER_TEMPLATE = "energy_7"
 CONSTRAINT_TEMPLATE = "constraint_4x4"
 PULSE_TEMPLATE = "pulse_4"
+
+DELAY_SCALES, ENERGY_SCALES = (TIME, CAPACITANCE, TIME), (TIME, CAPACITANCE, ENERGY)
+CONSTRAINT_SCALES, PULSE_SCALES, INPUT_SCALES = (TIME, TIME, TIME), (TIME, TIME), (TIME, ENERGY)
 
 
 class LibertyWriteError(Exception):
@@ -57,11 +60,13 @@ def indent(lines, depth):
     return ["  " * depth + line for line in lines]
 
 
-def header(name, corner):
+def header(name, corner, latches=False):
+    latch_rule = (f"For a latch, setup pushes out D to Q instead, and hold is the least value that keeps Q within "
+                  f"{HELD * 100:g} % of the supply of its level. ") if latches else ""
     lines = [f"library ({name}) {{",
              f'  comment : "Characterised with ngspice on extracted netlists. Input edges: {WAVEFORM}, slew is {SLEW_LOWER * 100:g} to {SLEW_UPPER * 100:g} %. '
              f'Setup, hold and pulse width: least value with clock-to-Q grown by at most {PUSH_OUT * 100:g} %, by bisection in {BISECTION_STEPS} steps. '
-             f'Pin capacitance: charge over swing at a {QUICK_SLEW * 1e12:g} ps edge.";',
+             f'{latch_rule}Pin capacitance: charge over swing at a {QUICK_SLEW * 1e12:g} ps edge.";',
              "  delay_model : table_lookup;",
              "  capacitive_load_unit (1,pf);",
              '  current_unit : "1uA";',
@@ -140,54 +145,67 @@ def cell_head(name, area, leakage):
 
 def flipflop_cell(name, area, shape, figures):
     clock, data, output = shape.pins
-    delay_scales, energy_scales = (TIME, CAPACITANCE, TIME), (TIME, CAPACITANCE, ENERGY)
-    constraint_scales, pulse_scales, input_scales = (TIME, TIME, TIME), (TIME, TIME), (TIME, ENERGY)
-    grid, constraint_grid = [SLEWS, LOADS], [CONSTRAINT_SLEWS, CONSTRAINT_SLEWS]
     needed = {"delay": ("cell_rise", "rise_transition", "cell_fall", "fall_transition"), "energy": ("rise", "fall"),
               "setup": ("rise", "fall"), "hold": ("rise", "fall"), "pulse": ("high", "low"), "capacitance": (clock, data)}
-    for part, keys in needed.items():
-        if missing := [key for key in keys if key not in getattr(figures, part)]:
-            raise LibertyWriteError(f"{name} has no {part} figure for {', '.join(missing)}")
+    require(name, figures, needed)
     lines = cell_head(name, area, figures.leakage)
     lines += ["  ff (IQ,IQN) {", f'    clocked_on : "{clock}";', f'    next_state : "{data}";', "  }"]
 
     # CLOCK
     body = pin_head(clock, "input") + ["  clock : true;"] + capacitance_lines(figures.capacitance[clock])
-    body += ["  max_transition : " + number(SLEWS[-1], TIME) + ";"]
-    body += ["  timing () {", f'    related_pin : "{clock}";', "    timing_type : min_pulse_width;"]
-    body += indent(table_lines("rise_constraint", PULSE_TEMPLATE, figures.pulse["high"], pulse_scales, [CONSTRAINT_SLEWS]), 2)
-    body += indent(table_lines("fall_constraint", PULSE_TEMPLATE, figures.pulse["low"], pulse_scales, [CONSTRAINT_SLEWS]), 2)
-    body += ["  }"] + input_power_lines(figures, clock, input_scales) + ["}"]
+    body += ["  max_transition : " + number(SLEWS[-1], TIME) + ";"] + pulse_arc(clock, figures.pulse)
+    body += input_power_lines(figures, clock, INPUT_SCALES) + ["}"]
     lines += indent(body, 1)
 
     # DATA
     body = pin_head(data, "input") + capacitance_lines(figures.capacitance[data])
     body += ["  max_transition : " + number(SLEWS[-1], TIME) + ";"]
-    for kind, tables in (("setup_rising", figures.setup), ("hold_rising", figures.hold)):
-        body += ["  timing () {", f'    related_pin : "{clock}";', f"    timing_type : {kind};"]
-        for word in ("rise", "fall"):
-            body += indent(table_lines(f"{word}_constraint", CONSTRAINT_TEMPLATE, tables[word], constraint_scales, constraint_grid), 2)
-        body += ["  }"]
-    body += input_power_lines(figures, data, input_scales) + ["}"]
+    body += constraint_arc(clock, "setup_rising", figures.setup) + constraint_arc(clock, "hold_rising", figures.hold)
+    body += input_power_lines(figures, data, INPUT_SCALES) + ["}"]
     lines += indent(body, 1)
 
     # OUTPUT
-    body = pin_head(output, "output") + ['  function : "IQ";', "  max_capacitance : " + number(LOADS[-1], CAPACITANCE) + ";",
-                                          "  min_capacitance : " + number(LOADS[0], CAPACITANCE) + ";"]
-    body += ["  timing () {", f'    related_pin : "{clock}";', "    timing_sense : non_unate;", "    timing_type : rising_edge;"]
-    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        body += indent(table_lines(kind, DELAY_TEMPLATE, figures.delay[kind], delay_scales, grid), 2)
-    body += ["  }", "  internal_power () {", f'    related_pin : "{clock}";']
-    for word in ("rise", "fall"):
-        body += indent(table_lines(f"{word}_power", POWER_TEMPLATE, figures.energy[word], energy_scales, grid), 2)
-    body += ["  }", "}"]
+    body = output_head(output)
+    body += delay_arc(name, clock, "non_unate", "rising_edge", figures.delay)
+    body += output_power(clock, figures.energy) + ["}"]
+    lines += indent(body, 1)
+    return lines + ["}"]
+
+
+def latch_cell(name, area, shape, figures):
+    """A latch group: the output follows data while the enable is high and holds from its falling edge."""
+    enable, data, output = shape.enable, shape.data, shape.output
+    require(name, figures, {"delay": (data, enable), "energy": (data, enable), "setup": ("rise", "fall"), "hold": ("rise", "fall"),
+                            "pulse": ("high",), "capacitance": (enable, data)})
+    for pin in (data, enable):
+        require(name, figures, {"energy": ("rise", "fall")}, pin)
+    lines = cell_head(name, area, figures.leakage)
+    lines += ["  latch (IQ,IQN) {", f'    enable : "{enable}";', f'    data_in : "{data}";', "  }"]
+
+    # ENABLE
+    body = pin_head(enable, "input") + ["  clock : true;"] + capacitance_lines(figures.capacitance[enable])
+    body += ["  max_transition : " + number(SLEWS[-1], TIME) + ";"] + pulse_arc(enable, figures.pulse)
+    body += input_power_lines(figures, enable, INPUT_SCALES) + ["}"]
+    lines += indent(body, 1)
+
+    # DATA
+    body = pin_head(data, "input") + capacitance_lines(figures.capacitance[data])
+    body += ["  max_transition : " + number(SLEWS[-1], TIME) + ";"]
+    body += constraint_arc(enable, "setup_falling", figures.setup) + constraint_arc(enable, "hold_falling", figures.hold)
+    body += input_power_lines(figures, data, INPUT_SCALES) + ["}"]
+    lines += indent(body, 1)
+
+    # OUTPUT
+    body = output_head(output)
+    body += delay_arc(name, data, "positive_unate", "combinational", figures.delay[data])
+    body += delay_arc(name, enable, "non_unate", "rising_edge", figures.delay[enable])
+    body += output_power(data, figures.energy[data]) + output_power(enable, figures.energy[enable]) + ["}"]
     lines += indent(body, 1)
     return lines + ["}"]
 
 
 def celement_cell(name, area, shape, figures):
     """A C-element as a statetable: the output follows the inputs where they agree and holds where they differ."""
-    delay_scales, energy_scales, input_scales, grid = (TIME, CAPACITANCE, TIME), (TIME, CAPACITANCE, ENERGY), (TIME, ENERGY), [SLEWS, LOADS]
     for pin in shape.inputs:
         if pin not in figures.delay or pin not in figures.energy or pin not in figures.capacitance:
             raise LibertyWriteError(f"{name} has no delay, energy or capacitance for {pin}")
@@ -197,24 +215,65 @@ def celement_cell(name, area, shape, figures):
     lines += [f'  statetable ("{" ".join(shape.inputs)}", "IQ") {{', f'    table : "{", ".join(agree + differ)}";', "  }"]
     for pin in shape.inputs:
         body = pin_head(pin, "input") + capacitance_lines(figures.capacitance[pin])
-        body += ["  max_transition : " + number(SLEWS[-1], TIME) + ";"] + input_power_lines(figures, pin, input_scales) + ["}"]
+        body += ["  max_transition : " + number(SLEWS[-1], TIME) + ";"] + input_power_lines(figures, pin, INPUT_SCALES) + ["}"]
         lines += indent(body, 1)
-    body = pin_head(shape.output, "output") + ['  function : "IQ";', "  max_capacitance : " + number(LOADS[-1], CAPACITANCE) + ";",
-                                                "  min_capacitance : " + number(LOADS[0], CAPACITANCE) + ";"]
+    body = output_head(shape.output)
     for pin in shape.inputs:
-        body += ["  timing () {", f'    related_pin : "{pin}";', "    timing_sense : positive_unate;", "    timing_type : combinational;"]
-        for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-            if kind not in figures.delay[pin]:
-                raise LibertyWriteError(f"{name} has no {kind} from {pin}")
-            body += indent(table_lines(kind, DELAY_TEMPLATE, figures.delay[pin][kind], delay_scales, grid), 2)
-        body += ["  }"]
+        body += delay_arc(name, pin, "positive_unate", "combinational", figures.delay[pin])
     for pin in shape.inputs:
-        body += ["  internal_power () {", f'    related_pin : "{pin}";']
-        for word in ("rise", "fall"):
-            body += indent(table_lines(f"{word}_power", POWER_TEMPLATE, figures.energy[pin][word], energy_scales, grid), 2)
-        body += ["  }"]
+        body += output_power(pin, figures.energy[pin])
     lines += indent(body + ["}"], 1)
     return lines + ["}"]
+
+
+# PIN PARTS
+
+def require(name, figures, needed, pin=None):
+    """Every key that needed names, under each part of the figures (under the pin's entry where one is given)."""
+    for part, keys in needed.items():
+        found = getattr(figures, part)
+        if pin is not None:
+            found = found.get(pin, {})
+        if missing := [key for key in keys if key not in found]:
+            raise LibertyWriteError(f"{name} has no {part} figure for {', '.join(missing)}" + f" from {pin}" * (pin is not None))
+
+
+def output_head(output):
+    return pin_head(output, "output") + ['  function : "IQ";', "  max_capacitance : " + number(LOADS[-1], CAPACITANCE) + ";",
+                                         "  min_capacitance : " + number(LOADS[0], CAPACITANCE) + ";"]
+
+
+def delay_arc(name, related, sense, kind, tables):
+    lines = ["  timing () {", f'    related_pin : "{related}";', f"    timing_sense : {sense};", f"    timing_type : {kind};"]
+    for table_kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        if table_kind not in tables:
+            raise LibertyWriteError(f"{name} has no {table_kind} from {related}")
+        lines += indent(table_lines(table_kind, DELAY_TEMPLATE, tables[table_kind], DELAY_SCALES, [SLEWS, LOADS]), 2)
+    return lines + ["  }"]
+
+
+def constraint_arc(related, kind, tables):
+    lines = ["  timing () {", f'    related_pin : "{related}";', f"    timing_type : {kind};"]
+    for word in ("rise", "fall"):
+        lines += indent(table_lines(f"{word}_constraint", CONSTRAINT_TEMPLATE, tables[word], CONSTRAINT_SCALES,
+                                    [CONSTRAINT_SLEWS, CONSTRAINT_SLEWS]), 2)
+    return lines + ["  }"]
+
+
+def pulse_arc(pin, tables):
+    """min_pulse_width, with a rise_constraint for the high pulse and a fall_constraint for the low one where given."""
+    lines = ["  timing () {", f'    related_pin : "{pin}";', "    timing_type : min_pulse_width;"]
+    for kind, word in (("high", "rise"), ("low", "fall")):
+        if kind in tables:
+            lines += indent(table_lines(f"{word}_constraint", PULSE_TEMPLATE, tables[kind], PULSE_SCALES, [CONSTRAINT_SLEWS]), 2)
+    return lines + ["  }"]
+
+
+def output_power(related, tables):
+    lines = ["  internal_power () {", f'    related_pin : "{related}";']
+    for word in ("rise", "fall"):
+        lines += indent(table_lines(f"{word}_power", POWER_TEMPLATE, tables[word], ENERGY_SCALES, [SLEWS, LOADS]), 2)
+    return lines + ["  }"]
 
 
 def capacitance_lines(capacitance):
@@ -237,7 +296,8 @@ def input_power_lines(figures, pin, scales):
 
 def library(name, corner, cells, generator):
     """cells: [(lines of one cell)]; generator: the command that wrote the file."""
-    lines = [f"/* Generated by {generator}. Do not edit: rebuild it. */"] + header(name, corner)
+    latches = any(line.strip().startswith("latch (") for cell in cells for line in cell)
+    lines = [f"/* Generated by {generator}. Do not edit: rebuild it. */"] + header(name, corner, latches)
     for cell in cells:
         lines += indent(cell, 1)
     return "\n".join(lines + ["}", ""])

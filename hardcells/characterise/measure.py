@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
-from .conditions import (LEAKAGE_GMIN, LOADS, OUTPUT_THRESHOLD, QUICK_SLEW, SETTLED, SHARP_BEND, SLEW_DERATE, SLEW_LOWER,
-                         SLEW_UPPER, SLEWS, ramp)
+from .conditions import (BISECTION_STEPS, LEAKAGE_GMIN, LOADS, OUTPUT_THRESHOLD, PUSH_OUT, QUICK_SLEW, SETTLED, SHARP_BEND,
+                         SLEW_DERATE, SLEW_LOWER, SLEW_UPPER, SLEWS, ramp)
 from .spice import Edge, Trial
 
 NS = 1e-9
@@ -127,22 +127,26 @@ def delay_grids(bench, stage, build):
     return {key: tuple(Table([slews, loads], grid(key, part)) for part in range(3)) for key in keys}
 
 
-def input_pins(bench, stage, states, build):
+def input_pins(bench, stage, states, build, passing=()):
     """Pin capacitance at the quick slew, and internal energy of every edge with the output standing.
 
     states: (pin, when, level) each; build(shape, pin, when, level, slew) gives (trial, {edge: midpoint}, window).
+    passing: states of the same form in which the output follows the pin, which count towards its capacitance only.
     """
     vdd, shape = bench.corner.vdd, bench.shape
     slews = [QUICK_SLEW, *SLEWS]
-    cases = [(state, slew) for state in states for slew in slews]
-    built = [build(shape, *state, slew) for state, slew in cases]
+    cases = [(state, slew, False) for state in states for slew in slews] + [(state, QUICK_SLEW, True) for state in passing]
+    built = [build(shape, *state, slew) for state, slew, _ in cases]
     waves = bench.run(stage, "inputs", [trial for trial, _, _ in built])
     charges, energies = {}, {}
-    for ((pin, when, level), slew), (trial, edges, window), wave in zip(cases, built, waves):
+    for ((pin, when, level), slew, follows), (trial, edges, window), wave in zip(cases, built, waves):
         for edge, middle in edges.items():
             begin, stop = middle - ramp(slew) / 2, middle + window
-            if abs(wave.at(shape.output, stop) - wave.at(shape.output, begin)) > 0.1 * vdd:
-                raise MeasureError(f"{shape.output} moves when {pin} {'rises' if edge else 'falls'} with {when}")
+            moved = f"{shape.output} {'does not follow' if follows else 'moves when'} {pin} {'rises' if edge else 'falls'} with {when}"
+            if follows and abs(wave.at(shape.output, stop) - edge * vdd) > 0.1 * vdd:
+                raise MeasureError(moved)
+            if not follows and abs(wave.at(shape.output, stop) - wave.at(shape.output, begin)) > 0.1 * vdd:
+                raise MeasureError(moved)
             if abs(wave.at(pin, stop) - edge * vdd) > SETTLED * vdd:
                 raise MeasureError(f"{pin} did not reach its level by {stop:.4g} s")
             if slew == QUICK_SLEW:
@@ -165,6 +169,56 @@ def stages(bench, steps):
         seconds += stage.close()
         runs += stage.runs
     return results, runs, seconds
+
+
+# SEARCHES
+
+@dataclasses.dataclass(frozen=True)
+class Race:
+    """One search: a trial at each gap, the event from which the output is timed, and its final level."""
+    kind: str
+    edge: int
+    slews: tuple
+    low: float
+    high: float
+
+
+def outcome(waves, pin, vdd, event, target, stop):
+    """Delay from event to the output's move to target, or None where the output ends wrong."""
+    if abs(waves.at(pin, stop) - target * vdd) > 0.1 * vdd:
+        return None
+    found = [at for at in waves.crossings(pin, OUTPUT_THRESHOLD * vdd, target) if at >= event - 1e-9]
+    return found[-1] - event if found else None
+
+
+def races(bench, stage, all_races, build, judge):
+    """{race: least passing gap}, every search stepping in the same rounds.
+
+    build(shape, race, gap) gives a tuple that starts with the trial, and judge(wave, race, built) the output's
+    delay, or None where the race fails.
+    """
+    bounds = {race: [race.low, race.high] for race in all_races}
+    reference = {}
+
+    def evaluate(name, gaps):
+        built = [build(bench.shape, race, gap) for race, gap in gaps.items()]
+        waves = bench.run(stage, name, [parts[0] for parts in built])
+        return {race: judge(wave, race, parts) for race, parts, wave in zip(gaps, built, waves)}
+
+    highs = evaluate("bracket-high", {race: race.high for race in all_races})
+    lows = evaluate("bracket-low", {race: race.low for race in all_races})
+    for race in all_races:
+        if highs[race] is None:
+            raise BracketError(f"{race.kind} {race.edge} at slews {race.slews}: fails at the upper end {race.high:.4g} s")
+        reference[race] = highs[race]
+        if lows[race] is not None and lows[race] <= (1 + PUSH_OUT) * reference[race]:
+            raise BracketError(f"{race.kind} {race.edge} at slews {race.slews}: passes at the lower end {race.low:.4g} s")
+    for step in range(BISECTION_STEPS):
+        middles = {race: sum(bounds[race]) / 2 for race in all_races}
+        for race, delay in evaluate(f"step{step}", middles).items():
+            passes = delay is not None and delay <= (1 + PUSH_OUT) * reference[race]
+            bounds[race][1 if passes else 0] = middles[race]
+    return {race: bounds[race][1] for race in all_races}
 
 
 # TRIAL BUILDERS

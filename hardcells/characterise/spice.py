@@ -62,7 +62,10 @@ class Waves:
 
 def ports(netlist, cell):
     """The port order of the cell's .subckt line."""
-    text = Path(netlist).read_text()
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise SimulationError(f"{netlist}: {error.strerror}") from None
     match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text)
     if not match:
         raise SimulationError(f"{netlist} has no .subckt {cell}")

@@ -20,6 +20,7 @@ PICTURE = "../../build/doc/{cell}.png"
 POINTS = ((0.0186, 0.001), (0.0966, 0.0234), (0.3294, 0.0648))
 ENERGY_POINT = POINTS[1]
 CONSTRAINTS = (("setup", "setup_rising"), ("hold", "hold_rising"))
+LATCH_CONSTRAINTS = (("setup", "setup_falling"), ("hold", "hold_falling"))
 EDGES = (("rising", "rise_constraint"), ("falling", "fall_constraint"))
 STORAGE = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
 SIGNAL_PINS = ("pin", "bus", "bundle")
@@ -56,6 +57,8 @@ def storage(cell):
         return "ff", flip_flop(cell)
     if found[0].kind == "statetable":
         return "statetable", c_element(cell, found[0])
+    if found[0].kind == "latch":
+        return "latch", latch(cell, found[0])
     raise DatasheetError(f"cell {cell.name} holds its state in a {found[0].kind} group, for which no datasheet is written")
 
 
@@ -70,6 +73,26 @@ def flip_flop(cell):
     if not groups[0].get("clocked_on").isidentifier():
         raise DatasheetError(f"cell {cell.name} is clocked on {groups[0].get('clocked_on')!r}, not on a rising pin")
     return groups[0]
+
+
+def latch(cell, group):
+    """(enable, data, node, output) of a latch group that opens while one pin is high and takes another pin's level."""
+    where = f"cell {cell.name}"
+    extra = sorted(set(group.attributes) - {"enable", "data_in"}) + sorted(group.complex)
+    if extra or group.groups or not group.get("enable") or not group.get("data_in"):
+        raise DatasheetError(f"{where}: a latch group with {', '.join(extra) or 'groups inside, or without enable or data_in'}, "
+                             "which the datasheet does not describe")
+    enable, data = group.get("enable"), group.get("data_in")
+    pins = [pin.name for pin in cell.all("pin") if pin.get("direction") == "input"]
+    if not enable.isidentifier() or enable not in pins:
+        raise DatasheetError(f"{where}: the latch is enabled by {enable!r}, not by a pin that opens it while high")
+    if not data.isidentifier() or data not in pins or data == enable:
+        raise DatasheetError(f"{where}: the latch takes {data!r}, not a data pin of its own")
+    outputs = [pin for pin in cell.all("pin") if pin.get("direction") != "input"]
+    if len(outputs) != 1 or outputs[0].get("direction") != "output" or outputs[0].get("function") != group.names[0]:
+        raise DatasheetError(f"{where}: the datasheet describes one output pin whose function is {group.names[0]}, "
+                             f"and the cell has {', '.join(pin.name for pin in outputs) or 'none'}")
+    return enable, data, group.names[0], outputs[0].name
 
 
 def c_element(cell, group):
@@ -150,6 +173,25 @@ def flip_flop_figures(cell, ff, figures, time, load, units):
     figures["energy"] = {edge: value * units.capacitance * units.voltage**2 * 1e15 for edge, value in energy.items()}
 
 
+def latch_figures(cell, shape, figures, time, load, units):
+    enable, data, node, output = shape
+    figures["function"] = ("latch", enable, data, node, output)
+    sense = arcs.arc(cell, output, data, "combinational").get("timing_sense")
+    if sense != "positive_unate":
+        raise DatasheetError(f"cell {cell.name}: the arc from {data} to {output} is {sense or 'without timing_sense'}, not positive_unate")
+    figures["delay"] = {data: delays(arcs.arc(cell, output, data, "combinational"), time, load, units),
+                        enable: delays(arcs.arc(cell, output, enable, "rising_edge"), time, load, units)}
+    pulse = arcs.arc(cell, enable, enable, "min_pulse_width")
+    figures["pulse"] = [arcs.at_slew(pulse.first("rise_constraint"), slew * time) * units.time * 1e12 for slew, _ in POINTS]
+    figures["constraints"] = {
+        (name, edge): arcs.greatest(arcs.arc(cell, data, enable, kind).first(table)) * units.time * 1e12
+        for name, kind in LATCH_CONSTRAINTS for edge, table in EDGES}
+    figures["energy"] = {}
+    for pin in (data, enable):
+        energy = internal_energy(cell, output, pin, ENERGY_POINT[0] * time, ENERGY_POINT[1] * load)
+        figures["energy"][pin] = {edge: value * units.capacitance * units.voltage**2 * 1e15 for edge, value in energy.items()}
+
+
 def c_element_figures(cell, shape, figures, time, load, units):
     inputs, node, output = shape
     figures["function"] = ("statetable", inputs, node, output)
@@ -184,6 +226,8 @@ def corner_figures(path, cell_name, corner):
 
     if kind == "ff":
         flip_flop_figures(cell, shape, figures, time, load, units)
+    elif kind == "latch":
+        latch_figures(cell, shape, figures, time, load, units)
     else:
         c_element_figures(cell, shape, figures, time, load, units)
     figures["leakage"] = leakage(cell, units.power * 1e12)
@@ -236,15 +280,54 @@ def flip_flop_timing(tt, ss):
     return lines
 
 
-def c_element_timing(tt, ss):
-    _, inputs, _, output = tt["function"]
-    lines = [f"Propagation delay from each input to {output}, at three input slews and {output} loads:", "",
-             f"| from | input slew (ps) | {output} load (fF) | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |",
+def delay_rows(tt, ss, inputs, output):
+    lines = [f"| from | input slew (ps) | {output} load (fF) | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |",
              "|---|---|---|---|---|---|---|"]
     for pin in inputs:
         for (slew, load), typical, slow in zip(POINTS, tt["delay"][pin], ss["delay"][pin]):
             lines.append(f"| {pin} | {slew * 1e3:.1f} | {load * 1e3:.1f} | {typical[0]:.1f} | {typical[1]:.1f} "
                          f"| {slow[0]:.1f} | {slow[1]:.1f} |")
+    return lines
+
+
+def energy_rows(corners, inputs, output):
+    lines = [f"| corner | from | {output} rising (fJ) | {output} falling (fJ) |", "|---|---|---|---|"]
+    for corner in CORNERS:
+        for pin in inputs:
+            energy = corners[corner]["energy"][pin]
+            lines.append(f"| {corner} | {pin} | {energy['rise']:.2f} | {energy['fall']:.2f} |")
+    return lines
+
+
+def c_element_timing(tt, ss):
+    _, inputs, _, output = tt["function"]
+    return [f"Propagation delay from each input to {output}, at three input slews and {output} loads:", "",
+            *delay_rows(tt, ss, inputs, output)]
+
+
+def latch_function(tt):
+    _, enable, data, node, output = tt["function"]
+    return [f"Transparent-high D latch. While {enable} is high the state {node} follows {data}, and from the falling edge "
+            f"of {enable} it holds the level that {data} had. {output} = {node}."]
+
+
+def latch_timing(tt, ss):
+    _, enable, data, _, output = tt["function"]
+    lines = [f"Propagation delay to {output} from {data} while {enable} is high, and from the rising edge of {enable}, "
+             f"at three input slews and {output} loads:", "", *delay_rows(tt, ss, (data, enable), output)]
+
+    lines += ["", f"Setup and hold of {data} against the falling edge of {enable}. Each figure is the greatest value of its "
+              f"table over every {data} and {enable} slew of the table, so it holds at any slew inside the grid.", "",
+              "| constraint | tt (ps) | ss (ps) |", "|---|---|---|"]
+    for name, _ in LATCH_CONSTRAINTS:
+        for edge, _ in EDGES:
+            lines.append(f"| {name}, {data} {edge} | {tt['constraints'][(name, edge)]:.1f} "
+                         f"| {ss['constraints'][(name, edge)]:.1f} |")
+
+    lines += ["", f"Minimum high pulse width of {enable}:", "",
+              f"| {enable} slew (ps) | tt (ps) | ss (ps) |", "|---|---|---|"]
+    for (slew, _), typical, slow in zip(POINTS, tt["pulse"], ss["pulse"]):
+        lines.append(f"| {slew * 1e3:.1f} | {typical:.1f} | {slow:.1f} |")
     return lines
 
 
@@ -262,17 +345,21 @@ def flip_flop_energy(corners):
 def c_element_energy(corners):
     _, inputs, _, output = corners[CORNERS[0]]["function"]
     slew, load = ENERGY_POINT
-    lines = [f"Internal energy per {output} transition from each input, at {slew * 1e3:.1f} ps input slew and "
-             f"{load * 1e3:.1f} fF on {output}. It leaves out the energy that charges the load.", "",
-             f"| corner | from | {output} rising (fJ) | {output} falling (fJ) |", "|---|---|---|---|"]
-    for corner in CORNERS:
-        for pin in inputs:
-            energy = corners[corner]["energy"][pin]
-            lines.append(f"| {corner} | {pin} | {energy['rise']:.2f} | {energy['fall']:.2f} |")
-    return lines
+    return [f"Internal energy per {output} transition from each input, at {slew * 1e3:.1f} ps input slew and "
+            f"{load * 1e3:.1f} fF on {output}. It leaves out the energy that charges the load.", "",
+            *energy_rows(corners, inputs, output)]
+
+
+def latch_energy(corners):
+    _, enable, data, _, output = corners[CORNERS[0]]["function"]
+    slew, load = ENERGY_POINT
+    return [f"Internal energy per {output} transition, from {data} while {enable} is high and from the rising edge of "
+            f"{enable}, at {slew * 1e3:.1f} ps input slew and {load * 1e3:.1f} fF on {output}. It leaves out the energy "
+            "that charges the load.", "", *energy_rows(corners, (data, enable), output)]
 
 
 SECTIONS = {"ff": (flip_flop_function, flip_flop_timing, flip_flop_energy),
+            "latch": (latch_function, latch_timing, latch_energy),
             "statetable": (c_element_function, c_element_timing, c_element_energy)}
 
 

@@ -338,7 +338,7 @@ class Cell:
         return lines
 
     def polarity(self, output, what):
-        if self.storage is None:
+        if self.storage is None or self.storage.kind == "statetable":
             raise VerilogError(f"{what}: an edge arc in a cell without ff or latch")
         driven = expression(self.pins[output][1].get("function"), self.names)
         if driven == self.state:

@@ -70,6 +70,41 @@ setup, hold and pulse-width searches took 720 runs and 35 to 37 s. On 3 workers 
 corner took 98 s and gave the same file. In the clean-clone CI run with hc_celem_1 added
 (88 runs a corner), each corner took 898 runs in 56 s (tt) and 53 s (ss).
 
+### Latches
+
+Every latch of the plan is transparent while GATE is high, with the ports D, GATE and Q of
+the kit's sg13g2_dlhq_1, and `python -m hardcells.characterise` takes any cell named
+`hc_latch_*` to be one. The conditions above hold, and the figures differ from the
+flip-flop's as follows.
+
+| figure | how |
+|---|---|
+| delay, slew and internal energy | D to Q with GATE high and from rising GATE to Q, each both ways, four events in one run a grid point |
+| setup | D against falling GATE, timed from D because the open latch passes D on. It holds while D to Q grows by no more than 10 % |
+| hold | D against falling GATE. It holds while Q stays within 10 % of the supply of its level |
+| minimum pulse width | GATE high only |
+| pin capacitance of D | mean over GATE low with Q standing and GATE high with Q following |
+| input internal energy | D with GATE low and Q at either level, GATE with D equal to Q |
+| leakage | the six states that the latch can hold (with GATE high, Q equals D) |
+
+The Liberty states the cell as a `latch` group with enable GATE and data_in D, as the kit
+does for sg13g2_dlhq_1, with a combinational, positive-unate arc from D, a rising_edge
+arc from GATE, setup_falling and hold_falling on D, and min_pulse_width on GATE. We tried
+a statetable of the same cell as well. signoff's liberty, logic and arcs checks passed both
+forms, but OpenSTA reads the statetable as a rising-edge flip-flop with no time borrowing
+and yosys's `dfflibmap` refuses to map a D latch onto it, while both handle the latch group.
+
+`tests/cases/characterise/latch/` holds the Liberty and Verilog of the hand-written latch
+`tests/cases/characterise/hc_latch_case_1.spice`, written by
+
+    python -m hardcells.characterise tt_1p20V_27C --netlists tests/cases/characterise --area 32.6592 \
+        --workers 2 --runs build/characterise --out tests/cases/characterise/latch hc_latch_case_1
+
+which took 770 ngspice runs in 78 s on 2 workers (680 of them and 65 s in the setup, hold
+and pulse-width searches). `--area` stands in for a LEF, which a netlist without layout
+lacks. `signoff run tests/cases/characterise/latch/models.toml --only logic,liberty,arcs -j 2`
+judges that pair against the netlist.
+
 `make verilog` writes the Verilog models from the typical Liberty. The path delay is the
 table entry at the second slew and load of the template (96.6 ps, 23.4 fF), and setup,
 hold and pulse width are the greatest entries of their tables.
