@@ -414,3 +414,12 @@ def test_characterised_case_gives_the_committed_model(tmp_path):
     library = CASES / "latch" / "hardcells_tt_1p20V_27C.lib"
     assert verilog.main([str(library), str(tmp_path)]) == 0
     assert (tmp_path / "hc_latch_case_1.v").read_text() == (CASES / "latch" / "hc_latch_case_1.v").read_text()
+
+
+# COMMAND
+
+def test_latches_of_the_plan_take_the_latch_shape():
+    from hardcells.characterise.__main__ import shape_of
+    assert shape_of("hc_latch_dice_1") == shape_of("hc_latch_case_1") == SHAPE
+    with pytest.raises(SystemExit, match="no characterisation is known for hc_mux_case_1"):
+        shape_of("hc_mux_case_1")
