@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from hardcells.characterise import latch, liberty, measure, spice
+from hardcells.characterise.__main__ import shape_of
 from hardcells.characterise.conditions import CONSTRAINT_SLEWS, HELD, LOADS, SLEWS, Corner, ramp
 from hardcells.characterise.measure import Bench, BracketError, MeasureError, Race, Table
 from hardcells.characterise.spice import SimulationError, Waves
@@ -419,7 +420,6 @@ def test_characterised_case_gives_the_committed_model(tmp_path):
 # COMMAND
 
 def test_latches_of_the_plan_take_the_latch_shape():
-    from hardcells.characterise.__main__ import shape_of
     assert shape_of("hc_latch_dice_1") == shape_of("hc_latch_case_1") == SHAPE
     with pytest.raises(SystemExit, match="no characterisation is known for hc_mux_case_1"):
         shape_of("hc_mux_case_1")
