@@ -423,3 +423,15 @@ def test_latches_of_the_plan_take_the_latch_shape():
     assert shape_of("hc_latch_dice_1") == shape_of("hc_latch_case_1") == SHAPE
     with pytest.raises(SystemExit, match="no characterisation is known for hc_mux_case_1"):
         shape_of("hc_mux_case_1")
+
+
+@pytest.mark.parametrize("argv, expected", [
+    (["tt_1p20V_27C"], "python -m hardcells.characterise tt_1p20V_27C"),
+    (["tt_1p20V_27C", "--area", "32.6592", "--workers", "2"], "python -m hardcells.characterise tt_1p20V_27C --area 32.6592"),
+])
+def test_command_written_into_the_liberty(argv, expected):
+    from hardcells.characterise import __main__ as command_line
+    from hardcells.characterise.conditions import corners
+    parser = command_line.arguments()
+    options = parser.parse_args(argv)
+    assert command_line.command(options, parser, corners()[options.corner]) == expected

@@ -36,7 +36,7 @@ def area(lef):
     return float(match[1]) * float(match[2])
 
 
-def main(argv):
+def arguments():
     parser = argparse.ArgumentParser(prog="python -m hardcells.characterise")
     parser.add_argument("corner")
     parser.add_argument("--netlists", type=Path, default=Path("build/extracted"))
@@ -46,6 +46,11 @@ def main(argv):
     parser.add_argument("--workers", type=int, default=os.cpu_count())
     parser.add_argument("--area", type=float, help="area in um2 of every cell, in place of its LEF, for a netlist with no layout")
     parser.add_argument("cells", nargs="*", default=CELLS)
+    return parser
+
+
+def main(argv):
+    parser = arguments()
     options = parser.parse_args(argv)
 
     corner = corners()[options.corner]
@@ -66,14 +71,18 @@ def main(argv):
         runs += count
         groups.append(write(cell, size, shape, figures))
     options.out.mkdir(parents=True, exist_ok=True)
-    # The command as far as it bears on the figures; workers and folders do not.
-    named = [f"--{key} {getattr(options, key)}" for key in ("netlists", "lef") if getattr(options, key) != parser.get_default(key)]
-    named += [f"--area {options.area:g}"] * (options.area is not None)
-    generator = " ".join(["python -m hardcells.characterise", corner.name, *named, *(options.cells if options.cells != CELLS else [])])
-    (options.out / f"{name}.lib").write_text(liberty.library(name, corner, groups, generator))
+    (options.out / f"{name}.lib").write_text(liberty.library(name, corner, groups, command(options, parser, corner)))
     print(f"characterise {corner.name}: {runs} runs in {time.monotonic() - start:.1f} s on {options.workers} workers, "
           f"wrote {options.out / (name + '.lib')}")
     return 0
+
+
+def command(options, parser, corner):
+    """The command as far as it bears on the figures; workers and folders do not."""
+    named = [f"--{key} {getattr(options, key)}" for key in ("netlists", "lef") if getattr(options, key) != parser.get_default(key)]
+    if options.area is not None:
+        named.append(f"--area {options.area:g}")
+    return " ".join(["python -m hardcells.characterise", corner.name, *named, *(options.cells if options.cells != CELLS else [])])
 
 
 if __name__ == "__main__":
