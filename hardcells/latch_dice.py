@@ -13,12 +13,12 @@ from pathlib import Path
 from hardcells.characterise.conditions import Corner
 from hardcells.characterise.spice import SimulationError, ngspice
 from hardcells.keeper import KeeperError, spice_netlist
-from hardcells.seu import bench, bisection, summary, sweep
+from hardcells.seu import bench, bisection, ladder, summary, sweep
 from hardcells.seu.session import Session
 from hardcells.seu.session import SimulationError as SessionError
-from hardcells.seu.states import Kind, State
+from hardcells.seu.states import latch
 from hardcells.seu.strike import Drain
-from hardcells.seu.targets import NetlistError, Target, holding_nets, read_cell, sensitive_kinds, singles
+from hardcells.seu.targets import NetlistError, Target, holding_nets, read_cell, sensitive_kinds
 
 FOLDER = Path("cells") / "hc_latch_dice_1"
 KIT_CDL = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
@@ -63,7 +63,6 @@ SCALE_STEP = 0.01
 LEVEL = 0.1  # share of the supply that a node may stand off its rail
 
 # CRITICAL CHARGE
-LADDER_FC = (5, 10, 20, 40, 60, 80, 100, 150, 200)
 CHAINS = ((("gb1", "gbb1"), "na"), (("gb2", "gbb2"), "nc"))  # each gate chain and the node it writes
 WORKERS = 2
 
@@ -73,15 +72,6 @@ TIMING_RESULTS = ("supply", "d_rise", "d_fall", "kit_d_rise", "kit_d_fall", "gat
 
 class StudyError(Exception):
     pass
-
-
-def latch_kind(gate="GATE", data="D", output="Q"):
-    """GATE low with 0 or 1 stored and D at the complement: written while GATE is high, then D moves."""
-    states = []
-    for stored in (0, 1):
-        edges = ((gate, 0.1e-9, 1), (gate, 0.7e-9, 0), (data, 1.0e-9, 1 - stored))
-        states.append(State(f"gate0_q{stored}", stored, ((gate, 0), (data, stored)), edges))
-    return Kind((gate, data), output, tuple(states))
 
 
 # NETLISTS
@@ -330,7 +320,7 @@ def strikes_for(form, corner, folder):
     netlist.write_text(cell_netlist(form))
     header.write_text(corner_text(corner))
     cell = read_cell(netlist.read_text(), form.cell)
-    return bench.Strikes(cell, latch_kind(), str(header.resolve()), str(netlist.resolve()), corner.vdd, corner.name)
+    return bench.Strikes(cell, latch(), str(header.resolve()), str(netlist.resolve()), corner.vdd, corner.name)
 
 
 def chain_pairs(cell, state, values, vdd, inputs):
@@ -338,7 +328,7 @@ def chain_pairs(cell, state, values, vdd, inputs):
     def drains(nets):
         return [Drain(net, kind) for net in nets for kind in sensitive_kinds(cell, net, values[net], vdd)]
 
-    (first, first_node), (second, second_node) = CHAINS
+    (first, _), (second, _) = CHAINS
     found = [(one, other) for one in drains(first) for other in drains(second)]
     for chain, node in CHAINS:
         found += [(one, other) for one in drains(chain) for other in drains([node])]
@@ -382,10 +372,6 @@ def struck(strikes, folder, workers, choose, search):
     return results
 
 
-def on_ladder(strike):
-    return [strike(float(charge)) for charge in LADDER_FC]
-
-
 def searched(strike):
     return bench.record(bisection.find(strike)), bench.record(sweep.find(strike))
 
@@ -406,11 +392,8 @@ def critical_charge(form, corner, folder, workers):
     seconds["benches"] = time.monotonic() - start
 
     start = time.monotonic()
-    rungs = [{"state": target.state, "drains": [dataclasses.asdict(drain) for drain in target.drains],
-              "upset_fc": [outcome.charge_fc for outcome in outcomes if outcome.upset],
-              "latent_fc": [outcome.charge_fc for outcome in outcomes if outcome.latent],
-              "simulations": sum(outcome.simulations for outcome in outcomes)}
-             for target, outcomes in struck(strikes, folder / "ladder", workers, singles, on_ladder)]
+    ladder.write(ladder.run(strikes, folder / "ladder", workers), folder / "ladder.json")
+    rungs = ladder.read(folder / "ladder.json")
     seconds["ladder"] = time.monotonic() - start
 
     start = time.monotonic()
@@ -419,19 +402,20 @@ def critical_charge(form, corner, folder, workers):
               for target, (first, second) in struck(strikes, folder / "chains", workers, chain_pairs, searched)]
     seconds["chains"] = time.monotonic() - start
 
-    found = {"cell": form.cell, "form": form.name, "corner": corner.name, "figures": figures, "ladder": rungs,
-             "chain_pairs": chains, "seconds": {name: round(value, 1) for name, value in seconds.items()}}
+    found = {"cell": form.cell, "form": form.name, "corner": corner.name, "figures": figures,
+             "ladder": ladder.figures(rungs), "chain_pairs": chains, "seconds": {name: round(value, 1) for name, value in seconds.items()}}
     (folder / "latch_dice.json").write_text(json.dumps(found, indent=1) + "\n")
-    found["targets"] = output["targets"]
+    found["targets"], found["rungs"] = output["targets"], rungs["targets"]
     return found
 
 
 def charge_lines(found):
     form, figures, seconds = found["form"], found["figures"], found["seconds"]
-    targets, rungs, chains = found["targets"], found["ladder"], found["chain_pairs"]
+    targets, rungs, chains = found["targets"], found["rungs"], found["chain_pairs"]
     lines = [f"{form}: benches {figures['targets']} targets, {figures['runs_bisection']} bisection and "
-             f"{figures['runs_sweep']} sweep strikes in {seconds['benches']:.1f} s; ladder {len(rungs)} single targets, "
-             f"{sum(entry['simulations'] for entry in rungs)} ngspice runs in {seconds['ladder']:.1f} s; "
+             f"{figures['runs_sweep']} sweep strikes in {seconds['benches']:.1f} s; ladder {len(rungs)} drains, "
+             f"{found['ladder']['strikes']} strikes in {sum(strike['simulations'] for entry in rungs for strike in entry['strikes'])} "
+             f"ngspice runs in {seconds['ladder']:.1f} s; "
              f"chain pairs {len(chains)} targets, {sum(entry['bisection']['runs'] + entry['sweep']['runs'] for entry in chains)} "
              f"strikes in {seconds['chains']:.1f} s"]
     groups = [(kind, [entry for entry in targets if entry["kind"] == kind]) for kind in ("single", "pair", "protective")]
@@ -443,11 +427,13 @@ def charge_lines(found):
             if charge is not None and (kind == "single" or charge == least):
                 lines.append(f"{form}:   {drains_text(entry['drains'])}, {entry['state']}: bisection {charge:.1f} fC, "
                              f"sweep {summary.text(entry['sweep']['charge_fc'])}")
-    upsets = [entry for entry in rungs if entry["upset_fc"]]
-    lines.append(f"{form}: ladder upsets on {len(upsets)} of {len(rungs)} single targets")
-    lines += [f"{form}:   {drains_text(entry['drains'])}, {entry['state']}: upset at {entry['upset_fc']} fC" for entry in upsets]
-    lines += [f"{form}:   {drains_text(entry['drains'])}, {entry['state']}: latent flip at {entry['latent_fc']} fC"
-              for entry in rungs if entry["latent_fc"]]
+    for entry in rungs:
+        for name in ("upset", "latent"):
+            charges = [strike["charge_fc"] for strike in entry["strikes"] if strike[name]]
+            if charges:
+                lines.append(f"{form}:   ladder {name} on {entry['net']} ({entry['kind']}), {entry['state']}: at {charges} fC")
+    lines.append(f"{form}: ladder upsets {found['ladder']['upsets']} of {found['ladder']['strikes']} strikes, "
+                 f"latent flips on {found['ladder']['latent_flips']} drains, charge integral {found['ladder']['charge_integral']:.2f} %")
     lines.append(f"{form}: latent targets {figures['latent_targets']}, bench agreement {figures['bench_agreement']:.2f} steps, "
                  f"charge integral {figures['charge_integral']:.2f} %")
     return lines
@@ -502,12 +488,12 @@ def main(argv):
                                         options.workers)
                 print("\n".join(charge_lines(found)))
                 print(f"strikes {form.name}: {time.monotonic() - start:.1f} s", flush=True)
-                problems += [f"{form.name}: {drains_text(entry['drains'])}, {entry['state']} upsets at {entry['upset_fc']} fC"
-                             for entry in found["ladder"] if entry["upset_fc"]]
+                problems += [f"{form.name}: {entry['net']} ({entry['kind']}), {entry['state']} upsets at {strike['charge_fc']:g} fC"
+                             for entry in found["rungs"] for strike in entry["strikes"] if strike["upset"]]
                 problems += [f"{form.name}: single {drains_text(entry['drains'])}, {entry['state']} upsets from "
                              f"{entry['bisection']['charge_fc']:.1f} fC"
                              for entry in found["targets"] if entry["kind"] == "single" and entry["bisection"]["charge_fc"] is not None]
-    except (StudyError, SimulationError, SessionError, NetlistError, summary.SummaryError, OSError) as error:
+    except (StudyError, SimulationError, SessionError, NetlistError, summary.SummaryError, ladder.LadderError, OSError) as error:
         print(f"latch_dice: {error}", file=sys.stderr)
         return 1
 

@@ -120,15 +120,6 @@ def test_schematic_without_write_devices_is_refused(tmp_path):
 
 
 # STATES AND TARGETS
-def test_latch_states_hold_with_gate_low_and_d_at_the_complement():
-    kind = latch_dice.latch_kind()
-    assert kind.inputs == ("GATE", "D") and kind.output == "Q"
-    for state in kind.states:
-        assert state.final("GATE") == 0
-        assert state.final("D") == 1 - state.stored
-        assert dict(state.start)["D"] == state.stored
-
-
 def standing(stored):
     """Node levels of a holding latch, D at the complement."""
     vdd = 1.08
@@ -147,7 +138,7 @@ def test_holding_ring_and_chain_pairs(form):
     assert {"na", "nb", "nc", "nd"} <= set(held)
     assert not {"gb1", "gbb1", "gb2", "gbb2", "Q"} & set(held)
 
-    pairs = latch_dice.chain_pairs(cell, "gate0_q0", values, vdd, ("GATE", "D"))
+    pairs = latch_dice.chain_pairs(cell, "g0_q0", values, vdd, ("GATE", "D"))
     struck = {tuple((drain.net, drain.kind) for drain in target.drains) for target in pairs}
     crossing = {(("gb1", NMOS), ("gb2", NMOS)), (("gb1", NMOS), ("gbb2", PMOS)),
                 (("gbb1", PMOS), ("gb2", NMOS)), (("gbb1", PMOS), ("gbb2", PMOS))}

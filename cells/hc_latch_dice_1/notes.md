@@ -3,8 +3,8 @@
 A DICE latch with the function and ports of the kit's sg13g2_dlhq_1. Q follows D while GATE
 is high and holds while GATE is low. The four storage nodes form a DICE ring, and the two
 nodes that are written are cut from the ring while they are written (a clocked ring). Two
-independent gate chains from the one GATE pin each write one of those nodes. The cell has
-32 transistors and 20.64 um of gate width. So far it exists as a schematic only
+independent gate chains from the one GATE pin each write one of those nodes. The cell has 32
+transistors and 20.64 um of gate width. So far it exists as a schematic only
 (`hc_latch_dice_1.cdl` in this folder). The form with an unclocked ring, which we compared
 it with, is kept beside it in `ring_alternative.cdl` as hc_latch_dice_1_alt.
 
@@ -24,19 +24,19 @@ it with, is kept beside it in `ring_alternative.cdl` as hc_latch_dice_1_alt.
 
 The ring holds four nodes a to d (nets na to nd). Each node has one PMOS pull-up gated by
 the node before it and one NMOS pull-down gated by the node after it, so na and nc hold D
-and nb and nd hold its complement. A strike on one node flips that node alone, and the
-other three restore it.
+and nb and nd hold its complement. A strike on one node flips that node alone, and the other
+three restore it.
 
-The latch is written on na and nc. Each of them has its own write driver, a clocked
-inverter from dn with its gate devices on the written node, and its own pair of hold
-devices in series with its ring pull-up and pull-down. Chain 1 (gb1, gbb1) gates the write
-driver and the hold devices of na and nothing else, and chain 2 (gb2, gbb2) those of nc.
-While GATE is high each chain opens its write driver and cuts its node from the ring, so
-the write driver never fights the ring. A strike on any chain net opens the write of one
-node only, and the ring restores that node as it would after a strike on the node itself.
+The latch is written on na and nc. Each of them has its own write driver, a clocked inverter
+from dn with its gate devices on the written node, and its own pair of hold devices in
+series with its ring pull-up and pull-down. Chain 1 (gb1, gbb1) gates the write driver and
+the hold devices of na and nothing else, and chain 2 (gb2, gbb2) those of nc. While GATE is
+high each chain opens its write driver and cuts its node from the ring, so the write driver
+never fights the ring. A strike on any chain net opens the write of one node only, and the
+ring restores that node as it would after a strike on the node itself.
 
-Q is driven from nb by one inverter. No write device drives nb, so a strike on a write
-path reaches Q only through the ring.
+Q is driven from nb by one inverter. No write device drives nb, so a strike on a write path
+reaches Q only through the ring.
 
 | stage | devices | NMOS / PMOS W (um) |
 |---|---|---|
@@ -50,10 +50,10 @@ path reaches Q only through the ring.
 | output | MN_Q/MP_Q (nb to Q) | 0.96 / 1.24 |
 
 Every device has L = 0.13 um and fits in one finger of the bands. The ring keeps the storage
-sizes of the specification. The gate chains have the clock inverter sizes of
-hc_dff_basic_1 and the output has its output inverter. The write drivers and the hold
-devices stay at the storage sizes, because with the node cut from the ring the write needs
-no strength (see Write margin).
+sizes of the specification. The gate chains have the clock inverter sizes of hc_dff_basic_1
+and the output has its output inverter. The write drivers and the hold devices stay at the
+storage sizes, because with the node cut from the ring the write needs no strength (see
+Write margin).
 
 ## Write margin
 
@@ -63,15 +63,15 @@ and D high and one with 1 stored and D low, each set at the operating point, and
 pulse with 50 ps edges. `python -m hardcells.latch_dice write` runs it at each corner and
 finds by bisection:
 
-- the shortest GATE pulse that writes, as its width at half swing, to 1 ps;
-- the same with every write device (MN_W and MP_W) 20 % narrower;
+- the shortest GATE pulse that writes, as its width at half swing, to 1 ps
+- the same with every write device (MN_W and MP_W) 20 % narrower
 - the narrowest write devices that still write with a 1 ns pulse, as a share of their
   drawn width, to 0.01. The search starts at 0.50, where the clocked form's NMOS write
   devices reach the least width of the kit's model (0.15 um).
 
-Each form must write at every corner with its write devices 20 % narrower, and the
-command fails where one does not. The figures below are from `python -m hardcells.latch_dice
-all` on 2026-12-20 (deck `write.sp`, two workers). sf and fs were run at 1.20 V and 27 C.
+Each form must write at every corner with its write devices 20 % narrower, and the command
+fails where one does not. The figures below are from `python -m hardcells.latch_dice all` on
+2026-12-20 (deck `write.sp`, two workers). sf and fs were run at 1.20 V and 27 C.
 
 | corner | clocked pulse (ps) | clocked, write 20 % narrower (ps) | clocked least width | unclocked pulse (ps) | unclocked, write 20 % narrower (ps) | unclocked least width |
 |---|---|---|---|---|---|---|
@@ -81,48 +81,49 @@ all` on 2026-12-20 (deck `write.sp`, two workers). sf and fs were run at 1.20 V 
 | fs_1p20V_27C | 77 | 86 | 0.50 or less | 157 | 334 | 0.74 |
 | ff_1p32V_m40C | 57 | 63 | 0.50 or less | 77 | 125 | 0.65 |
 
-The clocked form writes at every corner with its write devices at half their width, and
-it needs a GATE pulse of 146 ps at ss (163 ps with the write devices 20 % narrower). The
+The clocked form writes at every corner with its write devices at half their width, and it
+needs a GATE pulse of 146 ps at ss (163 ps with the write devices 20 % narrower). The
 unclocked form still writes with its write devices 26 % narrower at its worst corner (fs,
-and 27 % at sf). Its pulse grows much more when they are narrowed, because the write
-driver then wins the fight with the ring only slowly.
+and 27 % at sf). Its pulse grows much more when they are narrowed, because the write driver
+then wins the fight with the ring only slowly.
 
 ## The unclocked form
 
 hc_latch_dice_1_alt has the same ring, gate chains, output and chain rule, but no hold
-devices, so each write driver must overpower the ring devices of its node. Pulling na
-down fights the ring PMOS and is hardest at sf. Pulling it up fights the ring NMOS and is
-hardest at fs. Scratch runs on 2026-12-20 of an earlier form of the write deck, with only
-the NMOS or only the PMOS write devices narrowed and a 1 ns pulse (neither was committed),
-found least widths of 0.67 um (NMOS, sf) and 1.24 um (PMOS, fs). We drew 0.90 um and 1.68 um, three and 2.4 times the
-storage devices, which meets the 20 % rule with some room. The input inverter drives four
-of these gates and is 0.74/1.12 um. The four PMOS write devices are wider than the widest
-PMOS finger of the bands (1.24 um) and would be folded in two.
+devices, so each write driver must overpower the ring devices of its node. Pulling na down
+fights the ring PMOS and is hardest at sf. Pulling it up fights the ring NMOS and is hardest
+at fs. Scratch runs on 2026-12-20 of an earlier form of the write deck, with only the NMOS
+or only the PMOS write devices narrowed and a 1 ns pulse (neither was committed), found
+least widths of 0.67 um (NMOS, sf) and 1.24 um (PMOS, fs). We drew 0.90 um and 1.68 um,
+three and 2.4 times the storage devices, which meets the 20 % rule with some room. The input
+inverter drives four of these gates and is 0.74/1.12 um. The four PMOS write devices are
+wider than the widest PMOS finger of the bands (1.24 um) and would be folded in two.
 
 ## Comparison
 
-Both forms were run by `python -m hardcells.latch_dice all` on 2026-12-20 on the
-schematic, the run that gave the write margins above. It took 568 s on two workers
-(write 168 s, timing 241 s, strikes 106 s for the clocked form and 52 s for the unclocked
-one).
+Both forms were run on the schematic on 2026-12-20, with two workers. The delays and the
+power are from `python -m hardcells.latch_dice all`, the run that gave the write margins
+above (568 s in all, of which write took 168 s and timing 241 s). The critical charge is
+from a later `python -m hardcells.latch_dice strikes`, after the driver took the latch
+states and the ladder bench of `hardcells.seu` (197 s, 127 s for the clocked form and 69 s
+for the unclocked one). The charges that both runs found were the same.
 
-The delays and the power come from `timing.sp` at tt_1p20V_27C and ss_1p08V_125C, with
-11.47 fF on Q (four sg13g2_inv_1 inputs) and 50 ps input edges. D to Q is taken with GATE
-held high, D rising at 1 ns and falling at 3 ns. GATE to Q and the power come from a second
+The delays and the power come from `timing.sp` at tt_1p20V_27C and ss_1p08V_125C, with 11.47
+fF on Q (four sg13g2_inv_1 inputs) and 50 ps input edges. D to Q is taken with GATE held
+high, D rising at 1 ns and falling at 3 ns. GATE to Q and the power come from a second
 instance with GATE at 40 MHz and D toggling once a cycle while GATE is low. Its rising and
 falling Q edges at 130 and 155 ns are timed, and its supply power is averaged from 100 to
 300 ns. The kit's sg13g2_dlhq_1 runs in the same deck under the same conditions.
 
-The critical charge comes from the benches of `hardcells.seu` at ss_1p08V_125C, with
-two held states (GATE low, 0 or 1 stored, D at the complement). Each state is written with
-GATE high and D at the value, then GATE falls at 0.7 ns and D moves at 1.0 ns. The single
-targets are every net except the supplies and the inputs, the gate chain nets included.
-Each is searched up to 200 fC by bisection and by sweep, and also struck at 5, 10, 20, 40,
-60, 80, 100, 150 and 200 fC. The pairs are the benches' pairs of the holding ring. The chain
-pairs are every sensitive drain of chain 1 with every one of chain 2, and every chain
-drain with the node that its chain writes, as "Design review", section "Review of the
-critical-charge benches", row 21 asks for. The benches do not list these yet, so the driver
-builds them.
+The critical charge comes from the benches of `hardcells.seu` at ss_1p08V_125C, in the two
+held states of their latch kind (GATE low, 0 or 1 stored, D at the complement). The single
+targets are every net except the supplies and the inputs, the gate chain nets included, and
+each is searched up to 200 fC by bisection and by sweep. The ladder bench strikes every
+drain of those nets, of either type, at 5, 10, 20, 40, 60, 80, 100, 150 and 200 fC. The
+pairs are the benches' pairs of the holding ring. The chain pairs are every sensitive drain
+of chain 1 with every one of chain 2, and every chain drain with the node that its chain
+writes, as "Design review", section "Review of the critical-charge benches", row 21 asks
+for. The benches do not list these yet, so the driver builds them.
 
 | figure | clocked ring (kept) | unclocked ring | sg13g2_dlhq_1 |
 |---|---|---|---|
@@ -136,38 +137,39 @@ builds them.
 | power at 40 MHz, tt (uW) | 2.371 | 3.904 | 1.575 |
 | power at 40 MHz, ss (uW) | 1.912 | 3.190 | 1.269 |
 | least single charge, ss | > 200 fC (24 targets) | > 200 fC (20 targets) | |
-| single upsets at the fixed charges, ss | none | none | |
+| upsets on the ladder, ss | none of 504 strikes | none of 432 strikes | |
 | least pair charge, ss | 7.0 fC | 8.2 fC | |
 | least chain pair charge, ss | 43.4 fC | 47.1 fC | |
 | shortest writing GATE pulse, ss | 146 ps | 199 ps | |
 | narrowest write devices that write, worst corner | half width or less | 0.74 of drawn (fs) | |
 
-No single strike upset either form up to 200 fC, in the searches or at any of the fixed
-charges, and no strike left a latent flip. The write stack nets (wna, wpa, wnc and wpc) are
-not targets in the held states, because each stands at the rail toward which its own
-drains pull it. In both forms the least pair is a written node with nd, the node next to both
-written nodes: nc and nd with 0 stored, and na and nd with 1 stored. The pair of the two
-written nodes (na with nc) needs 12.7 fC in the clocked form and 20.5 fC in the unclocked
-one, whose wide write devices add drain capacitance to both nodes. The least chain pair is
-gb1 with gb2 (NMOS drains, 1 stored) in both forms. The bisection and the sweep agreed
-within 0.90 steps of 2 fC, and every strike delivered its charge within 0.33 %.
+No single strike upset either form up to 200 fC, in the searches or on the ladder, and no
+strike left a latent flip. The write stack nets (wna, wpa, wnc and wpc) are not targets in
+the held states, because each stands at the rail toward which its own drains pull it. In
+both forms the least pair is a written node with nd, the node next to both written nodes: nc
+and nd with 0 stored, and na and nd with 1 stored. The pair of the two written nodes (na
+with nc) needs 12.7 fC in the clocked form and 20.5 fC in the unclocked one. We expect that
+the drain capacitance of the unclocked form's wide write devices on both nodes makes most of
+that difference, but it was not checked on its own. The least chain pair is gb1 with gb2
+(NMOS drains, 1 stored) in both forms. The bisection and the sweep agreed within 0.90 steps
+of 2 fC, and every strike delivered its charge within 0.34 %.
 
 ## Choice of ring
 
-We keep the clocked ring. Against the unclocked ring it has 20 % less gate width, 39 %
-less power at tt (40 % at ss) and a D to Q delay 17 % shorter at both corners. Its write
-does not depend on a ratio with the ring, so it writes with half-width write devices at
-every corner, while the unclocked form stops writing a little beyond 26 % narrower. Its four extra transistors
-cost no gate fingers, because the unclocked form's 1.68 um PMOS must be folded. Neither
-form upsets from a single node up to 200 fC at ss.
+We keep the clocked ring. Against the unclocked ring it has 20 % less gate width, 39 % less
+power at tt (40 % at ss) and a D to Q delay 17 % shorter at both corners. Its write does not
+depend on a ratio with the ring, so it writes with half-width write devices at every corner,
+while the unclocked form stops writing a little beyond 26 % narrower. Its four extra
+transistors cost no gate fingers, because the unclocked form's 1.68 um PMOS must be folded.
+Neither form upsets from a single node up to 200 fC at ss.
 
-The price is the pair charge. Restoring na or nc through a hold device in series makes the
-clocked ring's least pair 7.0 fC against 8.2 fC, 15 % lower, and its least chain pair
-43.4 fC against 47.1 fC. We judged that this does not outweigh 39 % of power and 20 % of
-gate width, because the pair charge of the drawn cell will depend mostly on how far the
-layout keeps nd from na and nc. A scratch run of the benches on 2026-12-20 with the hold
-devices at 0.60/1.24 um (not committed) raised the least pair to 7.8 fC for 1.68 um more
-gate width. Its delay and power were not run, and it was not kept.
+The price is the pair charge. Because na and nc are restored through a hold device in
+series, the clocked ring's least pair is 7.0 fC against 8.2 fC, 15 % lower, and its least
+chain pair is 43.4 fC against 47.1 fC. We judged that this does not outweigh 39 % of power
+and 20 % of gate width, because the pair charge of the drawn cell will depend mostly on how
+far the layout keeps nd from na and nc. A scratch run of the benches on 2026-12-20 with the
+hold devices at 0.60/1.24 um (not committed) raised the least pair to 7.8 fC for 1.68 um
+more gate width. Its delay and power were not run, and it was not kept.
 
 ## Not done yet
 
