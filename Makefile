@@ -10,7 +10,7 @@ LOGIC_CELLS := hc_dff_basic_1 hc_celem_1
 # Kit cells extracted for the study beside ours.
 KIT_CELLS := sg13g2_dfrbp_1
 
-.PHONY: all check test keeper layout views extract lib verilog signoff handcheck pictures report datasheet refresh trials block clean
+.PHONY: all check test keeper layout views extract lib verilog signoff handcheck pictures report datasheet refresh trials flow block clean
 
 all: pictures signoff
 
@@ -44,8 +44,9 @@ extract: views
 	@$(STAGE) signoff extract $(CONFIG) $(LOGIC_CELLS) $(KIT_CELLS) --to build/extracted
 
 # Liberty at the CI corners from our own ngspice runs; signoff holds lib/ equal to build/lib/.
+WORKERS ?= $(shell nproc)
 lib: extract
-	@$(STAGE) for corner in $(CORNERS); do $(PYTHON) -m hardcells.characterise $$corner || exit 1; done
+	@$(STAGE) for corner in $(CORNERS); do $(PYTHON) -m hardcells.characterise $$corner --workers $(WORKERS) || exit 1; done
 
 # Verilog models whose specify blocks come from the typical Liberty.
 verilog: .venv/installed
@@ -97,30 +98,32 @@ refresh: views lib
 trials: layout
 	@$(STAGE) $(PYTHON) -m hardcells.trials.drc build/trials
 
+# The Liberty view that yosys reads in a flow through flow/hardcells.mk, written beside the GDS.
+flow: layout
+	@$(STAGE) $(PYTHON) -m hardcells.views.synthesis lib/hardcells_tt_1p20V_27C.lib build/flow/hardcells_tt_1p20V_27C.lib
+
 # The routed test block from OpenROAD-flow-scripts. HC_CELEM=kit puts the kit stand-in in
-# place of hc_celem_1. The final database, GDS and DEF are copied to build/block.
+# place of hc_celem_1. The final database, GDS, DEF and netlist are copied to build/block.
 # The flow is called as plain make, because a recipe that names $(MAKE) runs under make -n
 # too and would wipe build/block.
 HC_CELEM ?= cell
 BLOCK_THREADS := 4
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/hc_block/$(HC_CELEM)
 
-block: layout
+block: flow
 	@$(STAGE) test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set" >&2; exit 1; }; \
 	  rm -rf build/block && mkdir -p build/block; \
-	  $(PYTHON) -m hardcells.views.synthesis lib/hardcells_tt_1p20V_27C.lib \
-	    build/block/synthesis/hardcells_tt_1p20V_27C.lib || exit 1; \
 	  echo "block: C-element form $(HC_CELEM), $(BLOCK_THREADS) threads"; \
 	  make --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 	    WORK_HOME=$(CURDIR)/build/block FLOW_VARIANT=$(HC_CELEM) HC_CELEM=$(HC_CELEM) \
 	    NUM_CORES=$(BLOCK_THREADS) > build/block/flow.txt 2>&1 \
 	    || { tail -n 40 build/block/flow.txt; echo "block: the flow failed, see build/block/flow.txt" >&2; exit 1; }; \
-	  cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.def build/block/ || exit 1; \
+	  cp $(addprefix $(BLOCK_RESULTS)/6_final.,odb gds def v) build/block/ || exit 1; \
 	  echo "$(HC_CELEM)" > build/block/celem_form.txt; \
 	  logs=build/block/logs/ihp-sg13g2/hc_block/$(HC_CELEM); \
-	  grep -h "TAP-0004\|FLW-090[12]\|DPL-0001" $$logs/*.log; \
+	  grep -h "TAP-0004\|FLW-090[13]\|DPL-0001" $$logs/*.log; \
 	  grep -h "DRT-0199" $$logs/5_2_route.log | tail -n 1; \
-	  $(PYTHON) -m hardcells.block
+	  $(PYTHON) -m hardcells.block --form $(HC_CELEM)
 
 clean:
 	rm -rf build

@@ -1,8 +1,11 @@
-// Two shift chains of hc_dff_basic_1 from one serial input, voted bit by bit by C-elements.
+// Two shift chains of hc_dff_basic_1 voted bit by bit by C-elements, with a running sum of the votes.
 module hc_block (
-    input  wire       clk,
-    input  wire       si,        // serial input of both chains
-    output reg  [7:0] voted      // voted byte, registered in kit flip-flops
+    input  wire        clk,
+    input  wire        rst_n,     // clears the mismatch flag only
+    input  wire        si,        // serial input of both chains
+    output reg  [7:0]  voted,     // voted byte, registered
+    output reg  [15:0] total,     // running sum of the voted bytes
+    output reg         mismatch   // set once the chains have disagreed
 );
 
     wire [7:0] chain_a;
@@ -41,8 +44,17 @@ module hc_block (
         end
     endgenerate
 
-    // OUTPUT REGISTER
-    always @(posedge clk)
+    // INFERRED REGISTERS
+    always @(posedge clk) begin
         voted <= vote;
+        total <= total + voted;
+    end
+
+    // RESET REGISTER
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            mismatch <= 1'b0;
+        else if (chain_a != chain_b)
+            mismatch <= 1'b1;
 
 endmodule

@@ -7,6 +7,7 @@ from pathlib import Path
 from hardcells import template as t
 
 DEF = Path("build/block/6_final.def")
+NETLIST = Path("build/block/6_final.v")
 LEF_DIR = Path("lef")
 
 RAIL_LAYER = "Metal1"
@@ -17,6 +18,12 @@ SITE_HEIGHTS = {KIT_SITE: t.ROW_HEIGHT, t.SITE_NAME: t.HEIGHT}
 PLACEMENTS = {"N": "R0", "FS": "MX"}  # DEF names of the template's two orientations
 ORIENT_NAMES = {"N": "R0", "S": "R180", "E": "R90", "W": "R270",
                 "FN": "MY", "FS": "MX", "FE": "MX90", "FW": "MY90"}
+
+# Flip-flops of the platform's Liberty (every cell with an ff group); each has RESET_B.
+KIT_FLOPS = ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dfrbpq_1", "sg13g2_dfrbpq_2", "sg13g2_sdfbbp_1",
+             "sg13g2_sdfrbp_1", "sg13g2_sdfrbp_2", "sg13g2_sdfrbpq_1", "sg13g2_sdfrbpq_2")
+TOP = "hc_block"
+VERILOG_DECLARATIONS = ("input", "output", "inout", "wire", "reg", "tri", "supply0", "supply1", "assign")
 
 # DEF sections that these checks read; every other section is passed over whole.
 SECTIONS = ("COMPONENTS", "SPECIALNETS")
@@ -62,6 +69,23 @@ class Wire:
     x1: int
     y1: int
     rect: bool = False
+
+
+@dataclass(frozen=True)
+class Registers:
+    """Where each flip-flop of the block must end up after synthesis."""
+    flop: str      # HC_FLOP, which takes every plain register
+    named: tuple   # (instance pattern, cell, count) of the cells that the RTL instantiates by name
+    plain: dict    # register: width, inferred from always blocks without set or reset
+    reset: dict    # register: width, with an asynchronous set or reset, kept on kit flip-flops
+
+
+CHAINS = (r"bit_\[[0-7]\]\.flop_[ab]", "hc_dff_basic_1", 16)
+VOTERS = (r"bit_\[[0-7]\]\.voter", "hc_celem_1", 8)
+BLOCK_REGISTERS = {
+    "cell": Registers("hc_dff_basic_1", (CHAINS, VOTERS), {"voted": 8, "total": 16}, {"mismatch": 1}),
+    "kit": Registers("hc_dff_basic_1", (CHAINS,), {"voted": 8, "total": 16}, {"mismatch": 1}),
+}
 
 
 @dataclass
@@ -372,6 +396,145 @@ def double_height_masters(folder=LEF_DIR):
     return masters
 
 
+# NETLIST
+def _verilog_tokens(text):
+    text = re.sub(r"(?s)/\*.*?\*/|\(\*.*?\*\)", " ", text)
+    text = re.sub(r"//[^\n]*", " ", text)
+    return re.findall(r"\\\S+|[A-Za-z_][\w$]*|\d+'[bdhoBDHO][0-9a-fA-FxXzZ_]+|\d+|\S", text)
+
+
+def _instance(words):
+    """Whether a statement is CELL NAME ( connections ) with the parenthesis closed by its last word."""
+    name = r"\\\S+|[A-Za-z_][\w$]*"
+    if len(words) < 4 or not re.fullmatch(name, words[0]) or not re.fullmatch(name, words[1]) or words[2] != "(":
+        return False
+    depth = 0
+    for index, word in enumerate(words[2:], 2):
+        depth += (word == "(") - (word == ")")
+        if depth == 0:
+            return index == len(words) - 1
+    return False
+
+
+def read_netlist(path=NETLIST, top=TOP):
+    """{instance: cell} of a structural netlist, flattened from the top module; names lose their escape."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"{path} does not exist")
+    try:
+        tokens = _verilog_tokens(path.read_text())
+    except UnicodeDecodeError:
+        raise BlockError(f"{path} is not text") from None
+
+    modules, index = {}, 0
+
+    def statement():
+        nonlocal index
+        start = index
+        while index < len(tokens) and tokens[index] != ";":
+            if tokens[index] in ("module", "endmodule") and index > start:
+                raise BlockError(f"{path}: a statement runs into {tokens[index]}: {' '.join(tokens[start:start + 6])}")
+            index += 1
+        if index == len(tokens):
+            raise BlockError(f"{path}: the file ends inside a statement starting {' '.join(tokens[start:start + 6])}")
+        index += 1
+        return tokens[start:index - 1]
+
+    while index < len(tokens):
+        words = statement()
+        if not words or words[0] != "module" or len(words) < 2:
+            raise BlockError(f"{path}: {' '.join(words[:6])} stands outside a module")
+        name = words[1].lstrip("\\")
+        if name in modules:
+            raise BlockError(f"{path}: module {name} is given twice")
+        instances = modules[name] = []
+        while True:
+            if index == len(tokens):
+                raise BlockError(f"{path}: module {name} has no endmodule")
+            if tokens[index] == "endmodule":
+                index += 1
+                break
+            words = statement()
+            if words and words[0] == "module":
+                raise BlockError(f"{path}: module {name} has no endmodule before module {' '.join(words[1:2])}")
+            if not words or words[0] in VERILOG_DECLARATIONS:
+                continue
+            if not _instance(words):
+                raise BlockError(f"{path}: module {name}: a statement that these checks cannot read: {' '.join(words[:6])}")
+            instances.append((words[1].lstrip("\\"), words[0].lstrip("\\")))
+
+    if top not in modules:
+        raise BlockError(f"{path} has no module {top}")
+    found = {}
+
+    def flatten(module, prefix, seen):
+        for instance, cell in modules[module]:
+            if cell in seen:
+                raise BlockError(f"{path}: module {cell} instantiates itself")
+            if cell in modules:
+                flatten(cell, f"{prefix}{instance}/", seen | {cell})
+            elif prefix + instance in found:
+                raise BlockError(f"{path}: instance {prefix + instance} is given twice")
+            else:
+                found[prefix + instance] = cell
+
+    flatten(top, "", {top})
+    return found
+
+
+def register_bit(instance):
+    """(register, bit) of a flip-flop that yosys inferred, from its name (total[3]$_DFF_P_), or None."""
+    match = re.fullmatch(r"(?:.*/)?([A-Za-z_]\w*)(?:\[(\d+)\])?\$_\w+", instance)
+    if not match:
+        return None
+    return match[1], int(match[2]) if match[2] is not None else None
+
+
+def register_errors(instances, registers, masters):
+    """Every named cell, plain register and reset register on the cell that the flow must give it."""
+    ours = {name for name in masters if "dff" in name}
+    if registers.flop not in ours:
+        raise BlockError(f"{registers.flop} is none of our flip-flops ({', '.join(sorted(ours)) or 'none'})")
+    flops = ours | set(KIT_FLOPS)
+    errors, placed = [], set()
+
+    # cells named in the RTL
+    for pattern, cell, count in registers.named:
+        found = {name: master for name, master in instances.items() if re.fullmatch(pattern, name)}
+        placed |= set(found)
+        errors += [f"{name} is {master}, not {cell}" for name, master in sorted(found.items()) if master != cell]
+        if len(found) != count:
+            errors.append(f"{len(found)} instances match {pattern}, not {count}")
+
+    # inferred registers, bit by bit
+    bits = {}
+    for name, master in instances.items():
+        found = register_bit(name)
+        if found and found[0] in {**registers.plain, **registers.reset}:
+            bits.setdefault(found, []).append((name, master))
+            placed.add(name)
+    for kind, widths in (("plain", registers.plain), ("reset", registers.reset)):
+        for register, width in widths.items():
+            for bit in [None] if width == 1 else range(width):
+                where = register if bit is None else f"{register}[{bit}]"
+                cells = bits.pop((register, bit), [])
+                if len(cells) != 1:
+                    errors.append(f"{where}: {len(cells)} flip-flops in the netlist, not 1")
+                    continue
+                name, master = cells[0]
+                if kind == "plain" and master != registers.flop:
+                    errors.append(f"{where} ({name}) is {master}, not {registers.flop}")
+                if kind == "reset" and master not in KIT_FLOPS:
+                    errors.append(f"{where} ({name}) has an asynchronous set or reset and is {master}, not a kit flip-flop")
+    for (register, bit), cells in sorted(bits.items(), key=lambda item: (item[0][0], item[0][1] or 0)):
+        errors += [f"{name} ({master}) is a bit that {register} does not have" for name, master in cells]
+
+    # nothing else
+    errors += [f"{name} ({master}) is a flip-flop that the block does not expect" for name, master in sorted(instances.items())
+               if master in flops and name not in placed]
+    return errors
+
+
 # CORE
 def core(design):
     """(left, bottom, right, top) of the core in dbu, from the rows."""
@@ -478,14 +641,18 @@ def placement_errors(design, masters):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Check the rails and double-height placement of the routed block")
+    parser = argparse.ArgumentParser(description="Check the rails, double-height placement and flip-flops of the routed block")
     parser.add_argument("--def", dest="def_path", type=Path, default=DEF)
+    parser.add_argument("--netlist", type=Path, default=NETLIST)
     parser.add_argument("--lef", type=Path, default=LEF_DIR, help="folder of the library's LEF")
+    parser.add_argument("--form", choices=sorted(BLOCK_REGISTERS), default="cell", help="the C-element form of the block")
     args = parser.parse_args(argv)
+    registers = BLOCK_REGISTERS[args.form]
     try:
         design = read(args.def_path)
         masters = double_height_masters(args.lef)
-        errors = rail_errors(design) + placement_errors(design, masters)
+        instances = read_netlist(args.netlist)
+        errors = rail_errors(design) + placement_errors(design, masters) + register_errors(instances, registers, masters)
     except BlockError as error:
         print(f"block: {error}", file=sys.stderr)
         return 1
@@ -493,6 +660,11 @@ def main(argv=None):
     dh = sum(component.master in masters for component in design.components)
     print(f"block: {len(rails(design))} {RAIL_LAYER} rails over a core from y = {design.um(bottom):.3f} "
           f"to {design.um(top):.3f} um, {dh} double-height instances")
+    flops = {}
+    for name, master in instances.items():
+        if master in KIT_FLOPS or master in masters and "dff" in master:
+            flops[master] = flops.get(master, 0) + 1
+    print(f"block: flip-flops in the netlist: {', '.join(f'{count} {master}' for master, count in sorted(flops.items()))}")
     for error in errors:
         print(f"block: {error}", file=sys.stderr)
     print(f"block: {len(errors)} errors")

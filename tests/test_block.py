@@ -256,8 +256,142 @@ def test_no_lef_fails(tmp_path):
         block.double_height_masters(tmp_path)
 
 
+# FLIP-FLOPS IN THE NETLIST
+NETLIST = CASES / "netlist.v"
+CASE_REGISTERS = block.Registers("hc_dff_basic_1",
+                                 ((r"bit_\[0\]\.flop_[ab]", "hc_dff_basic_1", 2), (r"bit_\[0\]\.voter", "hc_celem_1", 1)),
+                                 {"voted": 2}, {"mismatch": 1})
+
+
+def netlist(tmp_path, *edits):
+    """netlist.v with each (old, new) replaced exactly once, read back from the top module small."""
+    text = NETLIST.read_text()
+    for old, new in edits:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    path = tmp_path / "case.v"
+    path.write_text(text)
+    return block.read_netlist(path, top="small")
+
+
+def register_errors(instances, registers=CASE_REGISTERS):
+    return block.register_errors(instances, registers, masters())
+
+
+def test_good_netlist_reads_back_flat():
+    instances = block.read_netlist(NETLIST, top="small")
+    assert instances == {
+        "bit_[0].flop_a": "hc_dff_basic_1", "bit_[0].flop_b": "hc_dff_basic_1", "bit_[0].voter": "hc_celem_1",
+        "voted[0]$_DFF_P_": "hc_dff_basic_1", "voted[1]$_DFF_P_": "hc_dff_basic_1",
+        "mismatch$_DFFE_PN0P_": "sg13g2_dfrbpq_1", "_1_": "sg13g2_xor2_1",
+        "u_add/_1_": "sg13g2_inv_1", "u_add/_2_": "sg13g2_xor2_1"}
+    assert register_errors(instances) == []
+
+
+def test_register_bit_from_the_name():
+    assert block.register_bit("total[15]$_DFF_P_") == ("total", 15)
+    assert block.register_bit("mismatch$_DFFE_PN0P_") == ("mismatch", None)
+    assert block.register_bit("u_add/count[2]$_SDFF_PP0_") == ("count", 2)
+    assert block.register_bit("bit_[0].flop_a") is None
+    assert block.register_bit("_1_") is None
+
+
+def test_plain_register_on_a_kit_flip_flop_fails(tmp_path):
+    instances = netlist(tmp_path, ("hc_dff_basic_1 \\voted[1]$_DFF_P_", "sg13g2_dfrbpq_1 \\voted[1]$_DFF_P_"))
+    assert register_errors(instances) == ["voted[1] (voted[1]$_DFF_P_) is sg13g2_dfrbpq_1, not hc_dff_basic_1"]
+
+
+def test_plain_register_on_another_flip_flop_of_ours_fails(tmp_path):
+    instances = netlist(tmp_path, ("hc_dff_basic_1 \\voted[0]$_DFF_P_", "hc_dff_leap_1 \\voted[0]$_DFF_P_"))
+    found = masters() | {"hc_dff_leap_1": (10.56, 7.56)}
+    assert block.register_errors(instances, CASE_REGISTERS, found) == [
+        "voted[0] (voted[0]$_DFF_P_) is hc_dff_leap_1, not hc_dff_basic_1"]
+
+
+def test_reset_register_on_our_flip_flop_fails(tmp_path):
+    instances = netlist(tmp_path, ("sg13g2_dfrbpq_1 \\mismatch$_DFFE_PN0P_", "hc_dff_basic_1 \\mismatch$_DFFE_PN0P_"))
+    assert register_errors(instances) == [
+        "mismatch (mismatch$_DFFE_PN0P_) has an asynchronous set or reset and is hc_dff_basic_1, not a kit flip-flop"]
+
+
+def test_named_voter_on_another_cell_fails(tmp_path):
+    instances = netlist(tmp_path, ("hc_celem_1 \\bit_[0].voter", "sg13g2_a21o_1 \\bit_[0].voter"))
+    assert register_errors(instances) == ["bit_[0].voter is sg13g2_a21o_1, not hc_celem_1"]
+
+
+def test_named_chain_flip_flop_missing_fails(tmp_path):
+    instances = netlist(tmp_path, ("\\bit_[0].flop_b ", "\\bit_[0].flop_c "))
+    assert register_errors(instances) == ["1 instances match bit_\\[0\\]\\.flop_[ab], not 2",
+                                          "bit_[0].flop_c (hc_dff_basic_1) is a flip-flop that the block does not expect"]
+
+
+def test_missing_register_bit_fails(tmp_path):
+    instances = netlist(tmp_path, ("\\voted[1]$_DFF_P_", "\\other[1]$_DFF_P_"))
+    assert register_errors(instances) == ["voted[1]: 0 flip-flops in the netlist, not 1",
+                                          "other[1]$_DFF_P_ (hc_dff_basic_1) is a flip-flop that the block does not expect"]
+
+
+def test_register_bit_twice_fails(tmp_path):
+    instances = netlist(tmp_path, ("\\voted[0]$_DFF_P_", "\\voted[1]$_DFFE_PP_"))
+    assert register_errors(instances) == ["voted[0]: 0 flip-flops in the netlist, not 1",
+                                          "voted[1]: 2 flip-flops in the netlist, not 1"]
+
+
+def test_register_bit_past_its_width_fails(tmp_path):
+    instances = netlist(tmp_path, ("\\voted[1]$_DFF_P_", "\\voted[2]$_DFF_P_"))
+    assert register_errors(instances) == ["voted[1]: 0 flip-flops in the netlist, not 1",
+                                          "voted[2]$_DFF_P_ (hc_dff_basic_1) is a bit that voted does not have"]
+
+
+def test_unexpected_kit_flip_flop_fails(tmp_path):
+    instances = netlist(tmp_path, ("sg13g2_xor2_1 _1_", "sg13g2_dfrbp_1 _1_"))
+    assert register_errors(instances) == ["_1_ (sg13g2_dfrbp_1) is a flip-flop that the block does not expect"]
+
+
+def test_switch_that_names_no_flip_flop_of_ours_fails():
+    registers = block.Registers("hc_dff_leap_1", (), {}, {})
+    with pytest.raises(BlockError, match="hc_dff_leap_1 is none of our flip-flops"):
+        register_errors({}, registers)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(BlockError, match="does not exist"):
+        block.read_netlist(tmp_path / "none.v")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("endmodule\nmodule adder", "module adder", "small has no endmodule before module adder"),
+    ("    .Y(y[0]));\n", "    .Y(y[0]))\n", "cannot read"),
+    ("1'b0;\nendmodule", "1'b0\nendmodule", "runs into endmodule"),
+    ("module adder (a,", "module small (a,", "module small is given twice"),
+    ("hc_celem_1 \\bit_[0].voter  (", "hc_celem_1 #(1) \\bit_[0].voter  (", "cannot read"),
+    ("\n    .Q(voted[1]));", "\n    .Q(voted[1])", "cannot read"),
+    ("adder u_add", "small u_add", "instantiates itself"),
+    ("sg13g2_xor2_1 _1_ (.A(a0)", "sg13g2_xor2_1 \\bit_[0].voter  (.A(a0)", "given twice"),
+])
+def test_garbled_netlist_fails(tmp_path, old, new, message):
+    with pytest.raises(BlockError, match=message):
+        netlist(tmp_path, (old, new))
+
+
+def test_netlist_without_its_top_module_fails(tmp_path):
+    path = tmp_path / "case.v"
+    path.write_text(NETLIST.read_text())
+    with pytest.raises(BlockError, match="has no module hc_block"):
+        block.read_netlist(path)
+
+
+def test_truncated_netlist_fails(tmp_path):
+    path = tmp_path / "cut.v"
+    text = NETLIST.read_text()
+    path.write_text(text[:text.index("endmodule\nmodule adder")])
+    with pytest.raises(BlockError, match="ends inside a statement|no endmodule"):
+        block.read_netlist(path, top="small")
+
+
 # THE ROUTED BLOCK (make block)
 ROUTED = ROOT / block.DEF
+ROUTED_NETLIST = ROOT / block.NETLIST
 
 
 def test_routed_block_rails_follow_the_template():
@@ -291,3 +425,23 @@ def test_routed_block_double_height_cells_on_hc_dh_rows():
     design = block.read(ROUTED)
     found = block.double_height_masters(ROOT / "lef")
     assert block.placement_errors(design, found) == []
+
+
+def routed_registers():
+    form = (ROOT / "build" / "block" / "celem_form.txt").read_text().strip()
+    return block.BLOCK_REGISTERS[form]
+
+
+def test_routed_block_flip_flops_are_mapped_as_the_switch_says():
+    instances = block.read_netlist(ROUTED_NETLIST)
+    assert block.register_errors(instances, routed_registers(), block.double_height_masters(ROOT / "lef")) == []
+
+
+def test_routed_block_with_a_plain_register_on_a_kit_flip_flop_fails(tmp_path):
+    text = ROUTED_NETLIST.read_text()
+    moved = re.search(r"(?m)^ hc_dff_basic_1 (\\total\[3\]\$_DFF_P_ )", text)
+    assert moved, "no total[3] on hc_dff_basic_1 in the routed netlist"
+    copy = tmp_path / "moved.v"
+    copy.write_text(text.replace(moved[0], f" sg13g2_dfrbpq_1 {moved[1]}"))
+    errors = block.register_errors(block.read_netlist(copy), routed_registers(), block.double_height_masters(ROOT / "lef"))
+    assert errors == ["total[3] (total[3]$_DFF_P_) is sg13g2_dfrbpq_1, not hc_dff_basic_1"]

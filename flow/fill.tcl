@@ -1,13 +1,5 @@
 set block [ord::get_db_block]
 
-# KEEP-OUT REMOVED
-# The blockages under the power stripes have done their work once the block is routed. Fill
-# goes under the stripes too, because a row cell beside an empty gap loses the pSD that its
-# neighbour lends it (pSD.c at the sides of hc_dff_basic_1).
-foreach blockage [$block getBlockages] {
-  odb::dbBlockage_destroy $blockage
-}
-
 # DOUBLE-HEIGHT FILL
 # filler_placement fills the kit rows first and so leaves no gap for hc_fill_dh. Every free
 # site of an hc_dh row, with both kit rows under it empty, takes hc_fill_dh here, before the

@@ -26,6 +26,7 @@ What is still to come stands in `signoff/pending`, one row each.
     make report     # the tables of doc/study.md, from the last signoff run and its bench outputs
     make datasheet  # build/datasheets/CELL.md of every cell with signal pins, from the committed Liberty
     make keeper     # the keeper margin of hc_celem_1 in the schematic, at seven corners
+    make flow       # the GDS and the yosys view that flow/hardcells.mk needs, under build/
     make block      # the routed test block under build/block (OpenROAD-flow-scripts, 4 threads)
     make trials     # signoff drc of every generator 1 and 2 attempt of doc/cells.md, under build/trials
 
@@ -36,7 +37,84 @@ the Verilog in `verilog/` and the datasheets in `doc/datasheets/` are committed,
 After a deliberate change, `make refresh` copies the new views over the committed ones.
 The study table is not rebuilt by `make`, because it reads the signoff run itself.
 `make check` builds the block before the unit tests, because its tests read the routed block.
-The notes "Test block" in the block folder describe the block and its flow settings.
+The notes "Test block" in the block folder describe the block and its results.
+
+## Using the library in a flow
+
+A design built with OpenROAD-flow-scripts on the ihp-sg13g2 platform takes our cells
+through one line of its `config.mk`, after PLATFORM:
+
+    include $(HARDCELLS)/flow/hardcells.mk
+
+`make flow` in this repository must have run first, because the GDS and the Liberty view
+that yosys reads are built under `build/` and not committed. The include stops make with a
+message when either is missing. It sets the following, and a design must not set them
+again after the include line.
+
+| setting | value | reason |
+|---|---|---|
+| ADDITIONAL_LEFS | `lef/hc_site.lef`, then every other `lef/*.lef` | the site must be known before the cells that name it |
+| ADDITIONAL_GDS | `build/gds/*.gds` | the cells' layout for the final merge |
+| ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS | `lib/hardcells_tt_1p20V_27C.lib`, `lib/hardcells_ss_1p08V_125C.lib` | our two CI corners. We have no fast-corner Liberty, so CORNERS must not name fast |
+| CORNERS | typ slow | the OpenROAD steps read the committed Liberty of each corner only when CORNERS is set, and read LIB_FILES otherwise |
+| LIB_FILES | the platform's typical Liberty and `build/flow/hardcells_tt_1p20V_27C.lib` | read by yosys only, see below |
+| ADDITIONAL_SITES | hc_dh | floorplan cuts hc_dh rows from the core's bottom at a 7.56 um pitch beside the CoreSite rows |
+| DONT_USE_CELLS | adds every flip-flop of ours except HC_FLOP | see the switch below |
+| TAPCELL_TCL | `flow/tapcell.tcl` | hc_tap_dh at both ends of every hc_dh row. `tapcell` mirrors the right-hand endcap (MY or R180), and the template allows R0 and MX only, so each tap takes its row's orientation |
+| PRE_FILLCELL_TCL | `flow/fill.tcl` | hc_fill_dh on every free hc_dh site. `filler_placement` fills the kit rows first and never uses hc_fill_dh |
+| FILL_CELLS | sg13g2_fill_1 sg13g2_fill_2 | single-row gaps beside kit cells, after hc_fill_dh |
+| POST_SYNTH_TCL | `flow/kit_flops.tcl` | prints how many flip-flops stayed on kit cells |
+| OPENROAD_HIERARCHICAL | 1 where SWAP_ARITH_OPERATORS or SYNTH_WRAPPED_OPERATORS is set, else 0 | the flow's `scripts/util.tcl` stops at floorplan on either without it |
+
+Every gap of an hc_dh row must be filled. hc_dff_basic_1 has P+ diffusion 0.105 um inside
+its sides and pSD 0.07 um past them, so beside an empty site it fails pSD.c (0.18 um) by
+5 nm.
+
+### The flip-flop switch
+
+`HC_FLOP` names the one flip-flop of ours onto which yosys maps every plain register that
+it infers. It defaults to hc_dff_basic_1 and must be set above the include line, for
+example `HC_FLOP = hc_dff_leap_1` once that cell is built. Our other flip-flops (every
+`lef/hc_*dff*.lef`) are dont_use, because yosys's `dfflibmap` otherwise takes the smallest
+cell that matches.
+
+We ran yosys 0.69's `dfflibmap` on the kit's typical Liberty and ours, with registers of
+each kind, and found the following.
+
+- No kit flip-flop is plain. Every `ff` group of sg13g2_stdcell_typ_1p20V_25C has a clear
+  on RESET_B, and the scan cells also have a next_state of two pins. So the include marks
+  no kit cell dont_use, and doing so would leave registers with a reset no cell to go to.
+- dfflibmap takes hc_dff_basic_1 as the direct match for a plain rising-edge register and
+  sg13g2_dfrbpq_1 for one with an active-low asynchronous reset. Registers on the falling
+  edge, with an enable or with a synchronous reset end up on hc_dff_basic_1 with an
+  inverter or gates in front. An active-high reset or an asynchronous set ends up on
+  sg13g2_dfrbpq_1 with inverters.
+- Without our Liberty, a plain register goes to sg13g2_dfrbpq_1 with RESET_B tied high.
+- Inferred latches go to the kit's latches through the platform's latch map, and
+  hc_celem_1 is never a match.
+
+A register with an asynchronous set or reset therefore stays on a kit cell until our
+reset variants exist. After synthesis `flow/kit_flops.tcl` lists every edge-triggered
+register (OpenSTA's `all_registers -edge_triggered`) whose cell is not ours, for example
+
+    [INFO FLW-0903] hardcells: 1 flip-flops on kit cells: mismatch$_DFFE_PN0P_ (sg13g2_dfrbpq_1)
+
+A kit flip-flop that the design instantiates by name is counted too. Cells instantiated by
+name, such as hc_celem_1 and our latches, stay usable that way.
+
+### Liberty of hc_celem_1 in the flow
+
+The committed Liberty states hc_celem_1 as a `statetable`, which yosys cannot read ("Can't
+resolve wire name IQ in hc_celem_1"). We tried a `latch` group instead, with enable
+"(A*B)+(!A*!B)" and data_in "A". Yosys reads it and ABC9 maps around it, but OpenSTA warns
+"no latch enable found for A -> Y" and turns the arc from A into a latch D to Q arc of zero
+delay. In a scratch netlist of three hc_dff_basic_1 and one hc_celem_1, the path through A
+arrived at 0.176 ns instead of 0.383 ns, and `signoff` liberty failed on the warning at both
+corners. A view without the statetable and without Y's function makes the cell a blackbox,
+which ABC9 refuses ("has no timing"). So the committed Liberty keeps the statetable, and
+`make flow` writes a view for yosys alone in which every C-element statetable becomes that
+latch group (`python -m hardcells.views.synthesis`). The OpenROAD steps read the committed
+Liberty, since the include sets CORNERS.
 
 ## Characterisation
 

@@ -119,5 +119,6 @@ A Metal2 column that crosses the VDD rail cannot sit under a power stripe of the
 The platform's power grid joins each Metal1 followpin to the TopMetal1 stripes through a
 Via1 to TopVia1 stack, drawn before placement, whose Metal2 covers the rail for 1.84 um
 under a 2.2 um stripe. In the first routed block this shorted a column of hc_dff_basic_1
-to VDD, which only the block's LVS found, so the block keeps placement out from under the
-stripes (Test block, section Flow).
+to VDD, which only the block's LVS found. The block no longer keeps placement out from
+under the stripes, so its LVS fails on such shorts until the cells keep Metal2 off the VDD
+rail (Test block, section Results).
