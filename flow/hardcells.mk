@@ -20,7 +20,7 @@ export ADDITIONAL_SLOW_LIBS += $(HC_ROOT)/lib/hardcells_ss_1p08V_125C.lib
 export ADDITIONAL_SITES += hc_dh
 
 ifeq ($(wildcard $(HC_ROOT)/build/gds/*.gds),)
-  $(error no GDS of our cells in $(HC_ROOT)/build/gds; run make layout in $(HC_ROOT) first)
+  $(error no GDS of our cells in $(HC_ROOT)/build/gds; run make flow in $(HC_ROOT) first)
 endif
 
 # YOSYS VIEW
