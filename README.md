@@ -78,12 +78,15 @@ example `HC_FLOP = hc_dff_leap_1` once that cell is built. Our other flip-flops 
 `lef/hc_*dff*.lef`) are dont_use, because yosys's `dfflibmap` otherwise takes the smallest
 cell that matches.
 
-We ran yosys 0.69's `dfflibmap` on the kit's typical Liberty and ours, with registers of
-each kind, and found the following.
+In a scratch run that was not committed, we gave yosys 0.69's `dfflibmap` the kit's typical
+Liberty and ours and a module with one register of each kind (plain, falling edge, enable,
+synchronous reset, asynchronous reset active low and active high, asynchronous set). It
+found the following.
 
 - No kit flip-flop is plain. Every `ff` group of sg13g2_stdcell_typ_1p20V_25C has a clear
-  on RESET_B, and the scan cells also have a next_state of two pins. So the include marks
+  on RESET_B, and the scan cells also have a next_state of three pins. So the include marks
   no kit cell dont_use, and doing so would leave registers with a reset no cell to go to.
+  `tests/test_flow.py` holds the kit's Liberty to that.
 - dfflibmap takes hc_dff_basic_1 as the direct match for a plain rising-edge register and
   sg13g2_dfrbpq_1 for one with an active-low asynchronous reset. Registers on the falling
   edge, with an enable or with a synchronous reset end up on hc_dff_basic_1 with an
@@ -108,9 +111,10 @@ The committed Liberty states hc_celem_1 as a `statetable`, which yosys cannot re
 resolve wire name IQ in hc_celem_1"). We tried a `latch` group instead, with enable
 "(A*B)+(!A*!B)" and data_in "A". Yosys reads it and ABC9 maps around it, but OpenSTA warns
 "no latch enable found for A -> Y" and turns the arc from A into a latch D to Q arc of zero
-delay. In a scratch netlist of three hc_dff_basic_1 and one hc_celem_1, the path through A
-arrived at 0.176 ns instead of 0.383 ns, and `signoff` liberty failed on the warning at both
-corners. A view without the statetable and without Y's function makes the cell a blackbox,
+delay. In a scratch OpenSTA run on a netlist of three hc_dff_basic_1 and one hc_celem_1, the
+path through A arrived at 0.176 ns instead of 0.383 ns. In a scratch copy of the repository
+with the statetable replaced by hand, `signoff` liberty failed on the warning at both
+corners. Neither run was committed. A view without the statetable and without Y's function makes the cell a blackbox,
 which ABC9 refuses ("has no timing"). So the committed Liberty keeps the statetable, and
 `make flow` writes a view for yosys alone in which every C-element statetable becomes that
 latch group (`python -m hardcells.views.synthesis`). The OpenROAD steps read the committed
