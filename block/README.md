@@ -91,7 +91,7 @@ GDS and checks that the block uses every row cell of the library.
 
 | figure | value |
 |---|---|
-| wall time of the block stage of `make block` | 347 s, of which the detailed router took 235 s |
+| wall time of the block stage of `make block` | 347 s, of which the detailed router took 235 s. A second run from a clean clone took 384 s and gave the same DEF and netlist, byte for byte |
 | core | 95.52 by 90.72 um, 24 kit rows, 12 hc_dh rows |
 | hc_dff_basic_1, hc_celem_1 | 40 (16 named, 24 inferred), 8 |
 | kit flip-flops | 1 (mismatch, sg13g2_dfrbpq_1) |
