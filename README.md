@@ -64,7 +64,7 @@ again after the include line.
 | PRE_FILLCELL_TCL | `flow/fill.tcl` | hc_fill_dh on every free hc_dh site. `filler_placement` fills the kit rows first and never uses hc_fill_dh |
 | FILL_CELLS | sg13g2_fill_1 sg13g2_fill_2 | single-row gaps beside kit cells, after hc_fill_dh |
 | POST_SYNTH_TCL | `flow/kit_flops.tcl` | prints how many flip-flops stayed on kit cells |
-| OPENROAD_HIERARCHICAL | 1 where SWAP_ARITH_OPERATORS or SYNTH_WRAPPED_OPERATORS is set, else 0 | the flow's `scripts/util.tcl` stops at floorplan on either without it |
+| OPENROAD_HIERARCHICAL | 1 where SWAP_ARITH_OPERATORS or SYNTH_WRAPPED_OPERATORS is set, else 0 | the flow's `scripts/util.tcl` stops the first OpenROAD step after yosys on either without it |
 
 Every gap of an hc_dh row must be filled. hc_dff_basic_1 has P+ diffusion 0.105 um inside
 its sides and pSD 0.07 um past them, so beside an empty site it fails pSD.c (0.18 um) by
