@@ -317,3 +317,80 @@ chains, a C-element with a skewed output inverter) at tt_1p20V_27C and ss_1p08V_
 Findings 22, 24, 27 and 28 were fixed in the benches. The reviewer also swept every
 "> 200 fC" target of the three cells at tt from 4 to 200 fC in 4 fC steps and found no
 band of upsets below 200 fC.
+
+Review of the rail keep-out, the flow include and the geometry sources
+-----------------------------------------------------------------------
+
+A routed design of about 35 flip-flops on hc_dff_basic_1, under the platform's power grid
+as it stands, failed LVS because the cell's Metal2 crossed the VDD rail under a via stack.
+The plan then moved every rail crossing into GatPoly and gave designs one include for the
+flow. A fresh reviewer read that change against the requirements and the whole plan and
+ran five small yosys cases. Its findings are rows 30 to 34.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 30
+     - A LEAP-DICE node folded into both rows is joined across the VDD rail in GatPoly.
+       A geometry tool that traces nets through Cont and Metal1 only sees two nets, so
+       the cross-check against Magic fails on a correct cell and interposition counts a
+       false miss.
+     - serious
+     - Connectivity is traced through source and drain Activ, Cont, GatPoly, Metal1,
+       Via1 and Metal2, nets are named from labels and matched through the extracted
+       netlist, and drains are compared per diffusion region.
+     - Not built yet: the geometry tool, with a test on a net that crosses the rail in
+       GatPoly, and geometry_crosscheck on every row cell. The redrawn hc_dff_basic_1
+       and hc_celem_1 already join nets across the rail in GatPoly, so they will be its
+       first cases.
+   * - 31
+     - A datasheet that copies the critical charge from the committed study table is
+       built before ``signoff run`` and the table after it, so a changed charge passes
+       ``rebuilt`` with the old figure on both sides.
+     - serious
+     - The datasheet links to the study and carries no critical charge.
+     - The datasheets of hc_dff_basic_1 and hc_celem_1 carry no critical charge today.
+       Not built yet: the link from each datasheet to the cell's critical charge in
+       ``doc/study.md``.
+   * - 32
+     - A switch that maps every inferred flip-flop onto our cells lets yosys take the
+       smallest match, the unhardened hc_dff_basic_1, and a register with an
+       asynchronous reset stops synthesis, because no cell of ours has a reset.
+     - serious
+     - The switch ``HC_FLOP`` of ``flow/hardcells.mk`` names one flip-flop and marks our
+       others dont_use. The kit has no flip-flop without a reset, so none of its cells is
+       marked. Reset flip-flops stay on the kit's cells, and the include prints how many
+       did after synthesis.
+     - ``tests/test_block.py`` reads the cell of every register back from the routed
+       block's netlist: the inferred registers on hc_dff_basic_1 and the reset register
+       on sg13g2_dfrbpq_1, with cases that must fail. ``tests/test_flow.py`` holds the
+       include's settings and the kit's Liberty to having no plain flip-flop.
+   * - 33
+     - SWAP_ARITH_OPERATORS = 1 stops the flow at floorplan unless
+       OPENROAD_HIERARCHICAL = 1 is set too, and the pair was untried with
+       double-height cells.
+     - moderate
+     - The include sets OPENROAD_HIERARCHICAL = 1 wherever SWAP_ARITH_OPERATORS or
+       SYNTH_WRAPPED_OPERATORS is set.
+     - ``make block``: the block sets SWAP_ARITH_OPERATORS = 1 and routes with its 16-bit
+       adder mapped by ABC9 and the double-height cells placed. ``tests/test_flow.py``
+       reads the setting back in both cases.
+   * - 34
+     - The flow's yosys reads the Liberty that OpenROAD times with. A statetable
+       C-element stops it ("Can't resolve wire name IQ"), and a view without the
+       function leaves a blackbox that stops ABC9 ("has no timing").
+     - moderate
+     - Planned: hc_celem_1 as a latch group (enable (A*B)+(!A*!B), data_in A) in the
+       committed Liberty. Not taken, because ``signoff`` liberty refuses that form with
+       "no latch enable found for A -> Y" and OpenSTA then times A to Y as a latch arc of
+       zero delay. The committed Liberty keeps the statetable, and yosys alone reads a
+       view in which the statetable becomes that latch group.
+     - ``tests/test_synthesis_view.py`` runs yosys with the flow's read flags on the
+       committed Liberty (refused) and on the view (read). The pending row
+       ``cell:hc_celem_1:latch_group`` holds the refusal.
