@@ -126,8 +126,9 @@ class Row:
     # net -> x of the Metal2 column that joins the net across the VDD rail, from a slot of
     # the net at x or else from the net's track, in each row
     rise: dict = field(default_factory=dict)
-    # net -> x of a GatPoly column that joins the net's tracks of both rows through a
-    # diffusion break of each row and an opening of the well tie under the VDD rail
+    # net -> x of a GatPoly column that crosses the VDD rail through an opening of the well
+    # tie. In each row it runs into the PMOS gate of the net at x, or else through a gap in
+    # the PMOS diffusion to a contact on the net's track.
     poly: dict = field(default_factory=dict)
 
 
@@ -455,6 +456,8 @@ class RowBuilder:
                 net = getattr(item, kind)
                 if net is None or net in ("VSS", "VDD") or net in self.bare:
                     continue
+                if isinstance(item, Gate) and self._fed(x, item, kind):
+                    continue
                 ends.setdefault(net, []).append((x - margin, x + margin))
         for net in self.spec.pins:
             ends.setdefault(net, [])
@@ -462,7 +465,8 @@ class RowBuilder:
             if net in ends and net not in self.columns:
                 ends[net].append((x - VIA_END, x + VIA_END))
         for net, x in self.spec.poly.items():
-            ends.setdefault(net, []).append((x - CONT_END, x + CONT_END))
+            if self.column_gate(net) is None:
+                ends.setdefault(net, []).append((x - CONT_END, x + CONT_END))
         segments = {}
         for net, spans in ends.items():
             if net not in self.spec.tracks and self._strap_only(net):
@@ -568,6 +572,32 @@ class RowBuilder:
         self._via(x, y, net, along)
         return y
 
+    def column_gate(self, net):
+        """The gate of this row that the poly column of a net runs into, or None where the
+        column lands on the net's track."""
+        x = self.spec.poly[net]
+        for gx, item in self.xs:
+            if isinstance(item, Gate) and abs(gx - x) < 1e-6:
+                if item.p != net:
+                    raise RowError(f"row {self.row}: the poly column of {net} at x {x} runs into the PMOS gate of {item.p}")
+                return item
+        return None
+
+    def _fed(self, x, gate, kind):
+        """A gate that takes its net from a poly column alone, with no track of the net in the row."""
+        net = getattr(gate, kind)
+        if net not in self.spec.poly or net in self.spec.tracks or abs(self.spec.poly[net] - x) > 1e-6:
+            return False
+        return kind == "p" or gate.p == net
+
+    def column_end(self, net):
+        """y where the poly column of a net ends in this row: the rail side of its PMOS gate,
+        or its contact on the net's track."""
+        gate = self.column_gate(net)
+        if gate is None:
+            return self.poly_contact(net)
+        return self._device_span("p", gate.wp)[1 if self.row == 0 else 0]
+
     def poly_contact(self, net):
         """The contact of a poly column on the net's track, shifted along the track where a
         neighbouring diffusion leaves the pad no room on the column's centre."""
@@ -615,12 +645,13 @@ class RowBuilder:
         if gate.n and gate.p and gate.n == gate.p:
             ends = caps("n") + caps("p")
             self._stub(x, half, (min(ends), max(ends)), (caps("n"), caps("p")))
-            self._gate_contact(x, gate.n)
+            if not self._fed(x, gate, "p"):
+                self._gate_contact(x, gate.n)
             return
         stubs = []
         for kind in ("n", "p"):
             net = getattr(gate, kind)
-            if net is None:
+            if net is None or self._fed(x, gate, kind):
                 continue
             y = self._track(net)
             ends = caps(kind) + (y - PAD / 2, y + PAD / 2)
@@ -665,9 +696,16 @@ def build_rows(cell, lower, upper):
     if lower.poly != upper.poly:
         raise RowError(f"the rows have different poly columns: {lower.poly} below, {upper.poly} above")
     for net, x in sorted(lower.poly.items()):
-        ys = sorted(builder.poly_contact(net) for builder in builders)
+        ys = sorted(builder.column_end(net) for builder in builders)
         column = (x - GATE_L / 2, x + GATE_L / 2, ys[0], ys[1])
-        if not (cell.region("Activ") & cell.probe(column, POLY_ACT - 1e-3)).is_empty():
+        # The devices that the column runs into are its own; only the rest must keep Gat.d.
+        near = cell.probe(column, POLY_ACT - 1e-3)
+        for builder in builders:
+            gate = builder.column_gate(net)
+            if gate is not None:
+                y0, y1 = builder._device_span("p", gate.wp)
+                near -= cell.probe((x - 1.0, x + 1.0, y0, y1), 0)
+        if not (cell.region("Activ") & near).is_empty():
             raise RowError(f"the poly column of {net} at x {x} comes within {POLY_ACT} of Activ (Gat.d)")
         cell.rect("GatPoly", column)
     m2 = []
