@@ -2,7 +2,7 @@
 
 from hardcells import template as t
 from hardcells.layout import Cell, frame
-from hardcells.rows import Gate, Row, Slot, build_rows
+from hardcells.rows import Gate, Row, Slot, build_rows, well_tie_openings
 
 NAME = "hc_celem_1"
 CLASS = "CORE"
@@ -10,43 +10,42 @@ WIDTH = 7 * t.SITE_WIDTH
 
 KEEPER_LENGTH = 1.80
 
-# The stack and the keeper's storage inverter share the lower row. The weak inverter and
-# the output inverter take the upper row, where the long keeper gate sets the cell's width.
-# yb crosses the rail between the PMOS contacts of its two slots, and k from its slot
-# below to its track above.
+# The stack shares the lower row with the output inverter, and the keeper's two inverters
+# take the upper row, where the long keeper gate sets the cell's width. The output inverter
+# and the keeper's storage inverter stand at the same x, so yb runs as one gate across the
+# VDD rail through an opening of the well tie, and k stays in the upper row.
 LOWER = Row(
     row=0,
     items=[
-        Slot("yb", "yb"),
-        Gate("A", "A", names=("MN_A", "MP_A")),
-        Slot("nstack", "pstack", space=-0.135),
-        Gate("B", "B", names=("MN_B", "MP_B"), space=-0.135),
+        Slot("Y", "Y"),
+        Gate("yb", "yb", wn=0.74, wp=1.12, names=("MN_Y", "MP_Y")),
         Slot("VSS", "VDD"),
-        Gate("yb", "yb", names=("MN_KF", "MP_KF")),
-        Slot("k", "k"),
+        Gate("B", "B", names=("MN_B", "MP_B")),
+        Slot("nstack", "pstack", space=-0.135),
+        Gate("A", "A", names=("MN_A", "MP_A"), space=-0.135),
+        Slot("yb", "yb"),
     ],
-    tracks={"yb": 0, "A": 1, "B": 2},
-    pins={"A": (0.515, 1.225), "B": (1.085, 1.795)},
-    rise={"yb": 0.255, "k": 2.055},
+    tracks={"Y": 0, "A": 0, "B": 1, "yb": 2},
+    pins={"Y": (0.10, 0.81), "A": (1.085, 1.795), "B": (0.60, 1.31)},
+    poly={"yb": 0.645},
 )
 
 UPPER = Row(
     row=1,
     items=[
-        Slot("yb", "yb"),
-        Gate("k", "k", length=KEEPER_LENGTH, names=("MN_KB", "MP_KB")),
+        Slot("k", "k"),
+        Gate("yb", "yb", names=("MN_KF", "MP_KF")),
         Slot("VSS", "VDD"),
-        Gate("yb", "yb", wn=0.74, wp=1.12, names=("MN_Y", "MP_Y")),
-        Slot("Y", "Y"),
+        Gate("k", "k", length=KEEPER_LENGTH, names=("MN_KB", "MP_KB")),
+        Slot("yb", "yb"),
     ],
-    tracks={"Y": 0, "k": 1, "yb": 2},
-    pins={"Y": (2.56, 3.27)},
-    rise={"yb": 0.255, "k": 2.055},
+    tracks={"k": 1, "yb": 2},
+    poly={"yb": 0.645},
 )
 
 
 def build():
     cell = Cell(NAME, WIDTH)
-    frame(cell)
+    frame(cell, skip_well_tie=well_tie_openings(LOWER))
     build_rows(cell, LOWER, UPPER)
     return cell
