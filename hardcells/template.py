@@ -65,6 +65,14 @@ V1_C1 = 0.05    # V1.c1
 PIN_MIN_HEIGHT = round(VIA1 + 2 * V1_C, 3)
 PIN_MIN_SPAN = round(M2_TRACK_PITCH + VIA1 + 2 * V1_C1, 3)
 
+# RAIL KEEP-OUT: the platform's pdngen drops a Via1 to TopVia1 stack on every rail under
+# each TopMetal1 stripe, before placement and at any x. Its Metal2 is one row of Via1
+# cuts with the endcap enclosure below and above, centred on the rail.
+M2_C1 = 0.05    # M2.c1, Metal2 endcap enclosure of Via1
+M2_E = 0.24     # M2.e, Metal2 space beside a line wider than 0.39 with a parallel run over 1.0
+STACK_M2_HALF = round(VIA1 / 2 + M2_C1, 3)
+KEEPOUT_HALF = round(STACK_M2_HALF + M2_E, 3)
+
 
 def mirror(y):
     """The upper-row position of a lower-row y."""
@@ -107,3 +115,9 @@ def psd_boxes(width):
         (x0, mirror(PSD_TOP), x1, mirror(PSD_BOTTOM)),
         (x0, mirror(SUB_TIE_PSD[1]), x1, mirror(SUB_TIE_PSD[0])),
     ]
+
+
+def keepout_bands():
+    """(bottom, top) of each rail's band that a cell keeps clear on Metal2 and above."""
+    centres = (0.0, ROW_HEIGHT, HEIGHT)
+    return [(round(c - KEEPOUT_HALF, 3), round(c + KEEPOUT_HALF, 3)) for c in centres]

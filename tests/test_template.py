@@ -42,13 +42,15 @@ def test_bands_match_the_plan():
     ("PSD_I", 0.40, lambda m: m["PMOS_CHANNEL"][0], 2.16),
     ("NW_C", 0.41, lambda m: m["PMOS_DIFF"][0], 2.16),
     ("NW_D", 0.41, lambda m: m["NMOS_DIFF"][1], 1.34),
+    ("M2_E", 0.21, lambda m: m["KEEPOUT_HALF"], 0.355),
+    ("M2_C1", 0.10, lambda m: m["KEEPOUT_HALF"], 0.435),
 ])
 def test_each_edge_follows_its_rule(rule, value, edge, expected):
     assert edge(rebuilt_with(**{rule: value})) == pytest.approx(expected)
 
 
 def test_each_rule_is_stated_once():
-    for name in ("ACT_B", "PSD_C", "PSD_I", "PSD_J", "NW_C", "NW_D"):
+    for name in ("ACT_B", "PSD_C", "PSD_I", "PSD_J", "NW_C", "NW_D", "M2_C1", "M2_E"):
         assert len(re.findall(rf"^{name} = ", SOURCE, flags=re.M)) == 1
 
 
