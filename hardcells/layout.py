@@ -24,6 +24,7 @@ LAYERS = {
 }
 
 DBU = 0.001
+ACT_A = 0.15    # Act.a, least Activ width
 
 
 def snap(value):
@@ -104,7 +105,8 @@ def frame(cell, vss_labels=("VSS",), skip_well_tie=(), tie=pdkmaster_tie):
     """Boundary, rails with their pins, wells, implants and the ties under the rails.
 
     skip_well_tie lists (x0, x1) spans where the well tie Activ is left open, so that
-    GatPoly can pass under the VDD rail. tie draws one contact, as primitives.tie does.
+    GatPoly can pass under the VDD rail; a span near a side leaves the tie open out to it.
+    tie draws one contact, as primitives.tie does.
     """
     w = cell.width
     cell.box("prBoundary", 0, 0, w, t.HEIGHT)
@@ -139,7 +141,9 @@ def _well_tie(cell, skip, tie):
                 kept.append((b, s1))
         spans = kept
     for s0, s1 in spans:
-        if s1 - s0 < 0.15:
+        if s1 - s0 < ACT_A and (s0 <= 0.0 or s1 >= cell.width):
+            continue        # an opening near the side runs out to it rather than leave a sliver
+        if s1 - s0 < ACT_A:
             raise ValueError(f"{cell.name}: well tie piece {s0}..{s1} under Act.a")
         cell.box("Activ", s0, y0, s1, y1)
     tie_contacts(cell, (y0 + y1) / 2, False, skip, tie)

@@ -32,6 +32,7 @@ ACT_SPACE = 0.21        # Act.b
 ACT_EXT = 0.23          # Act.c, diffusion past a gate edge
 M1_AREA = 0.09          # M1.d
 EDGE_ACT = ACT_SPACE / 2
+EDGE_POLY = POLY_SPACE / 2      # GatPoly from a cell side, so that two cells' poly keep Gat.b
 
 SLOT_GATE = round(CONT / 2 + CONT_GATE + GATE_L / 2, 3)     # 0.255, the least by Cnt.f
 # Beside a signal slot a gate stands off far enough for a gate contact on a track to
@@ -615,8 +616,10 @@ class RowBuilder:
                 right = min(right, x0)
             else:
                 raise RowError(f"row {self.row}: the poly column of {net} at x {x} crosses Activ")
-        low = max(left + POLY_CONT_ACT + CONT / 2, left + POLY_ACT + PAD / 2, x + GATE_L / 2 - PAD / 2)
-        high = min(right - POLY_CONT_ACT - CONT / 2, right - POLY_ACT - PAD / 2, x - GATE_L / 2 + PAD / 2)
+        low = max(left + POLY_CONT_ACT + CONT / 2, left + POLY_ACT + PAD / 2, x + GATE_L / 2 - PAD / 2,
+                  EDGE_POLY + PAD / 2)
+        high = min(right - POLY_CONT_ACT - CONT / 2, right - POLY_ACT - PAD / 2, x - GATE_L / 2 + PAD / 2,
+                   self.cell.width - EDGE_POLY - PAD / 2)
         if low > high + 1e-9:
             raise RowError(f"row {self.row}: no room for the contact of the poly column of {net} at x {x}")
         centre = snap(min(max(x, low), high))
@@ -696,6 +699,8 @@ def build_rows(cell, lower, upper):
     if lower.poly != upper.poly:
         raise RowError(f"the rows have different poly columns: {lower.poly} below, {upper.poly} above")
     for net, x in sorted(lower.poly.items()):
+        if not EDGE_POLY + GATE_L / 2 - 1e-9 <= x <= cell.width - EDGE_POLY - GATE_L / 2 + 1e-9:
+            raise RowError(f"the poly column of {net} at x {x} comes within {EDGE_POLY} of a cell side")
         ys = sorted(builder.column_end(net) for builder in builders)
         column = (x - GATE_L / 2, x + GATE_L / 2, ys[0], ys[1])
         # The devices that the column runs into are its own; only the rest must keep Gat.d.

@@ -204,6 +204,60 @@ def test_poly_column_through_a_plain_break_fails_with_the_rule():
         build(lower, upper, sites=6)
 
 
+def shared_gate_rows(upper_gate="a", upper_tracks=None):
+    lower = Row(row=0, items=[Slot("VSS", "VDD"), Gate("a", "a"), Slot("y", "y")],
+                tracks={"a": 1, "y": 2}, poly={"a": 0.51})
+    upper = Row(row=1, items=[Slot("VSS", "VDD"), Gate(upper_gate, upper_gate), Slot("z", "z")],
+                tracks=upper_tracks if upper_tracks is not None else {"z": 2}, poly={"a": 0.51})
+    return lower, upper
+
+
+def test_gate_shared_by_both_rows_crosses_the_rail_without_a_break():
+    lower, upper = shared_gate_rows()
+    cell = build(lower, upper)
+    poly = metal_boxes(cell, "GatPoly", 0.51)
+    assert all(a[1] == b[0] for a, b in zip(poly, poly[1:]))
+    assert poly[0][0] < t.NMOS_CHANNEL[1] and poly[-1][1] > t.band("n", 1)[0]
+    assert [span for span in metal_boxes(cell, "Activ", 0.51) if span[0] < t.ROW_HEIGHT < span[1]] == []
+
+
+def test_gate_fed_by_its_column_alone_has_no_contact():
+    lower, upper = shared_gate_rows()
+    cell = build(lower, upper)
+    upper_half = [box for box in cell.region("Cont").each()
+                  if box.bbox().left <= 510 <= box.bbox().right and box.bbox().bottom > t.ROW_HEIGHT * 1000]
+    lower_half = [box for box in cell.region("Cont").each()
+                  if box.bbox().left <= 510 <= box.bbox().right and box.bbox().top < t.ROW_HEIGHT * 1000]
+    assert upper_half == [] and len(lower_half) == 1
+
+
+def test_gate_of_the_column_on_a_track_keeps_its_contact():
+    lower, upper = shared_gate_rows(upper_tracks={"z": 2, "a": 1})
+    cell = build(lower, upper)
+    upper_half = [box for box in cell.region("Cont").each()
+                  if box.bbox().left <= 510 <= box.bbox().right and box.bbox().bottom > t.ROW_HEIGHT * 1000]
+    assert len(upper_half) == 1
+
+
+def test_column_into_another_nets_gate_fails():
+    lower, upper = shared_gate_rows(upper_gate="b", upper_tracks={"z": 2, "b": 1})
+    with pytest.raises(RowError, match="runs into the PMOS gate of b"):
+        build(lower, upper)
+
+
+@pytest.mark.parametrize("x, passes", [(EDGE := rows.EDGE_POLY + rows.GATE_L / 2, True), (EDGE - 0.005, False)])
+def test_column_at_the_cell_side_and_just_past_it(x, passes):
+    def row(number):
+        return Row(row=number, items=[Slot("y", "y", space=0.185), Gate("a", "a"), Slot("VSS", "VDD")],
+                   tracks={"y": 2, "a": 1, "b": 3}, poly={"b": x})
+    if passes:
+        cell = build(row(0), row(1))
+        assert [span for span in metal_boxes(cell, "Activ", 0.01) if span[0] < t.ROW_HEIGHT < span[1]] == []
+    else:
+        with pytest.raises(RowError, match="within 0.09 of a cell side"):
+            build(row(0), row(1))
+
+
 # GATE LENGTH
 
 def test_gate_of_the_least_length_keeps_the_old_pitch():
