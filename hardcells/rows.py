@@ -465,9 +465,10 @@ class RowBuilder:
         for net, x in self.spec.rise.items():
             if net in ends and net not in self.columns:
                 ends[net].append((x - VIA_END, x + VIA_END))
-        for net, x in self.spec.poly.items():
+        for net in self.spec.poly:
             if self.column_gate(net) is None:
-                ends.setdefault(net, []).append((x - CONT_END, x + CONT_END))
+                pad = self._column_pad(net)
+                ends.setdefault(net, []).append((pad - CONT_END, pad + CONT_END))
         segments = {}
         for net, spans in ends.items():
             if net not in self.spec.tracks and self._strap_only(net):
@@ -599,9 +600,9 @@ class RowBuilder:
             return self.poly_contact(net)
         return self._device_span("p", gate.wp)[1 if self.row == 0 else 0]
 
-    def poly_contact(self, net):
-        """The contact of a poly column on the net's track, shifted along the track where a
-        neighbouring diffusion leaves the pad no room on the column's centre."""
+    def _column_pad(self, net):
+        """x of the contact of a poly column on the net's track, shifted along the track where a
+        neighbouring diffusion or the cell side leaves the pad no room on the column's centre."""
         x = self.spec.poly[net]
         y = self._track(net)
         active = self.cell.region("Activ")
@@ -622,7 +623,13 @@ class RowBuilder:
                    self.cell.width - EDGE_POLY - PAD / 2)
         if low > high + 1e-9:
             raise RowError(f"row {self.row}: no room for the contact of the poly column of {net} at x {x}")
-        centre = snap(min(max(x, low), high))
+        return snap(min(max(x, low), high))
+
+    def poly_contact(self, net):
+        """The contact of a poly column on the net's track."""
+        x = self.spec.poly[net]
+        y = self._track(net)
+        centre = self._column_pad(net)
         pdk.put(self.cell, gate_contact(), centre, _y(self.row, y), self.row)
         land = (centre - CONT_END, centre + CONT_END, y - TRACK_W / 2, y + TRACK_W / 2, net)
         if not self._clear(land, self.m1 + self.held, M1_SPACE):
@@ -691,16 +698,17 @@ def build_rows(cell, lower, upper):
     """Draw both rows and the Metal2 of both; returns the two builders."""
     if lower.rise != upper.rise:
         raise RowError(f"the rows rise at different places: {lower.rise} below, {upper.rise} above")
-    builders = [RowBuilder(cell, lower), RowBuilder(cell, upper)]
-    for builder in builders:
-        builder.diffusion()
-    for builder in builders:
-        builder.tracks()
     if lower.poly != upper.poly:
         raise RowError(f"the rows have different poly columns: {lower.poly} below, {upper.poly} above")
     for net, x in sorted(lower.poly.items()):
         if not EDGE_POLY + GATE_L / 2 - 1e-9 <= x <= cell.width - EDGE_POLY - GATE_L / 2 + 1e-9:
             raise RowError(f"the poly column of {net} at x {x} comes within {EDGE_POLY} of a cell side")
+    builders = [RowBuilder(cell, lower), RowBuilder(cell, upper)]
+    for builder in builders:
+        builder.diffusion()
+    for builder in builders:
+        builder.tracks()
+    for net, x in sorted(lower.poly.items()):
         ys = sorted(builder.column_end(net) for builder in builders)
         column = (x - GATE_L / 2, x + GATE_L / 2, ys[0], ys[1])
         # The devices that the column runs into are its own; only the rest must keep Gat.d.
