@@ -465,10 +465,12 @@ class RowBuilder:
         for net, x in self.spec.rise.items():
             if net in ends and net not in self.columns:
                 ends[net].append((x - VIA_END, x + VIA_END))
-        for net in self.spec.poly:
+        for net, x in self.spec.poly.items():
             if self.column_gate(net) is None:
                 pad = self._column_pad(net)
-                ends.setdefault(net, []).append((pad - CONT_END, pad + CONT_END))
+                side = M1_SPACE / 2
+                ends.setdefault(net, []).append((max(min(x, pad) - CONT_END, side),
+                                                 min(max(x, pad) + CONT_END, self.cell.width - side)))
         segments = {}
         for net, spans in ends.items():
             if net not in self.spec.tracks and self._strap_only(net):
