@@ -32,6 +32,7 @@ ACT_SPACE = 0.21        # Act.b
 ACT_EXT = 0.23          # Act.c, diffusion past a gate edge
 M1_AREA = 0.09          # M1.d
 EDGE_ACT = ACT_SPACE / 2
+EDGE_POLY = POLY_SPACE / 2      # GatPoly from a cell side, so that two cells' poly keep Gat.b
 
 SLOT_GATE = round(CONT / 2 + CONT_GATE + GATE_L / 2, 3)     # 0.255, the least by Cnt.f
 # Beside a signal slot a gate stands off far enough for a gate contact on a track to
@@ -126,8 +127,9 @@ class Row:
     # net -> x of the Metal2 column that joins the net across the VDD rail, from a slot of
     # the net at x or else from the net's track, in each row
     rise: dict = field(default_factory=dict)
-    # net -> x of a GatPoly column that joins the net's tracks of both rows through a
-    # diffusion break of each row and an opening of the well tie under the VDD rail
+    # net -> x of a GatPoly column that crosses the VDD rail through an opening of the well
+    # tie. In each row it runs into the PMOS gate of the net at x, or else through a gap in
+    # the PMOS diffusion to a contact on the net's track.
     poly: dict = field(default_factory=dict)
 
 
@@ -455,6 +457,8 @@ class RowBuilder:
                 net = getattr(item, kind)
                 if net is None or net in ("VSS", "VDD") or net in self.bare:
                     continue
+                if isinstance(item, Gate) and self._fed(x, item, kind):
+                    continue
                 ends.setdefault(net, []).append((x - margin, x + margin))
         for net in self.spec.pins:
             ends.setdefault(net, [])
@@ -462,7 +466,11 @@ class RowBuilder:
             if net in ends and net not in self.columns:
                 ends[net].append((x - VIA_END, x + VIA_END))
         for net, x in self.spec.poly.items():
-            ends.setdefault(net, []).append((x - CONT_END, x + CONT_END))
+            if self.column_gate(net) is None:
+                pad = self._column_pad(net)
+                side = M1_SPACE / 2
+                ends.setdefault(net, []).append((max(min(x, pad) - CONT_END, side),
+                                                 min(max(x, pad) + CONT_END, self.cell.width - side)))
         segments = {}
         for net, spans in ends.items():
             if net not in self.spec.tracks and self._strap_only(net):
@@ -568,9 +576,35 @@ class RowBuilder:
         self._via(x, y, net, along)
         return y
 
-    def poly_contact(self, net):
-        """The contact of a poly column on the net's track, shifted along the track where a
-        neighbouring diffusion leaves the pad no room on the column's centre."""
+    def column_gate(self, net):
+        """The gate of this row that the poly column of a net runs into, or None where the
+        column lands on the net's track."""
+        x = self.spec.poly[net]
+        for gx, item in self.xs:
+            if isinstance(item, Gate) and abs(gx - x) < 1e-6:
+                if item.p != net:
+                    raise RowError(f"row {self.row}: the poly column of {net} at x {x} runs into the PMOS gate of {item.p}")
+                return item
+        return None
+
+    def _fed(self, x, gate, kind):
+        """A gate that takes its net from a poly column alone, with no track of the net in the row."""
+        net = getattr(gate, kind)
+        if net not in self.spec.poly or net in self.spec.tracks or abs(self.spec.poly[net] - x) > 1e-6:
+            return False
+        return kind == "p" or gate.p == net
+
+    def column_end(self, net):
+        """y where the poly column of a net ends in this row: the rail side of its PMOS gate,
+        or its contact on the net's track."""
+        gate = self.column_gate(net)
+        if gate is None:
+            return self.poly_contact(net)
+        return self._device_span("p", gate.wp)[1 if self.row == 0 else 0]
+
+    def _column_pad(self, net):
+        """x of the contact of a poly column on the net's track, shifted along the track where a
+        neighbouring diffusion or the cell side leaves the pad no room on the column's centre."""
         x = self.spec.poly[net]
         y = self._track(net)
         active = self.cell.region("Activ")
@@ -585,11 +619,19 @@ class RowBuilder:
                 right = min(right, x0)
             else:
                 raise RowError(f"row {self.row}: the poly column of {net} at x {x} crosses Activ")
-        low = max(left + POLY_CONT_ACT + CONT / 2, left + POLY_ACT + PAD / 2, x + GATE_L / 2 - PAD / 2)
-        high = min(right - POLY_CONT_ACT - CONT / 2, right - POLY_ACT - PAD / 2, x - GATE_L / 2 + PAD / 2)
+        low = max(left + POLY_CONT_ACT + CONT / 2, left + POLY_ACT + PAD / 2, x + GATE_L / 2 - PAD / 2,
+                  EDGE_POLY + PAD / 2)
+        high = min(right - POLY_CONT_ACT - CONT / 2, right - POLY_ACT - PAD / 2, x - GATE_L / 2 + PAD / 2,
+                   self.cell.width - EDGE_POLY - PAD / 2)
         if low > high + 1e-9:
             raise RowError(f"row {self.row}: no room for the contact of the poly column of {net} at x {x}")
-        centre = snap(min(max(x, low), high))
+        return snap(min(max(x, low), high))
+
+    def poly_contact(self, net):
+        """The contact of a poly column on the net's track."""
+        x = self.spec.poly[net]
+        y = self._track(net)
+        centre = self._column_pad(net)
         pdk.put(self.cell, gate_contact(), centre, _y(self.row, y), self.row)
         land = (centre - CONT_END, centre + CONT_END, y - TRACK_W / 2, y + TRACK_W / 2, net)
         if not self._clear(land, self.m1 + self.held, M1_SPACE):
@@ -615,12 +657,13 @@ class RowBuilder:
         if gate.n and gate.p and gate.n == gate.p:
             ends = caps("n") + caps("p")
             self._stub(x, half, (min(ends), max(ends)), (caps("n"), caps("p")))
-            self._gate_contact(x, gate.n)
+            if not self._fed(x, gate, "p"):
+                self._gate_contact(x, gate.n)
             return
         stubs = []
         for kind in ("n", "p"):
             net = getattr(gate, kind)
-            if net is None:
+            if net is None or self._fed(x, gate, kind):
                 continue
             y = self._track(net)
             ends = caps(kind) + (y - PAD / 2, y + PAD / 2)
@@ -657,17 +700,27 @@ def build_rows(cell, lower, upper):
     """Draw both rows and the Metal2 of both; returns the two builders."""
     if lower.rise != upper.rise:
         raise RowError(f"the rows rise at different places: {lower.rise} below, {upper.rise} above")
+    if lower.poly != upper.poly:
+        raise RowError(f"the rows have different poly columns: {lower.poly} below, {upper.poly} above")
+    for net, x in sorted(lower.poly.items()):
+        if not EDGE_POLY + GATE_L / 2 - 1e-9 <= x <= cell.width - EDGE_POLY - GATE_L / 2 + 1e-9:
+            raise RowError(f"the poly column of {net} at x {x} comes within {EDGE_POLY} of a cell side")
     builders = [RowBuilder(cell, lower), RowBuilder(cell, upper)]
     for builder in builders:
         builder.diffusion()
     for builder in builders:
         builder.tracks()
-    if lower.poly != upper.poly:
-        raise RowError(f"the rows have different poly columns: {lower.poly} below, {upper.poly} above")
     for net, x in sorted(lower.poly.items()):
-        ys = sorted(builder.poly_contact(net) for builder in builders)
+        ys = sorted(builder.column_end(net) for builder in builders)
         column = (x - GATE_L / 2, x + GATE_L / 2, ys[0], ys[1])
-        if not (cell.region("Activ") & cell.probe(column, POLY_ACT - 1e-3)).is_empty():
+        # The devices that the column runs into are its own; only the rest must keep Gat.d.
+        near = cell.probe(column, POLY_ACT - 1e-3)
+        for builder in builders:
+            gate = builder.column_gate(net)
+            if gate is not None:
+                y0, y1 = builder._device_span("p", gate.wp)
+                near -= cell.probe((x - 1.0, x + 1.0, y0, y1), 0)
+        if not (cell.region("Activ") & near).is_empty():
             raise RowError(f"the poly column of {net} at x {x} comes within {POLY_ACT} of Activ (Gat.d)")
         cell.rect("GatPoly", column)
     m2 = []
