@@ -18,8 +18,8 @@ module hc_celem_1 (Y, A, B);
   buf (Y, IQ);
 
   specify
-    (A +=> Y) = (0.363, 0.324);
-    (B +=> Y) = (0.355, 0.320);
+    (A +=> Y) = (0.359, 0.321);
+    (B +=> Y) = (0.354, 0.319);
   endspecify
 
 endmodule

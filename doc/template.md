@@ -115,10 +115,48 @@ Via1 on a Metal2 track. A pin bar therefore needs a stretch of at least 0.42 (on
 Metal2 pitch) of possible Via1 centres that keep 0.21 from every Metal2 shape of the
 cell at the pin's height.
 
-A Metal2 column that crosses the VDD rail cannot sit under a power stripe of the block.
-The platform's power grid joins each Metal1 followpin to the TopMetal1 stripes through a
-Via1 to TopVia1 stack, drawn before placement, whose Metal2 covers the rail for 1.84 um
-under a 2.2 um stripe. In the first routed block this shorted a column of hc_dff_basic_1
-to VDD, which only the block's LVS found. The block no longer keeps placement out from
-under the stripes, so its LVS fails on such shorts until the cells keep Metal2 off the VDD
-rail (Test block, section Results).
+## Rail keep-out
+
+The platform's power grid drops a Via1 to TopVia1 stack on every rail under each
+TopMetal1 stripe, before placement, and nothing later checks the stacks against the
+cells' obstructions. A stripe can sit at any x, so every cell must be correct under a
+stack anywhere along each of its three rails. Nothing that a cell draws on Metal2 or
+above may come within the Metal2 space of the stack's footprint:
+
+| rail | keep-out band, y |
+|---|---|
+| lower VSS | -0.385 to 0.385 (0 to 0.385 inside the cell) |
+| VDD | 3.395 to 4.165 |
+| upper VSS | 7.175 to 7.945 (7.175 to 7.56 inside the cell) |
+
+A net that lives in both rows therefore crosses the VDD rail in GatPoly, through an
+opening of the well tie, and never in Metal2. Metal1 is the rail itself and is not held
+by the band. `hardcells/template.py` holds the band once, and `tests/test_rail_keepout.py`
+holds the GDS and the LEF pins and obstructions of every row cell to it.
+
+The footprint follows from the platform's `pdn.tcl` and the kit's rules:
+
+- `pdn.tcl` draws the Metal1 followpins 0.44 wide at a 7.56 pitch and the TopMetal1
+  stripes 2.2 wide at a 75.6 pitch, and `add_pdn_connect` joins them, so pdngen places a
+  generated Via1 array (`via1Array` of the technology LEF) where a stripe crosses a rail.
+- The array's cuts are 0.19 squares, 0.22 apart (Via1 spacing). A 0.44 rail holds one row
+  of them, so the Metal2 endcap enclosure of 0.05 (M2.c1) lies across the rail and the
+  side enclosure of 0.005 along it. The stack's Metal2 is then 0.29 high, centred on the
+  rail (0.145 either side), and 1.84 long under a 2.2 stripe (five cuts).
+- Beside it we keep the 0.24 of M2.e (the spacing table's value for a line wider than
+  0.39 with a parallel run over 1.0), which covers M2.b (0.21) as well. The stack's Metal2
+  is narrower than 0.39, but a cell's Metal2 can run beside its 1.84 um for more than 1.0,
+  and the wider value leaves room if pdngen ever encloses the cuts more generously.
+- The band is 0.145 + 0.24 = 0.385 either side of each rail's centre line.
+
+The block that `make block` routed on 2026-12-20 with the cells before this rule
+(`build/block/6_final.def`) confirms the Metal2. Its VIAS section defines the stripe's stack as
+`via1_2_2200_440_1_5_410_410` (CUTSIZE 190 190, CUTSPACING 220 220, ENCLOSURE 50 125 5 50,
+ROWCOL 1 5), whose Metal2 is 1.84 by 0.29, and the ring's as `via1_2_5000_440_1_12_410_410`,
+4.71 by 0.29. All 51 of them sit on the centre line of a followpin.
+`tests/test_rail_keepout.py` reads the routed DEF and holds every such stack to 0.145
+either side of its rail, so a change of the platform's grid fails there first.
+
+The stack's Metal3 to Metal5 and TopMetal1 are larger than its Metal2 (the Metal5 under
+TopVia1 is 0.62 high), but no cell draws above Metal2, and a cell that ever does needs a
+band of its own for those layers.

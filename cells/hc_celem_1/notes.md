@@ -87,37 +87,46 @@ and ss_1p08V_125C. The margins were the same to the second decimal, and the dela
 ## Layout
 
 Placement and wiring are data in `hardcells/cells/hc_celem_1.py`, drawn by the row engine
-in `hardcells/rows.py`. The lower row holds the stack and the storage inverter, sharing
-one diffusion. The upper row holds the weak inverter and the output inverter. Its long
-gate sets the cell's width: the upper row needs 3.335 um of the 3.36.
+in `hardcells/rows.py`. The lower row holds the stack and the output inverter, sharing one
+diffusion. The upper row holds the keeper's two inverters, and the long gate of the weak
+one sets the cell's width: the upper row needs 3.335 um of the 3.36.
 
 | row | left to right |
 |---|---|
-| lower | yb, A, bare stack node, B, VSS, KF, k |
-| upper | yb, KB (L = 1.80), VSS, Y inverter, Y |
+| lower | Y, Y inverter, VSS, B, bare stack node, A, yb |
+| upper | k, KF, VSS, KB (L = 1.80), yb |
 
 The inner nodes of the stack (nstack, pstack) are bare diffusion with no contact. A and B
 stand 0.255 from the node's centre, the distance that a contact there would need (Cnt.f),
-which leaves 0.21 between their gate pads. Two nets
-cross the VDD rail, both in Metal2:
+which leaves 0.21 between their gate pads.
 
-| net | how | x |
-|---|---|---|
-| yb | between the PMOS contacts of the two yb slots | 0.255 |
-| k | from the PMOS contact of the k slot below to k's track above | 2.055 |
+Only yb lives in both rows, and it crosses the VDD rail as a gate. The output inverter
+(MN_Y, MP_Y) below and the keeper's storage inverter (MN_KF, MP_KF) above stand at the same
+x, so their gate runs straight from one row to the other through an opening of the well
+tie. k stays in the upper row. The cell draws no Metal2 and no Via1, so it meets the rail
+keep-out of the row template with nothing to spare.
+
+| net | how | x | well tie opened |
+|---|---|---|---|
+| yb | GatPoly, the shared gate of the Y inverter and KF | 0.645 | 0.51 to 0.78 |
+
+The opening takes the well tie contact at x = 0.72, and six well tie contacts remain
+(x = 0.24 and 1.20 to 3.12).
 
 | pin | row, track | bar x | Via1 centres clear of the cell's Metal2 |
 |---|---|---|---|
-| A | lower, 1 | 0.515 to 1.225 | 0.66 to 1.08 |
-| B | lower, 2 | 1.025 to 1.795 | 1.17 to 1.65 |
-| Y | upper, 0 | 2.56 to 3.27 | 2.705 to 3.125 |
+| Y | lower, 0 | 0.10 to 0.81 | 0.245 to 0.665 |
+| A | lower, 0 | 1.085 to 1.795 | 1.23 to 1.65 |
+| B | lower, 1 | 0.60 to 1.31 | 0.745 to 1.165 |
 
-No Metal2 of the cell reaches the height of any pin. The ranges were worked out from the
-drawn coordinates, not by a router.
+With no Metal2 in the cell, each range is the bar less a Via1 with its endcap enclosure at
+each end, and each spans one Metal2 pitch (0.42). The ranges were worked out from the drawn
+coordinates, not by a router.
 
-`signoff run --only drc,lvs,pex,lef,abutment,original` passed the cell on 2026-12-19:
-no DRC violation in the kit's deck, 10 devices and 5 ports matched by LVS, and 4.72 fF of
-extracted wiring.
+`signoff run signoff/hardcells.toml --only drc,lvs,pex,lef,abutment,original -j 2` passed
+the redrawn cell on 2026-12-20 (branch railkeepout): no DRC violation in the kit's deck,
+10 devices and 5 ports matched by LVS, and 4.41 fF of extracted wiring, against 4.72 fF
+for the drawing that crossed in Metal2.
 
 ## Liberty and Verilog
 
@@ -155,9 +164,13 @@ and leakage in the six states that the cell can hold. The Verilog model holds IQ
 - The delay from B to Y is 254 ps (rise) and 236 ps (fall) at tt in the schematic, slow
   for a gate of this size, because the storage-size stack drives the output inverter and
   the keeper through one node against the keeper.
-- The long k gate runs across the whole upper channel in poly, under the yb and Y tracks.
-  The extracted netlist couples k to yb by 0.64 fF; the share of the poly in it was not
+- The long k gate runs across the whole upper channel in poly, under the yb track. The
+  extracted netlist couples k to yb by 0.67 fF; the share of the poly in it was not
   separated.
+- yb crosses the rail as 0.96 um of 0.13 um GatPoly between the two PMOS gates, about 7
+  squares or 50 ohm at the 7.0 ohm per square of the kit's salicided poly resistor model
+  (rsil). The extraction is capacitance only, so this is not simulated; it is a hand
+  estimate, not a run.
 - Local mismatch was not simulated, and sf and fs were not run at 1.32 V.
 - Only OpenSTA, Yosys (as signoff reads it) and signoff have read the statetable form.
   Yosys's whitebox read in the block flow refuses it, which the synthesis copy works

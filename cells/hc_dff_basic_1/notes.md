@@ -144,6 +144,10 @@ arrive 6 to 10 ps later than the kit's.
 - The first routed block (block/README.md) showed two faults of the cell that its own
   checks do not see. The Metal2 columns that cross the VDD rail short to the via stack
   that the platform's power grid drops on every rail under a TopMetal1 stripe, so the
-  block keeps placement out from under the stripes. The P+ diffusion sits 0.105 um inside
-  each side with pSD 0.07 um past it, so beside an empty gap the cell fails pSD.c
-  (0.18 um) by 5 nm, and every gap must be filled. Both stand until the cell is redrawn.
+  block kept placement out from under the stripes. The row template now keeps every cell's
+  Metal2 out of a band along each rail (Row template, section Rail keep-out), and the block
+  no longer keeps placement away, so this cell fails the rule and the routed block's LVS
+  until it is redrawn. A search for a placement of the 24 devices in 11 sites with m, s,
+  ckb and ckbb all crossing in GatPoly found none; signoff/pending holds the miss. The P+
+  diffusion sits 0.105 um inside each side with pSD 0.07 um past it, so beside an empty
+  gap the cell fails pSD.c (0.18 um) by 5 nm, and every gap must be filled.

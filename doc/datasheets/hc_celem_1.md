@@ -14,8 +14,8 @@ C-element. The state IQ follows A and B where they agree and holds where they di
 
 | pin | direction | use | tt capacitance (fF) | ss capacitance (fF) |
 |---|---|---|---|---|
-| A | input | signal | 1.40 | 1.37 |
-| B | input | signal | 1.53 | 1.48 |
+| A | input | signal | 1.34 | 1.31 |
+| B | input | signal | 1.62 | 1.57 |
 | Y | output | signal |  |  |
 | VDD | inout | power |  |  |
 | VSS | inout | ground |  |  |
@@ -34,12 +34,12 @@ Slews are transition times between 20 and 80 % of the supply. Delays run from th
 
 | from | input slew (ps) | Y load (fF) | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |
 |---|---|---|---|---|---|---|
-| A | 18.6 | 1.0 | 199.0 | 175.2 | 340.9 | 264.1 |
-| A | 96.6 | 23.4 | 362.7 | 323.8 | 592.2 | 474.6 |
-| A | 329.4 | 64.8 | 627.4 | 571.5 | 955.6 | 803.6 |
-| B | 18.6 | 1.0 | 192.6 | 173.2 | 330.9 | 260.4 |
-| B | 96.6 | 23.4 | 355.1 | 319.5 | 582.6 | 471.3 |
-| B | 329.4 | 64.8 | 612.6 | 550.5 | 943.5 | 789.8 |
+| A | 18.6 | 1.0 | 195.6 | 172.1 | 335.5 | 259.3 |
+| A | 96.6 | 23.4 | 359.5 | 320.6 | 586.9 | 469.3 |
+| A | 329.4 | 64.8 | 624.4 | 568.8 | 950.4 | 799.3 |
+| B | 18.6 | 1.0 | 191.9 | 172.7 | 329.1 | 259.3 |
+| B | 96.6 | 23.4 | 354.4 | 318.6 | 580.9 | 469.7 |
+| B | 329.4 | 64.8 | 611.9 | 549.8 | 941.9 | 788.7 |
 
 ## Power
 
@@ -47,14 +47,14 @@ Leakage over the states that the Liberty lists:
 
 | corner | least (pW) | in state | greatest (pW) | in state |
 |---|---|---|---|---|
-| tt_1p20V_27C | 355.8 | `A&!B&!Y` | 539.0 | `A&!B&Y` |
+| tt_1p20V_27C | 355.8 | `A&!B&!Y` | 539.1 | `A&!B&Y` |
 | ss_1p08V_125C | 533.2 | `A&B&Y` | 1626.7 | `!A&B&!Y` |
 
 Internal energy per Y transition from each input, at 96.6 ps input slew and 23.4 fF on Y. It leaves out the energy that charges the load.
 
 | corner | from | Y rising (fJ) | Y falling (fJ) |
 |---|---|---|---|
-| tt_1p20V_27C | A | 26.56 | 37.82 |
-| tt_1p20V_27C | B | 25.87 | 38.10 |
-| ss_1p08V_125C | A | 20.95 | 28.71 |
-| ss_1p08V_125C | B | 20.43 | 28.91 |
+| tt_1p20V_27C | A | 26.66 | 37.18 |
+| tt_1p20V_27C | B | 26.01 | 37.65 |
+| ss_1p08V_125C | A | 21.03 | 28.20 |
+| ss_1p08V_125C | B | 20.54 | 28.56 |
