@@ -10,8 +10,8 @@ for the kit's 1.2 V devices `sg13_lv_nmos` and `sg13_lv_pmos`.
 |---|---|---|
 | hc_tap_dh | well and substrate ties, row ends | layout, LEF, Liberty, Verilog |
 | hc_fill_dh | filler, one site | layout, LEF, Liberty, Verilog |
-| hc_dff_basic_1 | positive-edge D flip-flop, transmission-gate master and slave, the study's reference | layout, schematic, LEF, Liberty, Verilog with specify, datasheet |
-| hc_celem_1 | two-input C-element with a weak keeper, Y follows A and B when they agree | layout, schematic, LEF, Liberty, Verilog, datasheet |
+| hc_dff_basic_1 | positive-edge D flip-flop, transmission-gate master and slave, the study's reference | layout, schematic, LEF, Liberty, Verilog with specify, datasheet; its Metal2 still crosses the VDD rail inside the rail keep-out, so a block under the platform's power grid can short it (signoff/pending) |
+| hc_celem_1 | two-input C-element with a weak keeper, Y follows A and B when they agree | layout under the rail keep-out, schematic, LEF, Liberty, Verilog, datasheet |
 | hc_latch_dice_1 | D latch transparent while GATE is high, clocked DICE ring with two gate chains | schematic only, with its figures at schematic level (`python -m hardcells.latch_dice`) |
 
 What is still to come stands in `signoff/pending`, one row each.

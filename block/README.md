@@ -86,33 +86,30 @@ GDS and checks that the block uses every row cell of the library.
 
 ## Results
 
-`make block BLOCK_THREADS=3` on 2026-12-20, on the shared 8-core machine, then
-`signoff run signoff/hardcells.toml --only routed -j 2 -v`:
+`make check` on 2026-12-20 at 89fbe79 (4 threads for the flow, on the shared 8-core
+machine), with hc_celem_1 redrawn under the rail keep-out and hc_dff_basic_1 not yet:
 
 | figure | value |
 |---|---|
-| wall time of the block stage of `make block` | 347 s, of which the detailed router took 235 s. A second run from a clean clone took 384 s and gave the same DEF and netlist, byte for byte |
+| wall time of the block stage | 339 s |
 | core | 95.52 by 90.72 um, 24 kit rows, 12 hc_dh rows |
 | hc_dff_basic_1, hc_celem_1 | 40 (16 named, 24 inferred), 8 |
-| kit flip-flops | 1 (mismatch, sg13g2_dfrbpq_1) |
-| hc_tap_dh, hc_fill_dh | 24, 1259 |
-| sg13g2_fill_1, sg13g2_fill_2 | 26, 190 |
-| clock buffers from CTS | 9 sg13g2_buf_4, and 7 more sg13g2_buf_4 as clock loads |
+| kit flip-flops | 1 (mismatch, sg13g2_dfrbpq_1), as the include's count printed |
+| hc_tap_dh, hc_fill_dh | 24, 1260 |
+| kit fill | 218 instances |
 | detailed-route violations | 0 |
-| worst setup and hold slack, from the flow's final report | 2.58 ns (slow corner, voted[0] to total[10]) and 0.22 ns (typ corner, between two chain flip-flops), at a 5 ns clock |
-| `python -m hardcells.block` | 25 Metal1 rails, 1331 double-height instances, 40 hc_dff_basic_1 and 1 sg13g2_dfrbpq_1, 0 errors |
-| `signoff --only routed` | uses of all four row cells pass. LVS fails, 840 nets in the layout against 847 in the schematic. DRC fails on two M2.b spaces |
+| worst setup slack, from the flow's final report | 2.56 ns at a 5 ns clock |
+| `python -m hardcells.block` | 25 Metal1 rails, 1332 double-height instances, 40 hc_dff_basic_1 and 1 sg13g2_dfrbpq_1, 0 errors |
+| `signoff` routed | uses of all four row cells and DRC pass. LVS fails, 845 nets in the layout against 847 in the schematic |
 
-Both failures lie under the VDD stripe at x = 69.16 um, the only VDD stripe of this core.
-The Metal2 of six instances meets the VDD via stacks there: bit_[4].flop_a, bit_[4].flop_b,
-bit_[5].flop_a, total[12]$_DFF_P_ and total[14]$_DFF_P_ (hc_dff_basic_1), and
-bit_[7].voter (hc_celem_1). We found them by laying each cell's Metal2 from its LEF over the
-stacks of the final DEF, and the merged Metal2 of the final GDS agrees. The two M2.b spaces,
-at (70.10, 75.60) and (70.15, 90.72), are in bit_[7].voter and total[12]$_DFF_P_. As a control, the
-same block was built once more with the placement kept out from under the stripes by a
-scratch POST_PDN_TCL, which was not committed, and `signoff --only routed` passed its DRC
-and LVS (1830 devices). The failures are therefore the shorts and nothing else.
-`signoff/pending` lists both items until the cells are redrawn.
+The LVS failure is VDD shorted into bit_[0].flop_a, whose Metal2 columns across the VDD rail
+meet a via stack of the power grid, as the keep-out predicts. The earlier run of this block
+(flow include branch, 2026-12-20, with both cells still crossing in Metal2) failed LVS on six
+instances under the same stripe and DRC on two M2.b spaces, one of them in a hc_celem_1.
+As a control, that block was built once more with placement kept out from under the stripes
+by a scratch POST_PDN_TCL, which was not committed, and `signoff --only routed` passed its
+DRC and LVS (1830 devices). `signoff/pending` lists the LVS failure until hc_dff_basic_1 is
+redrawn.
 
 The block's timing, antennas and metal density are not judged by `signoff`, and we have not
 checked them beyond the flow's own reports. The kit stand-in form (`HC_CELEM=kit`) was not
