@@ -147,7 +147,9 @@ arrive 6 to 10 ps later than the kit's.
   block kept placement out from under the stripes. The row template now keeps every cell's
   Metal2 out of a band along each rail (Row template, section Rail keep-out), and the block
   no longer keeps placement away, so this cell fails the rule and the routed block's LVS
-  until it is redrawn. A search for a placement of the 24 devices in 11 sites with m, s,
-  ckb and ckbb all crossing in GatPoly found none; signoff/pending holds the miss. The P+
+  until it is redrawn. Scratch searches on 2026-12-20 over row orderings with m, s, ckb and
+  ckbb all crossing in GatPoly (not committed) found no placement that the row engine draws
+  in 11 sites, nor in 12 or 13 with the constraints that they modelled. signoff/pending holds
+  the miss. The P+
   diffusion sits 0.105 um inside each side with pSD 0.07 um past it, so beside an empty
   gap the cell fails pSD.c (0.18 um) by 5 nm, and every gap must be filled.
