@@ -131,6 +131,9 @@ class Row:
     # tie. In each row it runs into the PMOS gate of the net at x, or else through a gap in
     # the PMOS diffusion to a contact on the net's track.
     poly: dict = field(default_factory=dict)
+    # net -> (x0, x1) of a P+ Activ strip that joins the net's PMOS diffusion in both rows
+    # across the VDD rail, through an opening of the well tie, at a slot of the net in each row
+    bridge: dict = field(default_factory=dict)
 
 
 class RowError(Exception):
@@ -140,7 +143,15 @@ class RowError(Exception):
 def well_tie_openings(spec):
     """Spans of the well tie to leave open so that the poly columns can pass under the rail."""
     reach = GATE_L / 2 + POLY_ACT
-    return [(round(x - reach, 3), round(x + reach, 3)) for x in sorted(spec.poly.values())]
+    spans = [(round(x - reach, 3), round(x + reach, 3)) for x in sorted(spec.poly.values())]
+    spans += [(round(x0 - ACT_SPACE, 3), round(x1 + ACT_SPACE, 3)) for x0, x1 in sorted(spec.bridge.values())]
+    merged = []
+    for x0, x1 in sorted(spans):
+        if merged and x0 < merged[-1][1] + t.ACT_A - 1e-9:     # no tie piece under Act.a between them
+            merged[-1] = (merged[-1][0], max(merged[-1][1], x1))
+        else:
+            merged.append((x0, x1))
+    return merged
 
 
 def stubs_apart(first, second):
@@ -296,7 +307,7 @@ class RowBuilder:
                 net = getattr(item, kind)
                 if net not in SUPPLIES:
                     places.setdefault(net, []).append((index, kind))
-        named = set(self.spec.tracks) | set(self.spec.pins) | set(self.spec.rise) | set(self.spec.poly)
+        named = set(self.spec.tracks) | set(self.spec.pins) | set(self.spec.rise) | set(self.spec.poly) | set(self.spec.bridge)
         bare = set()
         for net, found in places.items():
             if len(found) != 1 or net in named:
@@ -576,6 +587,14 @@ class RowBuilder:
         self._via(x, y, net, along)
         return y
 
+    def bridge_slot(self, net, x0, x1):
+        """The slot whose PMOS diffusion of the net the bridge joins."""
+        edge = CONT / 2 + ACT_CONT
+        for x, item in self.xs:
+            if isinstance(item, Slot) and item.p == net and x - edge - 1e-9 <= x0 and x1 <= x + edge + 1e-9:
+                return x
+        raise RowError(f"row {self.row}: the bridge of {net} at x {x0}..{x1} finds no PMOS slot of {net} around it")
+
     def column_gate(self, net):
         """The gate of this row that the poly column of a net runs into, or None where the
         column lands on the net's track."""
@@ -702,6 +721,9 @@ def build_rows(cell, lower, upper):
         raise RowError(f"the rows rise at different places: {lower.rise} below, {upper.rise} above")
     if lower.poly != upper.poly:
         raise RowError(f"the rows have different poly columns: {lower.poly} below, {upper.poly} above")
+    if lower.bridge != upper.bridge:
+        raise RowError(f"the rows have different bridges: {lower.bridge} below, {upper.bridge} above")
+    _check_bridges(cell, lower.bridge)
     for net, x in sorted(lower.poly.items()):
         if not EDGE_POLY + GATE_L / 2 - 1e-9 <= x <= cell.width - EDGE_POLY - GATE_L / 2 + 1e-9:
             raise RowError(f"the poly column of {net} at x {x} comes within {EDGE_POLY} of a cell side")
@@ -742,4 +764,23 @@ def build_rows(cell, lower, upper):
         builder.draw()
     for rect in wires:
         cell.rect("Metal2", rect)
+    for net, (x0, x1) in sorted(lower.bridge.items()):
+        for builder in builders:
+            builder.bridge_slot(net, x0, x1)
+        y0, y1 = t.PMOS_CHANNEL[1], t.mirror(t.PMOS_CHANNEL[1])
+        cell.box("Activ", x0, y0, x1, y1)
+        cell.box("pSD", round(x0 - t.PSD_C, 3), y0, round(x1 + t.PSD_C, 3), y1)
     return builders
+
+
+def _check_bridges(cell, bridges):
+    """Bridges inside the cell by half the least pSD hole, and apart by all of it."""
+    spans = sorted((x0, x1, net) for net, (x0, x1) in bridges.items())
+    for x0, x1, net in spans:
+        if x1 - x0 < t.ACT_A - 1e-9:
+            raise RowError(f"the bridge of {net} is {x1 - x0:.3f} wide, under the {t.ACT_A} of Act.a")
+        if x0 < t.BRIDGE_SIDE - 1e-9 or x1 > cell.width - t.BRIDGE_SIDE + 1e-9:
+            raise RowError(f"the bridge of {net} at x {x0}..{x1} comes within {t.BRIDGE_SIDE} of a cell side (pSD.l)")
+    for (a0, a1, a), (b0, b1, b) in zip(spans, spans[1:]):
+        if b0 - a1 < t.BRIDGE_APART - 1e-9:
+            raise RowError(f"the bridges of {a} and {b} are {b0 - a1:.3f} apart, under the {t.BRIDGE_APART} that pSD.l needs")

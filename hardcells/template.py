@@ -74,6 +74,18 @@ STACK_M2_HALF = round(VIA1 / 2 + M2_C1, 3)
 KEEPOUT_HALF = round(STACK_M2_HALF + M2_E, 3)
 
 
+# P+ BRIDGES: a net's PMOS diffusion may run from one row's band to the other's through an
+# opening of the well tie. The opening between two bridges' pSD, closed by the pSD of both
+# bands, must hold pSD.l's enclosed area, and a bridge of the neighbouring cell closes the
+# same hole across the side, so each bridge keeps half of it from each side.
+PSD_L = 0.25    # pSD.l, least pSD enclosed area
+ACT_A = 0.15    # Act.a
+TIE_GAP = round(2 * (ROW_HEIGHT - PSD_TOP), 3)
+BRIDGE_PSD_APART = round(-(-PSD_L / TIE_GAP // GRID) * GRID, 3)
+BRIDGE_SIDE = round(-(-(BRIDGE_PSD_APART / 2) // GRID) * GRID + PSD_C, 3)
+BRIDGE_APART = round(BRIDGE_PSD_APART + 2 * PSD_C, 3)
+
+
 def mirror(y):
     """The upper-row position of a lower-row y."""
     return round(HEIGHT - y, 3)

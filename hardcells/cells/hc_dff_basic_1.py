@@ -6,7 +6,9 @@ from hardcells.rows import Break, Gate, Row, Slot, build_rows, well_tie_openings
 
 NAME = "hc_dff_basic_1"
 CLASS = "CORE"
-WIDTH = 11 * t.SITE_WIDTH
+WIDTH = 13 * t.SITE_WIDTH
+POLY = {"ckb": 3.695, "ckbb": 4.095}
+BRIDGE = {"m": (0.53, 0.68), "s": (3.305, 3.455)}
 
 # Each row holds the transmission gates of one clock phase, so that its channel carries
 # ckb and ckbb on fixed tracks: TG1 and TG4 below (NMOS on ckb), TG2 and TG3 above.
@@ -17,7 +19,7 @@ WIDTH = 11 * t.SITE_WIDTH
 LOWER = Row(
     row=0,
     items=[
-        Slot("m", "m"),
+        Slot("m", "m", at=0.53),
         Gate("ckb", "ckbb", names=("MN_TG1", "MP_TG1")),
         Slot("dn", "dn"),
         Gate("D", "D", names=("MN_DI", "MP_DI")),
@@ -26,23 +28,23 @@ LOWER = Row(
         Slot("sf", "sf"),
         Gate("ckb", "ckbb", names=("MN_TG4", "MP_TG4")),
         Slot("s", "s"),
-        Break(space=0.11),
-        Slot("sb", "sb"),
+        Break(),
+        Slot("sb", "sb", at=4.55),
         Gate("s", "s", wn=0.74, wp=1.12, names=("MN_S", "MP_S")),
         Slot("VSS", "VDD"),
         Gate("sb", "sb", wn=0.96, wp=1.24, space=0.01, names=("MN_Q", "MP_Q")),  # Q's diffusion clear of the S contact
         Slot("Q", "Q"),
     ],
     tracks={"ckb": 0, "D": 1, "s": 1, "Q": 1, "sb": 2, "ckbb": 3},
-    pins={"D": (1.26, 2.06), "Q": (4.435, 5.19)},
-    rise={"m": 0.255, "ckbb": 1.68, "s": 3.105},
-    poly={"ckb": 3.42},
+    pins={"D": (1.535, 2.335), "Q": (5.27, 5.98)},
+    poly=POLY,
+    bridge=BRIDGE,
 )
 
 UPPER = Row(
     row=1,
     items=[
-        Slot("m", "m"),
+        Slot("m", "m", at=0.53),
         Gate("ckbb", "ckb", names=("MN_TG2", "MP_TG2")),
         Slot("mf", "mf"),
         Gate("mb", "mb", names=("MN_MF", "MP_MF")),
@@ -51,17 +53,17 @@ UPPER = Row(
         Slot("mb", "mb"),
         Gate("ckbb", "ckb", names=("MN_TG3", "MP_TG3")),
         Slot("s", "s"),
-        Break(space=0.12),
-        Slot("ckbb", "ckbb"),
+        Break(),
+        Slot("ckbb", "ckbb", at=4.55),
         Gate("ckb", "ckb", wn=0.74, wp=1.12, names=("MN_CKBB", "MP_CKBB")),
         Slot("VSS", "VDD"),
         Gate("CLK", "CLK", wn=0.74, wp=1.12, names=("MN_CKB", "MP_CKB")),
         Slot("ckb", "ckb"),
     ],
     tracks={"ckbb": 0, "m": 1, "CLK": 1, "ckb": 2, "mb": 3},
-    pins={"CLK": (3.60, 4.765)},
-    rise={"m": 0.255, "ckbb": 1.68, "s": 3.105},
-    poly={"ckb": 3.42},
+    pins={"CLK": (4.415, 5.58)},
+    poly=POLY,
+    bridge=BRIDGE,
 )
 
 
