@@ -394,3 +394,104 @@ ran five small yosys cases. Its findings are rows 30 to 34.
      - ``tests/test_synthesis_view.py`` runs yosys with the flow's read flags on the
        committed Liberty (refused) and on the view (read). The pending row
        ``cell:hc_celem_1:latch_group`` holds the refusal.
+
+Review of the P+ bridges
+------------------------
+
+With every crossing in GatPoly, scratch searches found no ordering of hc_dff_basic_1 that
+the row engine draws in 11, 12 or 13 sites. The row template then gained a second way
+across the VDD rail, a strip of P+ Activ that joins one net's PMOS diffusion in both rows
+through an opening of the well tie (Row template, section P+ bridges), and the cell was
+redrawn at 13 sites with m and s bridged. A fresh reviewer read the change against the
+requirements, built scratch cells at each limit and ran them through the kit's DRC and
+signoff's abutment check beside our cells and kit cells, compared extracted drain areas
+with the drawing, and ran the clock-to-Q and critical-charge benches with and without the
+bridges' junction. It did not run the routed block, pex, liberty, arcs, the soft-error
+bench at ss or mismatch. Its findings are rows 35 to 44.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 35
+     - The branch as reviewed carried the 11-site LEF and Liberty, so signoff placed the
+       tap over the cell's right edge and found DRC errors there, and three tests failed
+       (a strict expected failure that now passed, and the row outline test, which did not
+       know the bridges).
+     - serious
+     - The views were rebuilt with ``make refresh``, the expected failure and the pending
+       row of the old fault were removed, and the outline test leaves the bridges out.
+     - ``signoff run`` (rebuilt, drc, abutment) and ``make test`` in CI.
+   * - 36
+     - hc_dff_basic_1 is 13 sites, where the plan allows 11.
+     - serious
+     - No ordering in 11 sites was found, and the search for 12 was stopped unfinished.
+     - The pending row ``plan:hc_dff_basic_1:sites``.
+   * - 37
+     - Are the bridge limits of 0.53 from a side and 1.055 between bridges exact?
+     - holds
+     - They are. At 0.525 and at 1.05 the kit's deck finds pSD.l holes of 0.69 by 0.36.
+     - The reviewer's scratch DRC and abutment runs. ``tests/test_rows.py`` holds the
+       engine to both limits and to Act.a, each with a case just past it.
+   * - 38
+     - Openings of the tie merged only when closer than Act.a leave pieces of 0.15 to
+       0.30 um, which fail Act.d (0.122 um²) and pSD.g.
+     - serious
+     - Openings closer than 0.41 (Act.d over the tie's 0.30 height) merge, and the frame
+       refuses an inner piece under 0.41.
+     - ``tests/test_rows.py``: merge at 0.405 and none at 0.41, and an inner piece at
+       0.41 and 0.405.
+   * - 39
+     - A bridge 0.53 from a side leaves a 0.32 um stub of tie with no contact, which fails
+       Act.d beside a cell whose tie is open at that side.
+     - moderate
+     - A piece at a side shorter than 0.41 runs out to the side. hc_dff_basic_1's tie is
+       now open from its left side to the m bridge.
+     - ``tests/test_rows.py``: a stub of 0.41 kept and one of 0.405 removed.
+   * - 40
+     - A bridge beside a gate at the least pitch comes 0.04 from the gate's end cap
+       (Gat.d), and the engine drew it.
+     - moderate
+     - The engine refuses a bridge within 0.07 of a gate's poly before it draws anything.
+     - ``tests/test_rows.py``: the bridge at 0.07 from the gate and at 0.065.
+   * - 41
+     - Bridges beside kit cells, hc_celem_1, the tap and the fill, beside a poly column, in
+       both flips; latch-up with the tie opened at several places; a PMOS wider than 0.70.
+     - holds
+     - Kit cells stop their pSD at 3.60 and run their tie to the side, so they never close
+       a hole. LU.a found nothing. Every PMOS is top-aligned at 3.30, where the strip
+       starts.
+     - The reviewer's scratch runs of the kit's decks.
+   * - 42
+     - Does extraction count the bridge's area twice or not at all?
+     - holds
+     - The two drains of m and of s share the region, 0.809 um² and 6.32 um of edge,
+       which is the drawing with the bridge. That is about 0.18 fF more per node at zero
+       bias.
+     - The reviewer's ``signoff extract`` of the cell.
+   * - 43
+     - The bridges' junction costs about 1 % of the clock-to-Q ratio (1.190 against 1.179
+       at ss in the reviewer's deck), and the ratio meets 1.2 with 0.4 % to spare at ss in
+       ``signoff run``.
+     - moderate
+     - The bridges are drawn at the least width. The margin is a listed weakness of the
+       cell.
+     - ``signoff run``, spec rows of clock_to_q; hc_dff_basic_1 notes, section Weaknesses
+       left.
+   * - 44
+     - m and s each become one P+ region of two drains that spans both rows and lies
+       under the rail. The planned geometry tool must take Activ that touches no gate and
+       one region against two Magic devices, the rule on an NMOS drain between two PMOS
+       drains across the rail cannot be judged for a region on the rail, and the
+       reference's P+ area on m and s grows by 22 %, which favours hardened cells drawn
+       without bridges in any area-based figure. The critical charge of m and s moved by
+       at most 1.4 % at tt.
+     - serious
+     - None yet, because the geometry tool is not built.
+     - Not built yet: the pending row ``plan:study:geometry`` names the case, and the
+       tool's tests need a bridged cell.

@@ -24,7 +24,6 @@ LAYERS = {
 }
 
 DBU = 0.001
-ACT_A = 0.15    # Act.a, least Activ width
 
 
 def snap(value):
@@ -140,13 +139,15 @@ def _well_tie(cell, skip, tie):
             if b < s1:
                 kept.append((b, s1))
         spans = kept
+    opened = list(skip)
     for s0, s1 in spans:
-        if s1 - s0 < ACT_A and (s0 <= 0.0 or s1 >= cell.width):
-            continue        # an opening near the side runs out to it rather than leave a sliver
-        if s1 - s0 < ACT_A:
-            raise ValueError(f"{cell.name}: well tie piece {s0}..{s1} under Act.a")
+        if s1 - s0 < t.TIE_PIECE - 1e-9 and (s0 <= 0.0 or s1 >= cell.width):
+            opened.append((s0, s1))     # an opening near the side runs out to it rather than leave a stub
+            continue
+        if s1 - s0 < t.TIE_PIECE - 1e-9:
+            raise ValueError(f"{cell.name}: well tie piece {s0}..{s1} under the {t.TIE_PIECE} that Act.d needs")
         cell.box("Activ", s0, y0, s1, y1)
-    tie_contacts(cell, (y0 + y1) / 2, False, skip, tie)
+    tie_contacts(cell, (y0 + y1) / 2, False, opened, tie)
 
 
 def tie_contacts(cell, y, p_type, skip, tie):

@@ -147,7 +147,7 @@ def well_tie_openings(spec):
     spans += [(round(x0 - ACT_SPACE, 3), round(x1 + ACT_SPACE, 3)) for x0, x1 in sorted(spec.bridge.values())]
     merged = []
     for x0, x1 in sorted(spans):
-        if merged and x0 < merged[-1][1] + t.ACT_A - 1e-9:     # no tie piece under Act.a between them
+        if merged and x0 < merged[-1][1] + t.TIE_PIECE - 1e-9:     # no tie piece under Act.d between them
             merged[-1] = (merged[-1][0], max(merged[-1][1], x1))
         else:
             merged.append((x0, x1))
@@ -591,6 +591,12 @@ class RowBuilder:
         """The slot whose PMOS diffusion of the net the bridge joins."""
         edge = CONT / 2 + ACT_CONT
         for x, item in self.xs:
+            if isinstance(item, Gate) and item.p is not None:
+                half = item.length / 2
+                if x1 + POLY_ACT > x - half + 1e-9 and x0 - POLY_ACT < x + half - 1e-9:
+                    raise RowError(f"row {self.row}: the bridge of {net} at x {x0}..{x1} comes within "
+                                   f"{POLY_ACT} of the gate end at x {x} (Gat.d)")
+        for x, item in self.xs:
             if isinstance(item, Slot) and item.p == net and x - edge - 1e-9 <= x0 and x1 <= x + edge + 1e-9:
                 return x
         raise RowError(f"row {self.row}: the bridge of {net} at x {x0}..{x1} finds no PMOS slot of {net} around it")
@@ -728,6 +734,9 @@ def build_rows(cell, lower, upper):
         if not EDGE_POLY + GATE_L / 2 - 1e-9 <= x <= cell.width - EDGE_POLY - GATE_L / 2 + 1e-9:
             raise RowError(f"the poly column of {net} at x {x} comes within {EDGE_POLY} of a cell side")
     builders = [RowBuilder(cell, lower), RowBuilder(cell, upper)]
+    for net, (x0, x1) in sorted(lower.bridge.items()):
+        for builder in builders:
+            builder.bridge_slot(net, x0, x1)
     for builder in builders:
         builder.diffusion()
     for builder in builders:
@@ -765,8 +774,6 @@ def build_rows(cell, lower, upper):
     for rect in wires:
         cell.rect("Metal2", rect)
     for net, (x0, x1) in sorted(lower.bridge.items()):
-        for builder in builders:
-            builder.bridge_slot(net, x0, x1)
         y0, y1 = t.PMOS_CHANNEL[1], t.mirror(t.PMOS_CHANNEL[1])
         cell.box("Activ", x0, y0, x1, y1)
         cell.box("pSD", round(x0 - t.PSD_C, 3), y0, round(x1 + t.PSD_C, 3), y1)

@@ -80,10 +80,14 @@ KEEPOUT_HALF = round(STACK_M2_HALF + M2_E, 3)
 # same hole across the side, so each bridge keeps half of it from each side.
 PSD_L = 0.25    # pSD.l, least pSD enclosed area
 ACT_A = 0.15    # Act.a
+ACT_D = 0.122   # Act.d, least Activ area
 TIE_GAP = round(2 * (ROW_HEIGHT - PSD_TOP), 3)
 BRIDGE_PSD_APART = round(-(-PSD_L / TIE_GAP // GRID) * GRID, 3)
 BRIDGE_SIDE = round(-(-(BRIDGE_PSD_APART / 2) // GRID) * GRID + PSD_C, 3)
 BRIDGE_APART = round(BRIDGE_PSD_APART + 2 * PSD_C, 3)
+# A piece of well tie between two openings holds Act.d. A piece at a side may meet a
+# neighbour whose tie is open there, so it holds Act.d alone or runs out to the side.
+TIE_PIECE = round(-(-ACT_D / (WELL_TIE_ACT[1] - WELL_TIE_ACT[0]) // GRID) * GRID, 3)
 
 
 def mirror(y):

@@ -15,7 +15,7 @@ from hardcells.views.liberty_reader import LibertyError
 
 CASES = Path(__file__).resolve().parent / "cases" / "liberty"
 TT = CASES / "hardcells_tt_1p20V_27C.lib"
-LEF = Path(__file__).resolve().parent.parent / "lef" / "hc_dff_basic_1.lef"
+LEF = CASES / "hc_dff_basic_1.lef"     # the 11-site cell that the case Liberty files describe
 
 
 @pytest.fixture

@@ -22,24 +22,14 @@ def test_bands_follow_the_via_stack_and_the_wide_metal2_space():
 
 
 # THE LIBRARY'S CELLS
-# hc_dff_basic_1 still crosses the VDD rail in Metal2 (m, ckbb and s). It is a listed miss
-# (signoff/pending, cell:hc_dff_basic_1:rail_keepout) until the cell is redrawn.
-STILL_CROSSING = {"hc_dff_basic_1"}
-
-
-def row_cells():
-    return [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason="Metal2 across the VDD rail"))
-            if name in STILL_CROSSING else name for name in CELLS]
-
-
-@pytest.mark.parametrize("name", row_cells())
+@pytest.mark.parametrize("name", CELLS)
 def test_every_row_cell_keeps_out_in_its_gds(name, tmp_path):
     gds = tmp_path / f"{name}.gds"
     generator(name).build().write(gds)
     assert keepout.gds_violations(gds) == []
 
 
-@pytest.mark.parametrize("name", row_cells())
+@pytest.mark.parametrize("name", CELLS)
 def test_every_row_cell_keeps_out_in_its_lef(name):
     assert keepout.lef_violations(ROOT / "lef" / f"{name}.lef", name) == []
 

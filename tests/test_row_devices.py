@@ -158,7 +158,10 @@ def test_devices_fill_the_engine_outline_exactly(module):
     cell = module.build()
     for spec in (module.LOWER, module.UPPER):
         outline = RowBuilder(Cell("outline", module.WIDTH), spec)._outline()
-        drawn = cell.region("Activ") & row_band(spec.row)
+        bridges = db.Region()
+        for x0, x1 in spec.bridge.values():
+            bridges.insert(db.DBox(x0, t.PMOS_CHANNEL[1], x1, t.mirror(t.PMOS_CHANNEL[1])).to_itype(0.001))
+        drawn = (cell.region("Activ") - bridges) & row_band(spec.row)
         assert (drawn ^ outline).is_empty()
 
 

@@ -345,3 +345,134 @@ def test_lone_net_at_the_row_end_still_needs_a_track():
     lower = Row(row=0, items=[Slot("VSS", "VDD"), Gate("a", "a"), Slot("y", "z")], tracks={"a": 1})
     with pytest.raises(RowError, match="net y has no track"):
         build(lower, inverter(1, {"a": 1}))
+
+
+# P+ BRIDGES
+
+def bridge_rows(bridges, left=None, right_slot=None, sites=9):
+    """Two inverter pairs in each row whose outputs y and z are bridged across the rail."""
+    def row(number):
+        items = [Slot("y", "y", at=left), Gate("a", "a"), Slot("VSS", "VDD"), Gate("b", "b"),
+                 Slot("z", "z", at=right_slot)]
+        return Row(row=number, items=items, tracks={"a": 1, "b": 1, "y": 2, "z": 2}, bridge=bridges)
+    return row(0), row(1), sites
+
+
+def build_bridges(bridges, left=None, right_slot=None, sites=9):
+    lower, upper, sites = bridge_rows(bridges, left, right_slot, sites)
+    return build(lower, upper, sites=sites)
+
+
+def test_template_bridge_limits():
+    assert t.TIE_GAP == pytest.approx(0.36)
+    assert t.BRIDGE_PSD_APART == pytest.approx(0.695)
+    assert t.BRIDGE_SIDE == pytest.approx(0.53)
+    assert t.BRIDGE_APART == pytest.approx(1.055)
+
+
+def test_bridge_joins_both_pmos_bands_through_the_tie():
+    cell = build_bridges({"y": (0.53, 0.68)}, left=0.53)
+    active = metal_boxes(cell, "Activ", 0.6)
+    assert any(y0 <= t.PMOS_CHANNEL[1] and y1 >= t.mirror(t.PMOS_CHANNEL[1]) for y0, y1 in active)
+    tie = [box for box in metal_boxes(cell, "Activ", 0.6) if box[0] > t.PMOS_CHANNEL[1] and box[1] < t.mirror(t.PMOS_CHANNEL[1])]
+    assert tie == []
+    assert well_tie_openings(bridge_rows({"y": (0.53, 0.68)})[0]) == [(0.32, 0.89)]
+
+
+@pytest.mark.parametrize("x0, passes", [(0.53, True), (0.525, False)])
+def test_bridge_at_the_left_limit_and_just_inside(x0, passes):
+    if passes:
+        build_bridges({"y": (x0, x0 + 0.15)}, left=0.53)
+    else:
+        with pytest.raises(RowError, match="within 0.53 of a cell side"):
+            build_bridges({"y": (x0, x0 + 0.15)}, left=0.53)
+
+
+@pytest.mark.parametrize("x1, passes", [(3.79, True), (3.795, False)])
+def test_bridge_at_the_right_limit_and_just_inside(x1, passes):
+    # nine sites end at 4.32, and the bridge is the right half of z's slot
+    bridges = {"z": (round(x1 - 0.15, 3), round(x1, 3))}
+    if passes:
+        build_bridges(bridges, left=0.53, right_slot=round(x1 - 0.15, 3))
+    else:
+        with pytest.raises(RowError, match="within 0.53 of a cell side"):
+            build_bridges(bridges, left=0.53, right_slot=round(x1 - 0.15, 3))
+
+
+@pytest.mark.parametrize("gap, passes", [(1.055, True), (1.05, False)])
+def test_two_bridges_at_the_least_distance_and_just_inside(gap, passes):
+    # each bridge is the facing half of its slot
+    z0 = round(0.68 + gap, 3)
+    bridges = {"y": (0.53, 0.68), "z": (z0, round(z0 + 0.15, 3))}
+    if passes:
+        build_bridges(bridges, left=0.53, right_slot=round(z0 + 0.15, 3))
+    else:
+        with pytest.raises(RowError, match="under the 1.055 that pSD.l needs"):
+            build_bridges(bridges, left=0.53, right_slot=round(z0 + 0.15, 3))
+
+
+@pytest.mark.parametrize("width, passes", [(0.15, True), (0.145, False)])
+def test_bridge_at_the_least_width_and_just_under(width, passes):
+    bridges = {"y": (0.53, round(0.53 + width, 3))}
+    if passes:
+        build_bridges(bridges, left=0.53)
+    else:
+        with pytest.raises(RowError, match="under the 0.15 of Act.a"):
+            build_bridges(bridges, left=0.53)
+
+
+def test_bridge_off_its_slot_fails():
+    with pytest.raises(RowError, match="finds no PMOS slot of y"):
+        build_bridges({"y": (0.60, 0.75)}, left=0.53)
+
+
+@pytest.mark.parametrize("x0, passes", [(0.57, True), (0.575, False)])
+def test_bridge_at_the_gate_end_space_and_just_inside(x0, passes):
+    # the gate stands at the least pitch beside y, so its poly starts at 0.79
+    def row(number):
+        items = [Slot("y", "y", at=0.60), Gate("a", "a", space=-0.135), Slot("VSS", "VDD")]
+        return Row(row=number, items=items, tracks={"a": 1, "y": 2}, bridge={"y": (x0, round(x0 + 0.15, 3))})
+    if passes:
+        build(row(0), row(1), sites=4)
+    else:
+        with pytest.raises(RowError, match="within 0.07 of the gate end"):
+            build(row(0), row(1), sites=4)
+
+
+def test_bridge_on_another_nets_slot_fails():
+    with pytest.raises(RowError, match="finds no PMOS slot of q"):
+        build_bridges({"q": (0.53, 0.68)}, left=0.53)
+
+
+def test_rows_with_different_bridges_fail():
+    lower, upper, sites = bridge_rows({"y": (0.53, 0.68)}, left=0.53)
+    upper.bridge = {}
+    with pytest.raises(RowError, match="different bridges"):
+        build(lower, upper, sites=sites)
+
+
+def test_tie_openings_closer_than_the_least_tie_merge():
+    assert t.TIE_PIECE == pytest.approx(0.41)
+    row = Row(row=0, items=[Slot("y", "y")], tracks={}, poly={"a": 1.0}, bridge={"y": (1.75, 1.90)})
+    # the column's opening ends at 1.135 and the bridge's starts at 1.54: 0.405 of tie between
+    assert well_tie_openings(row) == [(0.865, 2.11)]
+    row.bridge = {"y": (1.755, 1.905)}
+    assert well_tie_openings(row) == [(0.865, 1.135), (1.545, 2.115)]
+
+
+@pytest.mark.parametrize("start, kept", [(0.41, True), (0.405, False)])
+def test_tie_stub_at_a_side_holds_act_d_or_runs_out(start, kept):
+    cell = Cell("probe", 4 * t.SITE_WIDTH)
+    frame(cell, skip_well_tie=[(start, 1.2)])
+    tie = [box for box in metal_boxes(cell, "Activ", 0.1) if box[0] < t.ROW_HEIGHT < box[1]]
+    assert tie == ([t.WELL_TIE_ACT] if kept else [])
+
+
+@pytest.mark.parametrize("second, passes", [(1.41, True), (1.405, False)])
+def test_tie_piece_between_openings_at_act_d_and_just_under(second, passes):
+    cell = Cell("probe", 6 * t.SITE_WIDTH)
+    if passes:
+        frame(cell, skip_well_tie=[(0.6, 1.0), (second, 1.8)])
+    else:
+        with pytest.raises(ValueError, match="under the 0.41 that Act.d needs"):
+            frame(cell, skip_well_tie=[(0.6, 1.0), (second, 1.8)])

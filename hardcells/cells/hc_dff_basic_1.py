@@ -7,15 +7,18 @@ from hardcells.rows import Break, Gate, Row, Slot, build_rows, well_tie_openings
 NAME = "hc_dff_basic_1"
 CLASS = "CORE"
 WIDTH = 13 * t.SITE_WIDTH
-POLY = {"ckb": 3.695, "ckbb": 4.095}
-BRIDGE = {"m": (0.53, 0.68), "s": (3.305, 3.455)}
 
 # Each row holds the transmission gates of one clock phase, so that its channel carries
 # ckb and ckbb on fixed tracks: TG1 and TG4 below (NMOS on ckb), TG2 and TG3 above.
 # Both rows run m, TG, inverter, VSS, inverter, TG, s in one shared diffusion, so m and
-# s stand at the same x in both and cross the rail between their own contacts.
-# ckbb crosses at the VSS slots, where its Metal2 stays above the D pin's track, and ckb
-# crosses in poly through the two breaks, which are widened for it.
+# s stand at the same x in both and cross the rail as P+ bridges. m starts 0.53 in, where
+# a bridge may stand, and both bridges are drawn at the least width to keep their junction
+# small. ckb and ckbb cross in poly through the two breaks. The slots after the breaks
+# stand where the ckbb contact clears the wide PMOS of S and its track landings in the
+# upper row are no notch apart.
+CROSSINGS = {"ckb": 3.695, "ckbb": 4.095}
+BRIDGES = {"m": (0.53, 0.68), "s": (3.305, 3.455)}
+
 LOWER = Row(
     row=0,
     items=[
@@ -37,8 +40,8 @@ LOWER = Row(
     ],
     tracks={"ckb": 0, "D": 1, "s": 1, "Q": 1, "sb": 2, "ckbb": 3},
     pins={"D": (1.535, 2.335), "Q": (5.27, 5.98)},
-    poly=POLY,
-    bridge=BRIDGE,
+    poly=CROSSINGS,
+    bridge=BRIDGES,
 )
 
 UPPER = Row(
@@ -62,8 +65,8 @@ UPPER = Row(
     ],
     tracks={"ckbb": 0, "m": 1, "CLK": 1, "ckb": 2, "mb": 3},
     pins={"CLK": (4.415, 5.58)},
-    poly=POLY,
-    bridge=BRIDGE,
+    poly=CROSSINGS,
+    bridge=BRIDGES,
 )
 
 

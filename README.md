@@ -10,7 +10,7 @@ for the kit's 1.2 V devices `sg13_lv_nmos` and `sg13_lv_pmos`.
 |---|---|---|
 | hc_tap_dh | well and substrate ties, row ends | layout, LEF, Liberty, Verilog |
 | hc_fill_dh | filler, one site | layout, LEF, Liberty, Verilog |
-| hc_dff_basic_1 | positive-edge D flip-flop, transmission-gate master and slave, the study's reference | layout, schematic, LEF, Liberty, Verilog with specify, datasheet; its Metal2 still crosses the VDD rail inside the rail keep-out, so a block under the platform's power grid can short it (signoff/pending) |
+| hc_dff_basic_1 | positive-edge D flip-flop, transmission-gate master and slave, the study's reference | layout, schematic, LEF, Liberty, Verilog with specify, datasheet; 13 sites where the plan allows 11 (signoff/pending) |
 | hc_celem_1 | two-input C-element with a weak keeper, Y follows A and B when they agree | layout under the rail keep-out, schematic, LEF, Liberty, Verilog, datasheet |
 | hc_latch_dice_1 | D latch transparent while GATE is high, clocked DICE ring with two gate chains | schematic only, with its figures at schematic level (`python -m hardcells.latch_dice`) |
 
@@ -66,9 +66,9 @@ again after the include line.
 | POST_SYNTH_TCL | `flow/kit_flops.tcl` | prints how many flip-flops stayed on kit cells |
 | OPENROAD_HIERARCHICAL | 1 where SWAP_ARITH_OPERATORS or SYNTH_WRAPPED_OPERATORS is set, else 0 | the flow's `scripts/util.tcl` stops the first OpenROAD step after yosys on either without it |
 
-Every gap of an hc_dh row must be filled. hc_dff_basic_1 has P+ diffusion 0.105 um inside
-its sides and pSD 0.07 um past them, so beside an empty site it fails pSD.c (0.18 um) by
-5 nm.
+Every gap of an hc_dh row must be filled. hc_celem_1 has P+ diffusion 0.105 um inside its
+sides and pSD 0.07 um past them, so beside an empty site it would fail pSD.c (0.18 um) by
+5 nm, as the first hc_dff_basic_1 of the same geometry did.
 
 ### The flip-flop switch
 

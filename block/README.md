@@ -86,30 +86,27 @@ GDS and checks that the block uses every row cell of the library.
 
 ## Results
 
-`make check` on 2026-12-20 at 89fbe79 (4 threads for the flow, on the shared 8-core
-machine), with hc_celem_1 redrawn under the rail keep-out and hc_dff_basic_1 not yet:
+`make block` (5 threads for the flow, on the shared 8-core machine) and then `signoff run`
+on 2026-12-20, with both row cells drawn under the rail keep-out (hc_dff_basic_1 at 13
+sites):
 
 | figure | value |
 |---|---|
-| wall time of the block stage | 339 s |
-| core | 95.52 by 90.72 um, 24 kit rows, 12 hc_dh rows |
+| wall time of the block stage | 157 s |
+| core | 100.32 by 98.28 um, 26 kit rows, 13 hc_dh rows |
 | hc_dff_basic_1, hc_celem_1 | 40 (16 named, 24 inferred), 8 |
 | kit flip-flops | 1 (mismatch, sg13g2_dfrbpq_1), as the include's count printed |
-| hc_tap_dh, hc_fill_dh | 24, 1260 |
-| kit fill | 218 instances |
+| hc_tap_dh, hc_fill_dh | 26, 1545 |
+| kit fill | 173 instances |
 | detailed-route violations | 0 |
 | worst setup slack, from the flow's final report | 2.56 ns at a 5 ns clock |
-| `python -m hardcells.block` | 25 Metal1 rails, 1332 double-height instances, 40 hc_dff_basic_1 and 1 sg13g2_dfrbpq_1, 0 errors |
-| `signoff` routed | uses of all four row cells and DRC pass. LVS fails, 845 nets in the layout against 847 in the schematic |
+| `python -m hardcells.block` | 27 Metal1 rails, 1619 double-height instances, 40 hc_dff_basic_1 and 1 sg13g2_dfrbpq_1, 0 errors |
+| `signoff` routed | uses of all four row cells, DRC with no violation, LVS with 1844 devices matched |
 
-The LVS failure is VDD shorted into bit_[0].flop_a, whose Metal2 columns across the VDD rail
-meet a via stack of the power grid, as the keep-out predicts. The earlier run of this block
-(flow include branch, 2026-12-20, with both cells still crossing in Metal2) failed LVS on six
-instances under the same stripe and DRC on two M2.b spaces, one of them in a hc_celem_1.
-As a control, that block was built once more with placement kept out from under the stripes
-by a scratch POST_PDN_TCL, which was not committed, and `signoff --only routed` passed its
-DRC and LVS (1830 devices). `signoff/pending` lists the LVS failure until hc_dff_basic_1 is
-redrawn.
+The block is built with the platform's pdn.tcl unchanged and no placement blockage. The
+run before the redraw (at 89fbe79, hc_dff_basic_1 still crossing its VDD rail in Metal2)
+routed as cleanly but failed LVS on VDD shorted into bit_[0].flop_a, whose Metal2 met a via
+stack of the power grid, as the keep-out predicts.
 
 The block's timing, antennas and metal density are not judged by `signoff`, and we have not
 checked them beyond the flow's own reports. The kit stand-in form (`HC_CELEM=kit`) was not

@@ -107,9 +107,9 @@ flip-flop and never met LVS. The wiring is done by our own row engine
 (`hardcells/rows.py`), which now places its devices through generator 2 as well (see
 Devices of the row cells).
 
-The first row-engine cell was 15 sites wide. The present one is 11 sites (5.28 by 7.56
-um), with both rows in single shared diffusions up to one break each. Four changes to
-the engine made that possible, and every later cell has them:
+The first row-engine cell was 15 sites wide. The next was 11 sites (5.28 by 7.56 um),
+with both rows in single shared diffusions up to one break each. Four changes to the
+engine made that possible, and every later cell has them:
 
 - diffusion contacts kept out of the channel, so that tracks pass over the slots of wide
   devices;
@@ -119,8 +119,12 @@ the engine made that possible, and every later cell has them:
   opened under the rail;
 - tracks drawn at the least Metal1 width between their landings.
 
-`cells/hc_dff_basic_1/notes.md` describes the placement, the wiring and the delay
-figures of each step.
+That cell ran m, ckbb and s across the VDD rail in Metal2, which the rail keep-out of the
+row template later ruled out. Redrawn with every crossing below Metal2, the cell is 13
+sites (6.24 by 7.56 um): m and s cross as P+ bridges, which must stand 0.53 from a side,
+and ckb and ckbb as two GatPoly columns through widened breaks. The notes of
+hc_dff_basic_1 describe the placement, the wiring, the delay figures of each step and the
+searches for a narrower ordering.
 
 ## hc_celem_1
 

@@ -36,25 +36,25 @@ the extracted nets. Both bands are given in the README, section Sign-off.
 
 <!-- study table: written by python -m hardcells.study (make report); edits up to the end marker are lost -->
 
-Written from the report of a signoff run (signoff 1.6c, verdict PASS), from the bench outputs of that run and from the netlists of `signoff extract`.
+Written from the report of a signoff run (signoff 1.6c, verdict FAIL), from the bench outputs of that run and from the netlists of `signoff extract`.
 
 | cell | design | transistors | area (um²) | tt rise / fall (ps) | tt power (uW) | ss rise / fall (ps) | ss power (uW) |
 |---|---|---|---|---|---|---|---|
-| hc_dff_basic_1 | BASIC | 24 | 39.92 | 212.7 / 226.5 | 2.441 | 336.0 / 365.5 | 1.977 |
-| sg13g2_dfrbp_1 | kit reference | 34 | 52.62 | 189.7 / 185.9 | 2.510 | 294.2 / 294.3 | 2.023 |
+| hc_dff_basic_1 | BASIC | 24 | 47.17 | 215.5 / 224.7 | 2.460 | 340.8 / 362.7 | 1.996 |
+| sg13g2_dfrbp_1 | kit reference | 34 | 52.62 | 189.9 / 185.8 | 2.510 | 294.3 / 294.4 | 2.025 |
 
 Over hc_dff_basic_1:
 
 | cell | transistors | area | tt clock-to-Q | tt power | ss clock-to-Q | ss power |
 |---|---|---|---|---|---|---|
 | hc_dff_basic_1 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
-| sg13g2_dfrbp_1 | 1.417 | 1.318 | 0.855 | 1.028 | 0.839 | 1.023 |
+| sg13g2_dfrbp_1 | 1.417 | 1.115 | 0.854 | 1.020 | 0.837 | 1.015 |
 
 Least critical charge of the bisection bench, over every static state:
 
 | cell | tt single | tt pair | ss single | ss pair |
 |---|---|---|---|---|
-| hc_dff_basic_1 | 21.7 fC | 13.9 fC | 14.3 fC | 9.2 fC |
+| hc_dff_basic_1 | 21.5 fC | 13.9 fC | 14.3 fC | 9.0 fC |
 | sg13g2_dfrbp_1 | 17.2 fC | 8.6 fC | 12.3 fC | 6.2 fC |
 
 Over hc_dff_basic_1:
@@ -62,19 +62,19 @@ Over hc_dff_basic_1:
 | cell | tt single | tt pair | ss single | ss pair |
 |---|---|---|---|---|
 | hc_dff_basic_1 | 1.000 | 1.000 | 1.000 | 1.000 |
-| sg13g2_dfrbp_1 | 0.793 | 0.620 | 0.863 | 0.681 |
+| sg13g2_dfrbp_1 | 0.800 | 0.620 | 0.863 | 0.696 |
 
 hc_celem_1 is not a flip-flop and has a table of its own:
 
 | cell | tt single | tt pair | ss single | ss pair |
 |---|---|---|---|---|
-| hc_celem_1 | 15.2 fC | 7.6 fC | 12.5 fC | 6.2 fC |
+| hc_celem_1 | 15.0 fC | 7.6 fC | 12.3 fC | 6.2 fC |
 
 Over hc_dff_basic_1:
 
 | cell | tt single | tt pair | ss single | ss pair |
 |---|---|---|---|---|
-| hc_celem_1 | 0.703 | 0.549 | 0.877 | 0.681 |
+| hc_celem_1 | 0.700 | 0.549 | 0.863 | 0.696 |
 
 | figure | run |
 |---|---|

@@ -129,10 +129,11 @@ above may come within the Metal2 space of the stack's footprint:
 | VDD | 3.395 to 4.165 |
 | upper VSS | 7.175 to 7.945 (7.175 to 7.56 inside the cell) |
 
-A net that lives in both rows therefore crosses the VDD rail in GatPoly, through an
-opening of the well tie, and never in Metal2. Metal1 is the rail itself and is not held
-by the band. `hardcells/template.py` holds the band once, and `tests/test_rail_keepout.py`
-holds the GDS and the LEF pins and obstructions of every row cell to it.
+A net that lives in both rows therefore crosses the VDD rail below Metal2, through an
+opening of the well tie, in GatPoly or, where the net is a PMOS diffusion in both rows, in
+P+ Activ (section P+ bridges). Metal1 is the rail itself and is not held by the band.
+`hardcells/template.py` holds the band once, and `tests/test_rail_keepout.py` holds the GDS
+and the LEF pins and obstructions of every row cell to it.
 
 The footprint follows from the platform's `pdn.tcl` and the kit's rules:
 
@@ -160,3 +161,37 @@ either side of its rail, so a change of the platform's grid fails there first.
 The stack's Metal3 to Metal5 and TopMetal1 are larger than its Metal2 (the Metal5 under
 TopVia1 is 0.62 high), but no cell draws above Metal2, and a cell that ever does needs a
 band of its own for those layers.
+
+## P+ bridges
+
+A net whose PMOS diffusion sits at the same x in both rows can cross the VDD rail as a
+strip of Activ under pSD, from the top of the lower row's PMOS (y 3.30) to its mirror
+(y 4.26). The PMOS of both rows share one NWell, so the strip is simply a longer drain.
+The well tie stops 0.21 (Act.b) from the strip, and the strip's pSD runs 0.18 (pSD.c) past
+both of its sides, which leaves the tie's 0.03 of pSD.d1.
+
+The pSD of two bridges and of both PMOS bands encloses the piece of tie between the
+bridges, 0.36 high. pSD.l asks 0.25 um² of such a hole, so the pSD of two bridges must be
+at least 0.695 apart, and their Activ 1.055. A bridge in a neighbouring cell closes the
+same hole across the side, so each bridge keeps half of it, and its Activ stays 0.53 from
+both sides. The first bridges drawn at 0.21 from a side failed signoff's abutment check on
+pSD.b and pSD.l exactly there. A bridge is at least 0.15 wide (Act.a), and it keeps 0.07
+(Gat.d) from the end caps of the gates beside its slot.
+
+A piece of tie between two openings must hold Act.d (0.122 um²), so it is at least 0.41
+long, and openings closer than that are merged. A piece at a cell side may meet a
+neighbour whose tie is open there, so it is either 0.41 long by itself or the opening runs
+out to the side.
+
+| rule | value | source |
+|---|---|---|
+| bridge width | 0.15 or more | Act.a |
+| tie to bridge | 0.21 | Act.b, and pSD.c with pSD.d1 |
+| bridge to cell side | 0.53 or more | half of pSD.l's hole, and pSD.c |
+| bridge to bridge | 1.055 or more | pSD.l's hole, and pSD.c on both |
+| bridge to gate poly | 0.07 or more | Gat.d |
+| piece of tie | 0.41 or more, or none | Act.d |
+
+`hardcells/template.py` holds the values and `hardcells/rows.py` refuses a bridge that
+breaks them, with tests at each limit in `tests/test_rows.py`. A bridge adds junction
+area to its net, so the bridges of hc_dff_basic_1 are drawn at the least width.

@@ -3,8 +3,10 @@
 The reference flip-flop of the study: a positive-edge D flip-flop with transmission-gate
 master and slave latches, 24 transistors, one clock pin and two internal clock
 inverters, after the BASIC cell of Lee et al., "Design Framework for Soft-Error-Resilient
-Sequential Cells", Section IV. It is 11 sites wide, 5.28 by 7.56 um (39.92 um²), against
-52.62 um² for the kit's sg13g2_dfrbp_1, which also has a reset and Q_N.
+Sequential Cells", Section IV. It is 13 sites wide, 6.24 by 7.56 um (47.17 um²), against
+52.62 um² for the kit's sg13g2_dfrbp_1, which also has a reset and Q_N. The plan allows 11
+sites, and the cell held them until the rail keep-out moved every rail crossing below
+Metal2 (section Layout).
 
 ## Circuit
 
@@ -57,43 +59,68 @@ separates the slave's inverter and the output (below) and the clock inverters (a
 | lower | m, TG1, dn, DI, VSS, SF, sf, TG4, s, break, sb, S, VSS, Q, Q |
 | upper | m, TG2, mf, MF, VSS, M, mb, TG3, s, break, ckbb, CKBB, VSS, CKB, ckb |
 
-Four nets cross the VDD rail:
+Four nets cross the VDD rail, all below Metal2 (Row template, sections Rail keep-out and
+P+ bridges):
 
 | net | how | x |
 |---|---|---|
-| m | Metal2 between the PMOS contacts of the two m slots | 0.255 |
-| ckbb | Metal2 from the lower row's track 3 to the upper row's track 0, at the VSS slots | 1.68 |
-| s | Metal2 between the PMOS contacts of the two s slots | 3.105 |
-| ckb | GatPoly through both breaks, with the well tie opened under the rail | 3.42 |
+| m | P+ bridge between the PMOS diffusions of the two m slots | 0.53 to 0.68 |
+| s | P+ bridge between the PMOS diffusions of the two s slots | 3.305 to 3.455 |
+| ckb | GatPoly through both breaks, to a contact on its track in each row | 3.695 |
+| ckbb | GatPoly through both breaks, beside ckb | 4.095 |
 
-The breaks are 0.11 (lower) and 0.12 (upper) wider than the least, which gives the poly
-column Gat.d from both diffusions. Metal2 otherwise joins the contacts of a slot where
-another net's track lies between them (dn, sf, mf, and one contact each of sb, s, mb and
-ckbb). All Metal2 is an obstruction in the LEF.
+The cell is 13 sites wide, two more than the plan allows, and the pending list holds the
+miss. A bridge must stand 0.53 from a side, so m moved in by 0.275, and the two poly
+columns widen each break from 0.51 to 1.17. The slot after each break stands at 4.55,
+where the contact of ckbb on track 3 clears the 1.12 um PMOS of S (Gat.d, Cnt.e) and the
+landings on the upper ckbb track are no notch apart (M1.b). The bridges are drawn at the
+least width of 0.15, because each adds P+ junction to a storage node. With the s bridge
+0.30 wide the ratio at ss_1p08V_125C came out 1.2025 in a scratch run, and 1.195 at 0.15.
+
+Metal2 joins the contacts of a slot where another net's track lies between them (dn, sf,
+mf, and one contact each of sb, s, mb and ckbb). It stays inside the rows, clear of every
+rail's keep-out band, and is an obstruction in the LEF.
 
 | pin | row, track | bar x | Via1 centres clear of the cell's Metal2 |
 |---|---|---|---|
-| D | lower, 1 | 1.26 to 2.06 | 1.445 to 1.915 |
-| Q | lower, 1 | 4.435 to 5.19 | 4.58 to 5.045 |
-| CLK | upper, 1 | 3.60 to 4.765 | 4.135 to 4.62 |
+| D | lower, 1 | 1.535 to 2.335 | 1.72 to 2.19 |
+| Q | lower, 1 | 5.27 to 5.98 | 5.415 to 5.835 |
+| CLK | upper, 1 | 4.415 to 5.58 | 4.96 to 5.435 |
 
 Each range is at least one Metal2 pitch (0.42), so a Via1 lands on a Metal2 track
-wherever the cell is placed. The ranges were worked out from the drawn coordinates and
-the Metal2 spacing of 0.21, not by a router; the first block will show pin access.
+wherever the cell is placed. The ranges were worked out from the drawn coordinates, the
+Metal2 spacing of 0.21 and the Via1 endcap of the pin bar, not by a router.
+
+### How the 13 sites were reached
+
+Scratch searches on 2026-12-20 (not committed) looked for an ordering with every crossing
+below Metal2:
+
+- GatPoly alone (columns through breaks, at the cell sides and into a PMOS gate of the
+  net in the other row), over both chain orders of each row with the rows' device sets
+  as drawn, with a track model that keeps split gates two tracks apart and gate contacts
+  off wide devices: none in 12 or 13 sites.
+- P+ bridges beside GatPoly, with the rows split by clock phase and every other device
+  free to take either row: none in 11 sites. A run for 12 sites was stopped after 37
+  minutes without a result, so 12 sites is neither found nor ruled out.
+- The ordering above, with m and s bridged and both clocks through the breaks, drew in 13
+  sites and passed signoff's drc, lvs and abutment in a scratch run.
 
 ## Clock-to-Q and power
 
-From `make check` on 2026-12-19 (8 cores) after MN_M was widened, bench clock_to_q, both cells extracted, 40 MHz,
-D toggling every cycle, four sg13g2_inv_1 on Q:
+From `signoff run` on 2026-12-20 on the 13-site cell (8 cores), bench clock_to_q, both
+cells extracted, 40 MHz, D toggling every cycle, four sg13g2_inv_1 on Q:
 
 | corner | ours rise / fall (ps) | kit rise / fall (ps) | clock_to_q_ratio | ours / kit power (uW) | power_ratio |
 |---|---|---|---|---|---|
-| tt_1p20V_27C | 212.7 / 226.5 | 189.7 / 185.9 | 1.169 | 2.441 / 2.510 | 0.973 |
-| ss_1p08V_125C | 336.0 / 365.5 | 294.2 / 294.3 | 1.192 | 1.977 / 2.023 | 0.977 |
+| tt_1p20V_27C | 215.5 / 224.7 | 189.9 / 185.8 | 1.171 | 2.460 / 2.510 | 0.980 |
+| ss_1p08V_125C | 340.8 / 362.7 | 294.3 / 294.4 | 1.195 | 1.996 / 2.025 | 0.985 |
 
-clock_to_q_ratio meets its bound of 1.2 at both corners, with 0.8 % to spare at ss. The
-hand check of the same run found 2.050 uW against the simulated 2.441 uW at tt (ratio
-0.840, band 0.7 to 1.4).
+Before the redraw, `make check` on 2026-12-19 gave the 11-site cell 212.7 / 226.5 ps at tt
+and 336.0 / 365.5 ps at ss (ratios 1.169 and 1.192) and power ratios of 0.973 and 0.977.
+clock_to_q_ratio still meets its bound of 1.2 at both corners, with 0.4 % to spare at ss.
+The hand check of the same run found 2.043 uW against the simulated 2.460 uW at tt (ratio
+0.830, band 0.7 to 1.4).
 
 The runs below were scratch runs on 2026-12-19: the same deck on each variant's netlist
 from `signoff extract`, with the kit cells extracted the same way. The variant scripts
@@ -129,27 +156,21 @@ arrive 6 to 10 ps later than the kit's.
 
 ## Weaknesses left
 
-- clock_to_q_ratio is met with 0.8 % to spare at ss_1p08V_125C. MN_M is wider than the
+- The cell is 13 sites, two more than the plan allows, and the pending list holds the
+  miss. A 12-site ordering with bridges was neither found nor ruled out.
+- clock_to_q_ratio is met with 0.4 % to spare at ss_1p08V_125C. MN_M is wider than the
   storage sizes that the study compares, so BASIC's master holds mb low more strongly
   than a 0.30 um device would.
-- The wiring of the critical nets is still about twice the kit's: ckb 3.5 fF, ckbb
-  3.3 fF, s 2.4 fF and sb 1.9 fF of extracted wiring against 1.9, 2.2, 1.8 and 1.0 fF on
+- The bridges add P+ junction to m and s, which are storage nodes. The extracted netlist
+  gives each PMOS on s a drain area of about 0.40 um² with the bridge, against 0.33 um²
+  before, so s carries more junction capacitance and its critical charge is not lowered
+  by it. A future geometry study will see one P+ drain of m and of s that spans both rows.
+- The wiring of the critical nets is still about twice the kit's: ckb 3.7 fF, ckbb
+  3.2 fF, s 2.1 fF and sb 2.1 fF of extracted wiring against 1.9, 2.2, 1.8 and 1.0 fF on
   the kit's clkneg, clkpos, net5 and net1.
-- The extraction is capacitance only, so the resistance of the poly column (about 4.7 um
-  of 0.13 um GatPoly, 36 squares) is not simulated. At the 7.0 ohm per square that the
-  kit's model of a salicided poly resistor (rsil) gives, that is about 250 ohm, and with
-  about 2 fF of ckb load in the lower row it adds about 0.5 ps. This is a hand estimate,
-  not a run.
+- The extraction is capacitance only, so the resistance of the two poly columns (about
+  4.7 um and 4.3 um of 0.13 um GatPoly, about 36 and 33 squares) is not simulated. At the
+  7.0 ohm per square that the kit's model of a salicided poly resistor (rsil) gives, that
+  is about 250 ohm each, and with about 2 fF of clock load in the far row each adds about
+  0.5 ps. This is a hand estimate, not a run.
 - The Metal2 inside the cell takes Metal2 tracks from the router above it.
-- The first routed block (block/README.md) showed two faults of the cell that its own
-  checks do not see. The Metal2 columns that cross the VDD rail short to the via stack
-  that the platform's power grid drops on every rail under a TopMetal1 stripe, so the
-  block kept placement out from under the stripes. The row template now keeps every cell's
-  Metal2 out of a band along each rail (Row template, section Rail keep-out), and the block
-  no longer keeps placement away, so this cell fails the rule and the routed block's LVS
-  until it is redrawn. Scratch searches on 2026-12-20 over row orderings with m, s, ckb and
-  ckbb all crossing in GatPoly (not committed) found no placement that the row engine draws
-  in 11 sites, nor in 12 or 13 with the constraints that they modelled. signoff/pending holds
-  the miss. The P+
-  diffusion sits 0.105 um inside each side with pSD 0.07 um past it, so beside an empty
-  gap the cell fails pSD.c (0.18 um) by 5 nm, and every gap must be filled.

@@ -8,14 +8,14 @@ Positive-edge D flip-flop. The state IQ takes D at each rising edge of CLK, and 
 | pin | direction | use | tt capacitance (fF) | ss capacitance (fF) |
 |---|---|---|---|---|
 | CLK | input | clock | 3.60 | 3.48 |
-| D | input | signal | 2.01 | 1.95 |
+| D | input | signal | 2.01 | 1.94 |
 | Q | output | signal |  |  |
 | VDD | inout | power |  |  |
 | VSS | inout | ground |  |  |
 
 ## Size
 
-The cell is 5.28 by 7.56 um (39.92 um²), 11 sites of hc_dh.
+The cell is 6.24 by 7.56 um (47.17 um²), 13 sites of hc_dh.
 
 ![hc_dff_basic_1 layout](../../build/doc/hc_dff_basic_1.png)
 
@@ -27,26 +27,26 @@ Slews are transition times between 20 and 80 % of the supply. Delays run from th
 
 | CLK slew (ps) | Q load (fF) | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |
 |---|---|---|---|---|---|
-| 18.6 | 1.0 | 183.3 | 201.6 | 294.7 | 330.3 |
-| 96.6 | 23.4 | 278.5 | 283.0 | 426.1 | 442.2 |
-| 329.4 | 64.8 | 454.0 | 425.5 | 682.1 | 652.8 |
+| 18.6 | 1.0 | 186.3 | 199.8 | 299.8 | 327.5 |
+| 96.6 | 23.4 | 281.6 | 281.2 | 431.1 | 439.3 |
+| 329.4 | 64.8 | 458.1 | 424.7 | 687.9 | 650.6 |
 
 Setup and hold of D against the rising clock edge. Each figure is the greatest value of its table over every D and CLK slew of the table, so it holds at any slew inside the grid.
 
 | constraint | tt (ps) | ss (ps) |
 |---|---|---|
-| setup, D rising | 651.5 | 919.1 |
-| setup, D falling | 406.1 | 629.2 |
+| setup, D rising | 629.2 | 919.1 |
+| setup, D falling | 383.8 | 606.9 |
 | hold, D rising | 106.9 | 129.2 |
-| hold, D falling | 285.3 | 419.1 |
+| hold, D falling | 307.6 | 419.1 |
 
 Minimum pulse width of CLK:
 
 | CLK slew (ps) | tt high (ps) | tt low (ps) | ss high (ps) | ss low (ps) |
 |---|---|---|---|---|
-| 18.6 | 101.7 | 143.5 | 167.5 | 239.2 |
-| 96.6 | 172.4 | 196.2 | 235.1 | 285.5 |
-| 329.4 | 383.6 | 353.3 | 437.1 | 423.8 |
+| 18.6 | 107.6 | 143.5 | 173.4 | 239.2 |
+| 96.6 | 177.5 | 196.2 | 240.2 | 285.5 |
+| 329.4 | 385.9 | 353.3 | 439.4 | 423.8 |
 
 ## Power
 
@@ -61,5 +61,5 @@ Internal energy per Q transition from CLK, at 96.6 ps clock slew and 23.4 fF on 
 
 | corner | Q rising (fJ) | Q falling (fJ) |
 |---|---|---|
-| tt_1p20V_27C | 25.21 | 26.59 |
-| ss_1p08V_125C | 20.60 | 21.69 |
+| tt_1p20V_27C | 25.50 | 26.73 |
+| ss_1p08V_125C | 20.84 | 21.85 |
