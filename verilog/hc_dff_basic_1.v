@@ -15,9 +15,9 @@ module hc_dff_basic_1 (Q, CLK, D);
   buf (Q, IQ);
 
   specify
-    (posedge CLK => (Q +: D)) = (0.279, 0.283);
-    $setup(D, posedge CLK, 0.651);
-    $hold(posedge CLK, D, 0.285);
+    (posedge CLK => (Q +: D)) = (0.282, 0.281);
+    $setup(D, posedge CLK, 0.629);
+    $hold(posedge CLK, D, 0.308);
     $width(posedge CLK, 2.351);
     $width(negedge CLK, 2.107);
   endspecify
