@@ -86,13 +86,13 @@ GDS and checks that the block uses every row cell of the library.
 
 ## Results
 
-`make block` (5 threads for the flow, on the shared 8-core machine) and then `signoff run`
+`make block` (6 threads for the flow, on the shared 8-core machine) and then `signoff run`
 on 2026-12-20, with both row cells drawn under the rail keep-out (hc_dff_basic_1 at 13
 sites):
 
 | figure | value |
 |---|---|
-| wall time of the block stage | 157 s |
+| wall time of the block stage | 140 s |
 | core | 100.32 by 98.28 um, 26 kit rows, 13 hc_dh rows |
 | hc_dff_basic_1, hc_celem_1 | 40 (16 named, 24 inferred), 8 |
 | kit flip-flops | 1 (mismatch, sg13g2_dfrbpq_1), as the include's count printed |

@@ -36,7 +36,7 @@ the extracted nets. Both bands are given in the README, section Sign-off.
 
 <!-- study table: written by python -m hardcells.study (make report); edits up to the end marker are lost -->
 
-Written from the report of a signoff run (signoff 1.6c, verdict FAIL), from the bench outputs of that run and from the netlists of `signoff extract`.
+Written from the report of a signoff run (signoff 1.6c, verdict PASS), from the bench outputs of that run and from the netlists of `signoff extract`.
 
 | cell | design | transistors | area (um²) | tt rise / fall (ps) | tt power (uW) | ss rise / fall (ps) | ss power (uW) |
 |---|---|---|---|---|---|---|---|
