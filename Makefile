@@ -6,7 +6,7 @@ CONFIG := signoff/hardcells.toml
 STAGE = start=$$(date +%s); trap 'echo "stage $@: $$(( $$(date +%s) - start )) s"' EXIT;
 
 CORNERS := tt_1p20V_27C ss_1p08V_125C
-LOGIC_CELLS := hc_dff_basic_1 hc_celem_1
+LOGIC_CELLS := hc_dff_basic_1 hc_celem_1 hc_latch_dice_1
 # Kit cells extracted for the study beside ours.
 KIT_CELLS := sg13g2_dfrbp_1
 

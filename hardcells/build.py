@@ -4,7 +4,7 @@ import importlib
 import sys
 from pathlib import Path
 
-CELLS = ["hc_tap_dh", "hc_fill_dh", "hc_dff_basic_1", "hc_celem_1"]
+CELLS = ["hc_tap_dh", "hc_fill_dh", "hc_dff_basic_1", "hc_celem_1", "hc_latch_dice_1"]
 
 
 def generator(name):

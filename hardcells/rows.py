@@ -127,9 +127,9 @@ class Row:
     # net -> x of the Metal2 column that joins the net across the VDD rail, from a slot of
     # the net at x or else from the net's track, in each row
     rise: dict = field(default_factory=dict)
-    # net -> x of a GatPoly column that crosses the VDD rail through an opening of the well
-    # tie. In each row it runs into the PMOS gate of the net at x, or else through a gap in
-    # the PMOS diffusion to a contact on the net's track.
+    # net -> x (or a tuple of x) of a GatPoly column that crosses the VDD rail through an
+    # opening of the well tie. In each row it runs into the PMOS gate of the net at x, or else
+    # through a gap in the PMOS diffusion to a contact on the net's track.
     poly: dict = field(default_factory=dict)
     # net -> (x0, x1) of a P+ Activ strip that joins the net's PMOS diffusion in both rows
     # across the VDD rail, through an opening of the well tie, at a slot of the net in each row
@@ -140,10 +140,19 @@ class RowError(Exception):
     pass
 
 
+def poly_columns(spec):
+    """Every poly column of a row as (net, x), sorted; a net may cross at several x."""
+    found = []
+    for net, where in spec.poly.items():
+        for x in (where if isinstance(where, (tuple, list)) else (where,)):
+            found.append((net, x))
+    return sorted(found)
+
+
 def well_tie_openings(spec):
     """Spans of the well tie to leave open so that the poly columns can pass under the rail."""
     reach = GATE_L / 2 + POLY_ACT
-    spans = [(round(x - reach, 3), round(x + reach, 3)) for x in sorted(spec.poly.values())]
+    spans = [(round(x - reach, 3), round(x + reach, 3)) for x in sorted(x for _, x in poly_columns(spec))]
     spans += [(round(x0 - ACT_SPACE, 3), round(x1 + ACT_SPACE, 3)) for x0, x1 in sorted(spec.bridge.values())]
     merged = []
     for x0, x1 in sorted(spans):
@@ -476,9 +485,9 @@ class RowBuilder:
         for net, x in self.spec.rise.items():
             if net in ends and net not in self.columns:
                 ends[net].append((x - VIA_END, x + VIA_END))
-        for net, x in self.spec.poly.items():
-            if self.column_gate(net) is None:
-                pad = self._column_pad(net)
+        for net, x in poly_columns(self.spec):
+            if self.column_gate(net, x) is None:
+                pad = self._column_pad(net, x)
                 side = M1_SPACE / 2
                 ends.setdefault(net, []).append((max(min(x, pad) - CONT_END, side),
                                                  min(max(x, pad) + CONT_END, self.cell.width - side)))
@@ -601,10 +610,9 @@ class RowBuilder:
                 return x
         raise RowError(f"row {self.row}: the bridge of {net} at x {x0}..{x1} finds no PMOS slot of {net} around it")
 
-    def column_gate(self, net):
-        """The gate of this row that the poly column of a net runs into, or None where the
+    def column_gate(self, net, x):
+        """The gate of this row that the poly column of a net at x runs into, or None where the
         column lands on the net's track."""
-        x = self.spec.poly[net]
         for gx, item in self.xs:
             if isinstance(item, Gate) and abs(gx - x) < 1e-6:
                 if item.p != net:
@@ -615,22 +623,23 @@ class RowBuilder:
     def _fed(self, x, gate, kind):
         """A gate that takes its net from a poly column alone, with no track of the net in the row."""
         net = getattr(gate, kind)
-        if net not in self.spec.poly or net in self.spec.tracks or abs(self.spec.poly[net] - x) > 1e-6:
+        if net in self.spec.tracks:
+            return False
+        if not any(name == net and abs(at - x) < 1e-6 for name, at in poly_columns(self.spec)):
             return False
         return kind == "p" or gate.p == net
 
-    def column_end(self, net):
-        """y where the poly column of a net ends in this row: the rail side of its PMOS gate,
+    def column_end(self, net, x):
+        """y where the poly column of a net at x ends in this row: the rail side of its PMOS gate,
         or its contact on the net's track."""
-        gate = self.column_gate(net)
+        gate = self.column_gate(net, x)
         if gate is None:
-            return self.poly_contact(net)
+            return self.poly_contact(net, x)
         return self._device_span("p", gate.wp)[1 if self.row == 0 else 0]
 
-    def _column_pad(self, net):
+    def _column_pad(self, net, x):
         """x of the contact of a poly column on the net's track, shifted along the track where a
         neighbouring diffusion or the cell side leaves the pad no room on the column's centre."""
-        x = self.spec.poly[net]
         y = self._track(net)
         active = self.cell.region("Activ")
         band = self.cell.probe((x - 1.0, x + 1.0, y - PAD / 2, y + PAD / 2), POLY_ACT)
@@ -652,11 +661,10 @@ class RowBuilder:
             raise RowError(f"row {self.row}: no room for the contact of the poly column of {net} at x {x}")
         return snap(min(max(x, low), high))
 
-    def poly_contact(self, net):
+    def poly_contact(self, net, x):
         """The contact of a poly column on the net's track."""
-        x = self.spec.poly[net]
         y = self._track(net)
-        centre = self._column_pad(net)
+        centre = self._column_pad(net, x)
         pdk.put(self.cell, gate_contact(), centre, _y(self.row, y), self.row)
         land = (centre - CONT_END, centre + CONT_END, y - TRACK_W / 2, y + TRACK_W / 2, net)
         if not self._clear(land, self.m1 + self.held, M1_SPACE):
@@ -730,7 +738,7 @@ def build_rows(cell, lower, upper):
     if lower.bridge != upper.bridge:
         raise RowError(f"the rows have different bridges: {lower.bridge} below, {upper.bridge} above")
     _check_bridges(cell, lower.bridge)
-    for net, x in sorted(lower.poly.items()):
+    for net, x in poly_columns(lower):
         if not EDGE_POLY + GATE_L / 2 - 1e-9 <= x <= cell.width - EDGE_POLY - GATE_L / 2 + 1e-9:
             raise RowError(f"the poly column of {net} at x {x} comes within {EDGE_POLY} of a cell side")
     builders = [RowBuilder(cell, lower), RowBuilder(cell, upper)]
@@ -741,13 +749,13 @@ def build_rows(cell, lower, upper):
         builder.diffusion()
     for builder in builders:
         builder.tracks()
-    for net, x in sorted(lower.poly.items()):
-        ys = sorted(builder.column_end(net) for builder in builders)
+    for net, x in poly_columns(lower):
+        ys = sorted(builder.column_end(net, x) for builder in builders)
         column = (x - GATE_L / 2, x + GATE_L / 2, ys[0], ys[1])
         # The devices that the column runs into are its own; only the rest must keep Gat.d.
         near = cell.probe(column, POLY_ACT - 1e-3)
         for builder in builders:
-            gate = builder.column_gate(net)
+            gate = builder.column_gate(net, x)
             if gate is not None:
                 y0, y1 = builder._device_span("p", gate.wp)
                 near -= cell.probe((x - 1.0, x + 1.0, y0, y1), 0)

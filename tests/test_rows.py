@@ -245,6 +245,32 @@ def test_column_into_another_nets_gate_fails():
         build(lower, upper)
 
 
+def twice_shared_rows(second="a"):
+    lower = Row(row=0, items=[Slot("VSS", "VDD"), Gate("a", "a"), Slot("y", "y"), Gate("a", "a"), Slot("VSS", "VDD")],
+                tracks={"a": 1, "y": 2}, poly={"a": (0.51, 1.29)})
+    upper = Row(row=1, items=[Slot("VSS", "VDD"), Gate("a", "a"), Slot("z", "z"), Gate(second, second),
+                              Slot("VSS", "VDD")],
+                tracks={"z": 2}, poly={"a": (0.51, 1.29)})
+    return lower, upper
+
+
+def test_net_with_two_columns_crosses_at_both():
+    cell = build(*twice_shared_rows())
+    for x in (0.51, 1.29):
+        poly = metal_boxes(cell, "GatPoly", x)
+        assert all(a[1] == b[0] for a, b in zip(poly, poly[1:]))
+        assert poly[0][0] < t.NMOS_CHANNEL[1] and poly[-1][1] > t.band("n", 1)[0]
+        assert [span for span in metal_boxes(cell, "Activ", x) if span[0] < t.ROW_HEIGHT < span[1]] == []
+    upper_contacts = [box for box in cell.region("Cont").each()
+                      if box.bbox().bottom > t.ROW_HEIGHT * 1000 and box.bbox().left <= 1290 <= box.bbox().right]
+    assert upper_contacts == []
+
+
+def test_second_column_into_another_nets_gate_fails():
+    with pytest.raises(RowError, match="column of a at x 1.29 runs into the PMOS gate of b"):
+        build(*twice_shared_rows(second="b"))
+
+
 @pytest.mark.parametrize("x, passes", [(EDGE := rows.EDGE_POLY + rows.GATE_L / 2, True), (EDGE - 0.005, False)])
 def test_column_at_the_cell_side_and_just_past_it(x, passes):
     def row(number):
