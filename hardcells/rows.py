@@ -673,8 +673,24 @@ class RowBuilder:
         return y
 
     def draw(self):
-        for rect in self.m1:
+        for rect in self.m1 + self._notch_fill():
             self.cell.rect("Metal1", rect)
+
+    def _notch_fill(self):
+        """Metal1 at landing height between two landings of one net on one track that stand
+        closer than M1.b, where the narrower wire between them would leave a notch."""
+        landings = {}
+        for rect in self.m1:
+            x0, x1, y0, y1, net = rect
+            if abs((y1 - y0) - TRACK_W) < 1e-6:
+                landings.setdefault((net, round((y0 + y1) / 2, 3)), []).append(rect)
+        fill = []
+        for net, y in sorted(landings):
+            rects = sorted(landings[(net, y)])
+            for a, b in zip(rects, rects[1:]):
+                if 1e-6 < b[0] - a[1] < M1_SPACE - 1e-6:
+                    fill.append((a[1], b[0], a[2], a[3], net))
+        return fill
 
     # GATES
 

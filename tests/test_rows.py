@@ -502,3 +502,31 @@ def test_tie_piece_between_openings_at_act_d_and_just_under(second, passes):
     else:
         with pytest.raises(ValueError, match="under the 0.41 that Act.d needs"):
             frame(cell, skip_well_tie=[(0.6, 1.0), (second, 1.8)])
+
+
+# NOTCHES BETWEEN LANDINGS
+
+def landing_builder(rects):
+    cell = Cell("probe", 4 * t.SITE_WIDTH)
+    builder = RowBuilder(cell, inverter(0, {"a": 1, "y": 2}))
+    builder.m1 = list(rects)
+    return builder
+
+
+def landing(x0, x1, net="a", track=1):
+    y = rows.track_y(0, track)
+    return (x0, x1, y - rows.TRACK_W / 2, y + rows.TRACK_W / 2, net)
+
+
+@pytest.mark.parametrize("gap, filled", [(rows.M1_SPACE - 0.005, True), (rows.M1_SPACE, False)])
+def test_landings_of_one_net_closer_than_the_metal1_space_are_joined(gap, filled):
+    builder = landing_builder([landing(0.5, 0.76), landing(0.76 + gap, 1.05)])
+    fill = builder._notch_fill()
+    assert fill == ([(0.76, round(0.76 + gap, 3)) + landing(0, 0)[2:]] if filled else [])
+
+
+def test_landings_of_two_nets_or_a_narrow_wire_are_left_alone():
+    y = rows.track_y(0, 1)
+    wire = (0.76, 0.9, y - rows.WIRE_W / 2, y + rows.WIRE_W / 2, "a")
+    builder = landing_builder([landing(0.5, 0.76), landing(0.9, 1.05, net="b"), wire])
+    assert builder._notch_fill() == []
