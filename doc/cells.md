@@ -49,6 +49,7 @@ below.
 | hc_tap_dh | generator 2 | clean only with our rails and ties, and then its tie columns have no contacts | clean |
 | hc_dff_basic_1 | row engine, devices and tie contacts from PDKMaster, wiring in klayout.db | no cell within our bands | every transistor, diffusion contact, gate contact and rail tie contact of the kept cell |
 | hc_celem_1 | row engine, devices and tie contacts from PDKMaster, wiring in klayout.db | not tried | every transistor, diffusion contact, gate contact and rail tie contact of the kept cell |
+| hc_latch_dice_1 | row engine, devices and tie contacts from PDKMaster, wiring and poly columns in klayout.db | not tried | every transistor, diffusion contact, gate contact and rail tie contact of the kept cell |
 
 In every cell the rails, the well, the implant bands and the tap's column boxes are
 klayout.db boxes from the row template (`hardcells/layout.py`), because PDKMaster has no

@@ -84,7 +84,9 @@ rail, and signals run on four channel tracks per row between the two diffusions,
 0.39 pitch, centred at y = 1.06, 1.45, 1.84 and 2.23 in the lower row and at their mirror
 images in the upper row. A track is drawn 0.16 wide, and 0.21 wide only where a contact,
 a Via1 or a pin bar lands on it, which keeps the coupling between neighbouring tracks
-down. The first three tracks contain a Metal1 track line of the block; pins are placed
+down. Where two landings of one net on one track come closer than M1.b (0.18), the gap
+between them is drawn at landing height too, because the narrower wire would leave a
+notch. The first three tracks contain a Metal1 track line of the block; pins are placed
 on those.
 
 Diffusion contacts stay outside the channel whatever the device width: in the lower row
@@ -108,7 +110,12 @@ riser. A net that lives in both rows crosses the VDD rail in one of two ways:
   under the rail for it. The break must be widened by 0.06 over the least, so that the
   poly keeps Gat.d (0.07) from both diffusions, and the column's contact in each row
   moves along its track where a wide device beside the break leaves no room on the
-  column's centre.
+  column's centre. In a row where the column meets a PMOS gate of its net, it runs into
+  that gate instead, and a gate fed this way needs no track of its net in that row.
+
+A net may cross in several GatPoly columns. hc_latch_dice_1 uses this for nb, whose PMOS
+gates in the upper row (MP_C and MP_Q) are each fed by a column of their own from nb's
+track in the lower row.
 
 Metal2 inside a cell is an obstruction to the router, which reaches a pin through a
 Via1 on a Metal2 track. A pin bar therefore needs a stretch of at least 0.42 (one

@@ -4,8 +4,8 @@ A DICE latch with the function and ports of the kit's sg13g2_dlhq_1. Q follows D
 is high and holds while GATE is low. The four storage nodes form a DICE ring, and the two
 nodes that are written are cut from the ring while they are written (a clocked ring). Two
 independent gate chains from the one GATE pin each write one of those nodes. The cell has 32
-transistors and 20.64 um of gate width. So far it exists as a schematic only
-(`hc_latch_dice_1.cdl` in this folder). The form with an unclocked ring, which we compared
+transistors and 20.64 um of gate width. The schematic is `hc_latch_dice_1.cdl` in this
+folder, and the layout is 20 sites wide, 9.60 by 7.56 um (72.58 um², section Layout). The form with an unclocked ring, which we compared
 it with, is kept beside it in `ring_alternative.cdl` as hc_latch_dice_1_alt.
 
 | GATE | D | Q |
@@ -171,10 +171,106 @@ far the layout keeps nd from na and nc. A scratch run of the benches on 2026-12-
 hold devices at 0.60/1.24 um (not committed) raised the least pair to 7.8 fC for 1.68 um
 more gate width. Its delay and power were not run, and it was not kept.
 
+## Layout
+
+Placement and wiring are data in `hardcells/cells/hc_latch_dice_1.py`, drawn by the row
+engine in `hardcells/rows.py`. Chain 1 and the devices of na take the left half of the cell,
+chain 2 and those of nc the right half. Each node's write driver, hold device and ring
+device sit in one row, and its chain sits in the other row beneath or above them, so the
+two chains lie in different rows and the drains of the two chains are at least 2.9 um apart
+in x (gb1 at x 3.24 in the upper row, gb2 at 6.125 in the lower). We placed every node's
+devices together and made no attempt to interpose protective drains.
+
+In each node's four columns the NMOS run WD, WG, H and the ring device, and the PMOS run the
+other way. The write gate of one type and the hold gate of the other then share a column
+and a chain net (MN_WGA with MP_HA on gbb1, MN_HA with MP_WGA on gb1), and both columns take
+their net in GatPoly from the chain in the other row, with no track in their own row. The
+outer columns pair a write driver with a ring device (MN_WDA with MP_A, MN_A with MP_WDA).
+
+| row | left to right (NMOS/PMOS of each gate) |
+|---|---|
+| lower | VSS, WDA/A, wna/hpa, WGA/HA, na, HA/WGA, hna/wpa, A/WDA, VSS, B/B, nb, break, gb2, G2B/G2B, VSS, G2BB/G2BB, gbb2 |
+| upper | Q, Q/Q, VSS, break, gbb1, G1BB/G1BB, VSS, G1B/G1B, gb1, break, nd, D/D, VSS, C/WDC, hnc/wpc, HC/WGC, nc, WGC/HC, wnc/hpc, WDC/C, VSS, DI/DI, dn |
+
+No net has PMOS diffusion in both rows, so there is no P+ bridge. Eleven GatPoly columns
+cross the VDD rail, each through an opening of the well tie, and nothing is drawn on Metal2
+within the keep-out bands. Eight well tie contacts are left on VDD and twenty on each VSS
+rail.
+
+| net | lower row | upper row | x |
+|---|---|---|---|
+| nb | contact on nb's track | into the gate of MN_Q/MP_Q, no contact | 0.51 |
+| nd | into MP_A's gate | contact on nd's track | 1.05 |
+| gbb1 | into the gate of MN_WGA/MP_HA | contact on gbb1's track | 1.56 |
+| gb1 | into the gate of MN_HA/MP_WGA | into G1BB's gate | 2.34 |
+| dn | contact | contact | 4.035 |
+| GATE | contact | contact | 4.515 |
+| na | contact | contact | 4.995 |
+| nc | contact on nc's track | into MP_D's gate | 5.67 |
+| gb2 | into G2BB's gate | into the gate of MN_HC/MP_WGC | 7.025 |
+| gbb2 | contact on gbb2's track | into the gate of MN_WGC/MP_HC | 7.805 |
+| nb | contact on nb's track | into MP_C's gate | 8.315 |
+
+nb crosses twice, because MP_C and MP_Q both take nb in the upper row and a gate fed by a
+column is a dead end for the net in that row. Q's gate has no contact at all. Its 0.96 um
+NMOS would only allow a contact on track 2, and nb must stay two tracks below dn in the
+lower row, where MN_A and MP_WDA share a column.
+
+| pin | row, track | bar x | Via1 centres clear of the cell's Metal2 |
+|---|---|---|---|
+| Q | upper, 1 | 0.10 to 0.82 | 0.245 to 0.675 |
+| GATE | upper, 1 | 2.21 to 2.98 | 2.36 to 2.83 |
+| D | upper, 0 | 7.675 to 8.955 | 7.825 to 8.81 |
+
+The ranges were worked out from the drawn GDS with a Metal2 track 0.20 wide, the Metal2
+spacing of 0.21 and the Via1 endcap of the bar, not by a router. Each is at least one Metal2
+pitch (0.42).
+
+### Width
+
+The first drawing that passed DRC and LVS took 21 sites. nc then crossed in a fourth gap
+column in the middle break, and two chain nets had 0.065 of extra space where a column's
+contact and a Via1 landing of the same net left a notch on their track. The drawing kept
+here takes 20 sites: nc runs into MP_D's gate, the engine fills such notches, and Q's gate,
+which has no contact, stands at the least pitch from its slot.
+
+The upper row sets the width (9.47 um drawn of 9.60). From the left it holds Q, the
+columns of nd and gbb1 under MP_A and MP_HA, chain 1 under the devices of na, the break,
+D, the devices of nc and DI. The break starts where B's nb slot ends in the lower row, and
+it holds three gap columns (dn, GATE, na) at 0.48, because dn and GATE share a track in the
+lower row and GATE and na in the upper. D then stands 0.845 left of MN_C, so that nc's
+contact on lower track 1 clears gb2's landing on the same track. The lower row ends at the
+column of nb at 8.315.
+
+### Wiring capacitance
+
+From signoff's pex (`signoff run signoff/hardcells.toml --only drc,lvs,pex,lef,abutment,original
+-j 2`, 2026-12-20, 20-site cell), the wiring capacitance of each net summed over all its
+coupling capacitors, and the part of it that couples to other signal nets:
+
+| net | wiring (fF) | to signal nets (fF) |
+|---|---|---|
+| na | 2.49 | 1.62 |
+| nb | 3.19 | 1.62 |
+| nc | 2.46 | 1.67 |
+| nd | 2.19 | 1.27 |
+| gb1 | 1.41 | 0.79 |
+| gbb1 | 1.09 | 0.48 |
+| gb2 | 1.55 | 0.92 |
+| gbb2 | 1.07 | 0.46 |
+| dn | 3.65 | 2.41 |
+| GATE | 2.69 | 2.01 |
+
+nb runs along the whole lower row on track 0, from Q's column to MP_C's, and carries the
+most of the ring nodes. The extraction is capacitance only, so the resistance of the poly
+columns is not simulated.
+
 ## Not done yet
 
-- The comparison after extraction that the plan asks for is not made, because neither form
-  has a layout. Every figure here is from the schematic, without wiring capacitance.
+- The comparison after extraction that the plan asks for is not made. The kept form has a
+  layout, but its extracted netlist has not been simulated, and the unclocked form has none.
+  Every figure above the section Layout is from the schematic, without wiring capacitance.
+- The latch has no Liberty, Verilog or datasheet yet, and no [[bench]] runs its ladder.
 - The critical charge was found at ss_1p08V_125C only, and in the held states only. No
   strike was made while the latch is transparent.
 - The chain pairs were struck by this driver, not by the benches that signoff runs.
