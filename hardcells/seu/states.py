@@ -76,4 +76,5 @@ KINDS = {
     "hc_dff_basic_1": flipflop(),
     "sg13g2_dfrbp_1": flipflop(held=(("RESET_B", 1),)),
     "hc_celem_1": celement(),
+    "hc_latch_dice_1": latch(),
 }
