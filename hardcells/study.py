@@ -8,7 +8,8 @@ from hardcells import report as signoff_report
 from hardcells.characterise import power
 from hardcells.report import ReportError
 from hardcells.spice_lines import joined
-from hardcells.seu import summary
+from hardcells.seu import ladder, summary
+from hardcells.seu.ladder import LadderError
 from hardcells.seu.strike import CEILING_FC
 from hardcells.seu.summary import SummaryError
 from hardcells.views import lef
@@ -32,7 +33,11 @@ CELLS = (  # cell, design, prefix of its rows in the bench
     (KIT_CELL, "kit reference", "kit"),
 )
 CELEMENT = "hc_celem_1"
-STRIKES = {DUT: "seu_hc_dff_basic_1", KIT_CELL: "seu_sg13g2_dfrbp_1", CELEMENT: "seu_hc_celem_1"}  # cell, its bench
+LATCH = "hc_latch_dice_1"
+STRIKES = {DUT: "seu_hc_dff_basic_1", KIT_CELL: "seu_sg13g2_dfrbp_1", CELEMENT: "seu_hc_celem_1",
+           LATCH: "seu_hc_latch_dice_1"}  # cell, its bench
+LADDER = "ladder_hc_latch_dice_1"
+UPSETS = "dice_single_node"  # spec row of the ladder's upsets
 STRIKE_KINDS = ("single", "pair")
 
 
@@ -110,6 +115,37 @@ def gather(report_path, extracted=EXTRACTED, kit_lef=KIT_LEF, kit_cdl=KIT_CDL):
     return report, figures
 
 
+# DICE LATCH
+def ladder_path(report, corner):
+    return Path(report["path"]).parent / "spec" / LADDER / corner / "ladder.json"
+
+
+def latch_figures(report, extracted=EXTRACTED):
+    count = extracted_transistors(Path(extracted) / f"{LATCH}.spice", LATCH)
+    schematic = lvs_transistors(report, LATCH)
+    if count != schematic:
+        raise StudyError(f"extracted transistor count {count} of {LATCH} differs from the schematic's {schematic}")
+    found = {"transistors": count, "area": signoff_report.figure(report, f"{LATCH}.area_um2")}
+
+    # The report holds the upsets but not the strikes, which only ladder.json gives. The file must
+    # count the report's upsets, because a later ladder can overwrite it.
+    upsets = signoff_report.spec_values(report, [UPSETS], CORNERS, "")[UPSETS]
+    for corner in CORNERS:
+        path = ladder_path(report, corner)
+        try:
+            output = ladder.read(path)
+            counted = ladder.figures(output)
+        except LadderError as error:
+            raise StudyError(str(error)) from None
+        if (output["cell"], output["corner"]) != (LATCH, corner):
+            raise StudyError(f"{path} holds {output['cell']} at {output['corner']}, not {LATCH} at {corner}")
+        if counted["upsets"] != upsets[corner]:
+            raise StudyError(f"{path} counts {counted['upsets']} upsets, and {report['path']} gives {UPSETS} "
+                             f"{upsets[corner]:g} at {corner}")
+        found[corner] = {"upsets": counted["upsets"], "strikes": counted["strikes"]}
+    return found
+
+
 # CRITICAL CHARGE
 def strikes_path(report, bench, corner):
     return Path(report["path"]).parent / "spec" / bench / corner / "strikes.json"
@@ -152,7 +188,7 @@ def charge_tables(charges, cells):
 
 
 # TABLE
-def table(report, figures, charges):
+def table(report, figures, charges, latch):
     lines = [
         BEGIN,
         "",
@@ -185,21 +221,36 @@ def table(report, figures, charges):
     lines += ["", f"{CELEMENT} is not a flip-flop and has a table of its own:", ""]
     lines += charge_tables(charges, [CELEMENT])
 
+    lines += ["", f"{LATCH} is a DICE latch and has tables of its own:", "",
+              "| cell | transistors | area (um²) | tt upsets / strikes | ss upsets / strikes |",
+              "|---|---|---|---|---|",
+              f"| {LATCH} | {latch['transistors']} | {latch['area']:.2f} | "
+              + " | ".join(f"{latch[corner]['upsets']} / {latch[corner]['strikes']}" for corner in CORNERS) + " |", ""]
+    lines += charge_tables(charges, [LATCH])
+
     lines += ["", "| figure | run |", "|---|---|",
               "| transistors | `signoff extract` netlist, held equal to the LVS count (ours) and to the kit's CDL (kit) |",
               f"| area of {DUT} | signoff run, figure {DUT}.area_um2 |",
-              f"| area of {KIT_CELL} | the kit's LEF, SIZE of the macro |"]
+              f"| area of {KIT_CELL} | the kit's LEF, SIZE of the macro |",
+              f"| area of {LATCH} | signoff run, figure {LATCH}.area_um2 |"]
     for corner in CORNERS:
         lines.append(f"| {corner[:2]} rise, fall and power | signoff run, bench {BENCH}, {corner} |")
     for cell, bench in STRIKES.items():
         for corner in CORNERS:
             lines.append(f"| {corner[:2]} single and pair charge of {cell} | signoff run, bench {bench}, {corner} |")
+    for corner in CORNERS:
+        lines.append(f"| {corner[:2]} upsets and strikes of {LATCH} | signoff run, bench {LADDER}, {corner}, "
+                     f"with the upsets of the spec row {UPSETS} |")
     lines += ["", "Clock-to-Q is timed at half supply from the rising clock edge, with four sg13g2_inv_1 on Q, "
               "and power is the average supply power at 40 MHz with D toggling every cycle. "
               "Clock-to-Q in the second table is the mean of rise and fall.", "",
               "A single target strikes one drain, and a pair strikes two drains with the same charge. "
               f"A least written as > {CEILING_FC:g} fC means that no strike up to {CEILING_FC:g} fC upset the cell, "
-              "and it gives no ratio.", "", END]
+              "and it gives no ratio.", "",
+              f"The ladder strikes every drain of {LATCH} on its own, in both holding states and on every net "
+              f"but the supplies and inputs, at {', '.join(f'{charge:g}' for charge in ladder.LADDER_FC[:-1])} and "
+              f"{ladder.LADDER_FC[-1]:g} fC. "
+              "Every strike is counted, including those above a charge that has already upset the latch.", "", END]
     return "\n".join(lines)
 
 
@@ -226,7 +277,8 @@ def main(argv=None):
 
     try:
         report, figures = gather(args.report, args.extracted, args.kit_lef, args.kit_cdl)
-        rewrite(args.study, table(report, figures, critical_charges(report)))
+        latch = latch_figures(report, args.extracted)
+        rewrite(args.study, table(report, figures, critical_charges(report), latch))
     except (StudyError, ReportError, LefError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1

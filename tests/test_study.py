@@ -201,8 +201,8 @@ def test_row_with_a_limit_reads_from_its_item(case):
 
 
 # CRITICAL CHARGE
-SEU_RUNS = [(bench, corner) for bench in ("seu_hc_dff_basic_1", "seu_sg13g2_dfrbp_1", "seu_hc_celem_1")
-            for corner in study.CORNERS]
+SEU_RUNS = [(bench, corner) for bench in ("seu_hc_dff_basic_1", "seu_sg13g2_dfrbp_1", "seu_hc_celem_1",
+                                         "seu_hc_latch_dice_1") for corner in study.CORNERS]
 
 
 def strikes_file(case, bench, corner):
@@ -239,6 +239,8 @@ def test_known_critical_charges(case):
                            "ss_1p08V_125C": {"single": 11.71875, "pair": 187.5}},
         "hc_celem_1": {"tt_1p20V_27C": {"single": 8.7890625, "pair": None},
                        "ss_1p08V_125C": {"single": 6.8359375, "pair": 162.109375}},
+        "hc_latch_dice_1": {"tt_1p20V_27C": {"single": None, "pair": 12.6953125},
+                            "ss_1p08V_125C": {"single": None, "pair": 10.7421875}},
     }
 
 
@@ -315,3 +317,176 @@ def test_zero_least_of_the_reference_fails(case, capsys):
     assert run(case) == 1
     assert "cannot be a ratio's base" in capsys.readouterr().err
     assert "old table" in (case.parent / "study.md").read_text()
+
+
+# DICE LATCH
+LADDER_RUNS = [("ladder_hc_latch_dice_1", corner) for corner in study.CORNERS]
+
+
+def ladder_file(case, corner):
+    return case / "spec" / "ladder_hc_latch_dice_1" / corner / "ladder.json"
+
+
+def edit_ladder(case, corner, change):
+    path = ladder_file(case, corner)
+    output = json.loads(path.read_text())
+    change(output)
+    path.write_text(json.dumps(output, indent=1))
+
+
+def upset(target, rung):
+    def change(output):
+        output["targets"][target]["strikes"][rung]["upset"] = True
+    return change
+
+
+def latch_figures(case):
+    return study.latch_figures(signoff_report.read(case / "report.json"), case / "extracted")
+
+
+def latch_tables(case):
+    assert run(case) == 0
+    text = (case.parent / "study.md").read_text()
+    return text[text.index("hc_latch_dice_1 is a DICE latch"):text.index("| figure | run |")]
+
+
+def set_upsets(case, tt, ss):
+    edit_values(case, "dice_single_node,tt_1p20V_27C,0.0,", f"dice_single_node,tt_1p20V_27C,{tt:.1f},")
+    edit_values(case, "dice_single_node,ss_1p08V_125C,0.0,", f"dice_single_node,ss_1p08V_125C,{ss:.1f},")
+    worst, where = (tt, "tt_1p20V_27C") if tt >= ss else (ss, "ss_1p08V_125C")
+    outside = sum(value > 0 for value in (tt, ss))
+
+    def change(report):
+        report["figures"]["spec.dice_single_node"] = float(worst)
+        item = next(entry for entry in report["checks"]["spec"]["items"] if entry["name"] == "dice_single_node")
+        item.update(status="fail" if outside else "pass",
+                    text=f"{worst} (at most 0) at {where}; 2 values from {min(tt, ss)} to {max(tt, ss)}"
+                    + f", {outside} outside" * bool(outside))
+    edit_report(case, change)
+
+
+def test_known_latch_figures(case):
+    assert latch_figures(case) == {
+        "transistors": 32, "area": 72.576,
+        "tt_1p20V_27C": {"upsets": 0, "strikes": 54}, "ss_1p08V_125C": {"upsets": 0, "strikes": 54},
+    }
+    charges = study.critical_charges(signoff_report.read(case / "report.json"))
+    assert charges["hc_latch_dice_1"] == {"tt_1p20V_27C": {"single": None, "pair": 12.6953125},
+                                          "ss_1p08V_125C": {"single": None, "pair": 10.7421875}}
+
+
+def test_latch_tables(case):
+    tables = latch_tables(case)
+    assert "| hc_latch_dice_1 | 32 | 72.58 | 0 / 54 | 0 / 54 |" in tables
+    assert "| hc_latch_dice_1 | > 200 fC | 12.7 fC | > 200 fC | 10.7 fC |" in tables
+    # 12.6953125 / 150.0 and 10.7421875 / 121.09375, with no ratio for the censored singles
+    assert "| hc_latch_dice_1 | none | 0.085 | none | 0.089 |" in tables
+    text = (case.parent / "study.md").read_text()
+    assert "hc_latch_dice_1" not in text[:text.index("hc_latch_dice_1 is a DICE latch")]
+    assert "| area of hc_latch_dice_1 | signoff run, figure hc_latch_dice_1.area_um2 |" in text
+    for bench, corner in LADDER_RUNS:
+        assert f"signoff run, bench {bench}, {corner}, with the upsets of the spec row dice_single_node |" in text
+
+
+@pytest.mark.parametrize("kind, first, second, least", [
+    ("single", 30.0, 45.5, "30.0 fC"),
+    ("single", 45.5, 30.0, "30.0 fC"),
+    ("single", None, 45.5, "45.5 fC"),
+    ("single", 45.5, None, "45.5 fC"),
+    ("pair", 11.0, 11.5, "11.0 fC"),
+    ("pair", 11.5, 11.0, "11.0 fC"),
+])
+def test_least_of_the_latch_in_either_order(case, kind, first, second, least):
+    def change(strikes):
+        targets = [target for target in strikes["targets"] if target["kind"] == kind]
+        for target in targets:
+            target["bisection"].update(charge_fc=None, runs=1)
+        targets[0]["bisection"].update(charge_fc=first, runs=11)
+        targets[-1]["bisection"].update(charge_fc=second, runs=11)
+    edit_strikes(case, "seu_hc_latch_dice_1", "ss_1p08V_125C", change)
+    ss = f"{least} | 10.7 fC" if kind == "single" else f"> 200 fC | {least}"
+    assert f"| hc_latch_dice_1 | > 200 fC | 12.7 fC | {ss} |" in latch_tables(case)
+
+
+@pytest.mark.parametrize("tt, ss", [(1, 0), (0, 1), (2, 3), (3, 2)])
+def test_upsets_by_corner_in_either_order(case, tt, ss):
+    for corner, count in (("tt_1p20V_27C", tt), ("ss_1p08V_125C", ss)):
+        for target in range(count):
+            edit_ladder(case, corner, upset(target, 8))
+    set_upsets(case, tt, ss)
+    figures = latch_figures(case)
+    assert (figures["tt_1p20V_27C"]["upsets"], figures["ss_1p08V_125C"]["upsets"]) == (tt, ss)
+    assert f"| hc_latch_dice_1 | 32 | 72.58 | {tt} / 54 | {ss} / 54 |" in latch_tables(case)
+
+
+def test_every_strike_of_the_ladder_counts(case):
+    for rung in (4, 5, 8):
+        edit_ladder(case, "ss_1p08V_125C", upset(2, rung))
+    set_upsets(case, 0, 3)
+    assert latch_figures(case)["ss_1p08V_125C"] == {"upsets": 3, "strikes": 54}
+
+
+def test_ladder_unlike_the_report_fails(case):
+    edit_ladder(case, "tt_1p20V_27C", upset(0, 8))
+    with pytest.raises(StudyError, match="counts 1 upsets, and .* gives dice_single_node 0 at tt_1p20V_27C"):
+        latch_figures(case)
+
+
+@pytest.mark.parametrize("bench, corner", LADDER_RUNS)
+def test_missing_ladder_output_fails(case, capsys, bench, corner):
+    ladder_file(case, corner).unlink()
+    assert run(case) == 1
+    error = capsys.readouterr().err
+    assert str(ladder_file(case, corner)) in error and "does not exist" in error
+    assert "old table" in (case.parent / "study.md").read_text()
+
+
+def test_cut_ladder_output_fails(case):
+    path = ladder_file(case, "ss_1p08V_125C")
+    path.write_text(path.read_text()[:500])
+    with pytest.raises(StudyError, match="is not JSON"):
+        latch_figures(case)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda output: output.update(corner="tt_1p20V_27C"),
+     "holds hc_latch_dice_1 at tt_1p20V_27C, not hc_latch_dice_1 at ss_1p08V_125C"),
+    (lambda output: output.update(cell="hc_celem_1"), "holds hc_celem_1 at ss_1p08V_125C, not hc_latch_dice_1"),
+    (lambda output: output.update(ladder_fc=output["ladder_fc"][:-1]), "ladder_fc is"),
+    (lambda output: output.update(targets=[]), "targets is not a list of targets"),
+    (lambda output: output["targets"][1]["strikes"].pop(), "not a list of 9 strikes"),
+    (lambda output: output["targets"][1]["strikes"][3].update(upset="no"), "is neither true nor false"),
+    (lambda output: output["targets"][1]["strikes"][3].update(charge_fc=45.0), "is not the ladder's 40 fC"),
+    (lambda output: output["targets"][1]["strikes"][3].pop("injected_fc"), "has no injected_fc"),
+    (lambda output: output["targets"].append(output["targets"][0]), "is listed twice"),
+])
+def test_garbled_ladder_output_fails(case, change, words):
+    edit_ladder(case, "ss_1p08V_125C", change)
+    with pytest.raises(StudyError, match=words):
+        latch_figures(case)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda report: report["figures"].pop("hc_latch_dice_1.area_um2"), "no figure hc_latch_dice_1.area_um2"),
+    (lambda report: report["figures"].update({"hc_latch_dice_1.area_um2": None}), "is not a number"),
+    (lambda report: report["checks"]["spec"]["items"].pop(1), "0 summaries of the spec row dice_single_node"),
+    (lambda report: report["checks"]["lvs"]["items"].pop(2), "0 items lvs/hc_latch_dice_1"),
+    (lambda report: report["checks"]["lvs"]["items"][2].update({"text": "31 devices and 5 ports match"}),
+     "count 32 of hc_latch_dice_1 differs from the schematic's 31"),
+])
+def test_garbled_latch_report_fails(case, change, words):
+    edit_report(case, change)
+    with pytest.raises((ReportError, StudyError), match=words):
+        latch_figures(case)
+
+
+def test_missing_latch_upsets_fail(case):
+    edit_values(case, "dice_single_node,ss_1p08V_125C,0.0,,layout\n", "")
+    with pytest.raises(ReportError, match="no value of dice_single_node at ss_1p08V_125C"):
+        latch_figures(case)
+
+
+def test_missing_latch_netlist_fails(case, capsys):
+    (case / "extracted" / "hc_latch_dice_1.spice").unlink()
+    assert run(case) == 1
+    assert "hc_latch_dice_1.spice does not exist" in capsys.readouterr().err
