@@ -712,7 +712,10 @@ class RowBuilder:
         stubs = []
         for kind in ("n", "p"):
             net = getattr(gate, kind)
-            if net is None or self._fed(x, gate, kind):
+            if net is None:
+                continue
+            if self._fed(x, gate, kind):
+                stubs.append(caps(kind))    # the device's own poly stands there all the same
                 continue
             y = self._track(net)
             ends = caps(kind) + (y - PAD / 2, y + PAD / 2)

@@ -239,6 +239,19 @@ def test_gate_of_the_column_on_a_track_keeps_its_contact():
     assert len(upper_half) == 1
 
 
+@pytest.mark.parametrize("track, apart", [(2, True), (3, False)])
+def test_split_gate_fed_above_keeps_its_nmos_stub_clear_of_the_pmos_poly(track, apart):
+    lower = Row(row=0, items=[Slot("VSS", "VDD"), Gate("a", "b"), Slot("y", "y")],
+                tracks={"a": track, "y": 1}, poly={"b": 0.51})
+    upper = Row(row=1, items=[Slot("VSS", "VDD"), Gate("b", "b"), Slot("z", "z")],
+                tracks={"b": 1, "z": 2}, poly={"b": 0.51})
+    if apart:
+        build(lower, upper)
+    else:
+        with pytest.raises(RowError, match="two gate stubs at x 0.51"):
+            build(lower, upper)
+
+
 def test_column_into_another_nets_gate_fails():
     lower, upper = shared_gate_rows(upper_gate="b", upper_tracks={"z": 2, "b": 1})
     with pytest.raises(RowError, match="runs into the PMOS gate of b"):
