@@ -265,6 +265,24 @@ nb runs along the whole lower row on track 0, from Q's column to MP_C's, and car
 most of the ring nodes. The extraction is capacitance only, so the resistance of the poly
 columns is not simulated.
 
+## Planted fault
+
+`tests/faults/dice_interlock_cut.patch` is a deliberate test bug for the fault
+dice_interlock_cut. It moves the gate of MP_B from na to nc in the schematic, in the
+generator (B's column becomes one gate on nc) and in the LEF, so that nc drives both
+devices of nb and the ring no longer restores a struck nc. On a copy of the project with
+the patch applied, `signoff run signoff/hardcells.toml --only drc,lvs -j 2` passed on
+every cell after the views were rebuilt (2026-12-20).
+
+Two scratch runs on 2026-12-20 (neither script was committed) checked it on the schematic
+at tt_1p20V_27C. With `write.sp`, the patched latch writes and holds, with a shortest GATE
+pulse of 97.3 ps against 84.3 ps for the kept schematic. With the ladder of
+`hardcells.seu` at 10, 20, 40, 80, 150 and 200 fC on the sensitive drains of na to nd in
+both held states, the kept schematic did not upset, and the patched one upset on nc (NMOS
+drain with 1 stored from 40 fC, PMOS drain with 0 stored at 40 and 80 fC but not above),
+on nb (NMOS drain, 0 stored, 80 and 150 fC) and on nd (PMOS drain, 1 stored, 150 and
+200 fC).
+
 ## Not done yet
 
 - The comparison after extraction that the plan asks for is not made. The kept form has a
