@@ -1,11 +1,13 @@
-// Two shift chains of hc_dff_basic_1 voted bit by bit by C-elements, with a running sum of the votes.
+// Two shift chains of hc_dff_basic_1 voted bit by bit by C-elements, with a running sum of the votes
+// and a master-slave pair of hc_latch_dice_1 on the serial input.
 module hc_block (
     input  wire        clk,
     input  wire        rst_n,     // clears the mismatch flag only
     input  wire        si,        // serial input of both chains
     output reg  [7:0]  voted,     // voted byte, registered
     output reg  [15:0] total,     // running sum of the voted bytes
-    output reg         mismatch   // set once the chains have disagreed
+    output reg         mismatch,  // set once the chains have disagreed
+    output wire        relayed    // si through the latch pair, one cycle late
 );
 
     wire [7:0] chain_a;
@@ -43,6 +45,21 @@ module hc_block (
 `endif
         end
     endgenerate
+
+    // LATCH PAIR
+    wire clk_n = ~clk;
+    wire held;
+
+    hc_latch_dice_1 latch_m (
+        .GATE(clk_n),
+        .D   (si),
+        .Q   (held)
+    );
+    hc_latch_dice_1 latch_s (
+        .GATE(clk),
+        .D   (held),
+        .Q   (relayed)
+    );
 
     // INFERRED REGISTERS
     always @(posedge clk) begin

@@ -148,9 +148,9 @@ in a scratch study, and the plan was changed for all three.
      - Every DICE-type cell has two independent clock chains from its one pin, each
        gating the write of one node of each latch, and Q is taken from a node that no
        write device drives. Clock nets are single targets of the study.
-     - Partly: the benches strike every net but the supplies and inputs, internal
-       clock nets included (``hardcells/seu/targets.py``). Not built yet:
-       hc_latch_dice_1, hc_dff_dice_1 and dice_single_node.
+     - dice_single_node on hc_latch_dice_1 at both CI corners: the ladder strikes its
+       four gate-chain nets with every other net but the supplies and inputs
+       (``signoff run``, bench ladder_hc_latch_dice_1). Not built yet: hc_dff_dice_1.
    * - 15
      - A PMOS drain of one DICE node and an NMOS drain of the next, struck together,
        turn off every device that drives the two nodes, and the ring can flip. A
@@ -168,10 +168,10 @@ in a scratch study, and the plan was changed for all three.
      - serious
      - dice_single_node strikes every single target of a DICE-type cell at a fixed
        ladder (5, 10, 20, 40, 60, 80, 100, 150, 200 fC) inside ``signoff run``.
-     - Partly: the ladder bench is in ``hardcells/seu/ladder.py``, and
-       ``tests/test_seu_ladder.py`` counts a recorded target that upsets only at 60
-       and 80 fC. Its ``[[bench]]`` and the row dice_single_node wait for
-       hc_latch_dice_1. The bisection tests record that a band below an upset at
+     - dice_single_node on hc_latch_dice_1 inside ``signoff run`` (bench
+       ladder_hc_latch_dice_1), and ``tests/test_seu_ladder.py``, which counts a
+       recorded target that upsets only at 60 and 80 fC. The fault dice_interlock_cut
+       must fail the row. The bisection tests record that a band below an upset at
        200 fC is missed (``tests/test_seu_bisection.py``).
 
 Review of the plan change
@@ -222,7 +222,9 @@ whole plan. No simulation was run for these findings.
        alone could pick the weaker one.
      - moderate
      - The comparison includes the least single and pair critical charge at ss.
-     - Not built yet: the DICE latch's notes with both forms' figures.
+     - Partly: the DICE latch's notes give both forms' figures at schematic level, with
+       both charges at ss. Not built yet: the comparison after extraction, because the
+       unclocked form has no layout (pending row ``plan:hc_latch_dice_1:ring_forms``).
 
 Review of the critical-charge benches
 -------------------------------------

@@ -82,9 +82,10 @@ class Registers:
 
 CHAINS = (r"bit_\[[0-7]\]\.flop_[ab]", "hc_dff_basic_1", 16)
 VOTERS = (r"bit_\[[0-7]\]\.voter", "hc_celem_1", 8)
+LATCHES = (r"latch_[ms]", "hc_latch_dice_1", 2)
 BLOCK_REGISTERS = {
-    "cell": Registers("hc_dff_basic_1", (CHAINS, VOTERS), {"voted": 8, "total": 16}, {"mismatch": 1}),
-    "kit": Registers("hc_dff_basic_1", (CHAINS,), {"voted": 8, "total": 16}, {"mismatch": 1}),
+    "cell": Registers("hc_dff_basic_1", (CHAINS, VOTERS, LATCHES), {"voted": 8, "total": 16}, {"mismatch": 1}),
+    "kit": Registers("hc_dff_basic_1", (CHAINS, LATCHES), {"voted": 8, "total": 16}, {"mismatch": 1}),
 }
 
 

@@ -12,7 +12,7 @@ for the kit's 1.2 V devices `sg13_lv_nmos` and `sg13_lv_pmos`.
 | hc_fill_dh | filler, one site | layout, LEF, Liberty, Verilog |
 | hc_dff_basic_1 | positive-edge D flip-flop, transmission-gate master and slave, the study's reference | layout, schematic, LEF, Liberty, Verilog with specify, datasheet; 13 sites where the plan allows 11 (signoff/pending) |
 | hc_celem_1 | two-input C-element with a weak keeper, Y follows A and B when they agree | layout under the rail keep-out, schematic, LEF, Liberty, Verilog, datasheet |
-| hc_latch_dice_1 | D latch transparent while GATE is high, clocked DICE ring with two gate chains | layout under the rail keep-out (20 sites), schematic, LEF; no Liberty or Verilog yet, and its figures are at schematic level (`python -m hardcells.latch_dice`) |
+| hc_latch_dice_1 | D latch transparent while GATE is high, clocked DICE ring with two gate chains | layout under the rail keep-out (20 sites), schematic, LEF, Liberty, Verilog, datasheet; the two ring forms are compared at schematic level only (signoff/pending) |
 
 What is still to come stands in `signoff/pending`, one row each.
 
@@ -247,10 +247,12 @@ and writes every strike and its outcome to `ladder.json` in its run folder.
 | latent_flips | targets with a latent flip at any rung |
 | charge_integral | worst error of a strike's injected charge against its nominal charge, in percent |
 
-No `[[bench]]` runs the ladder yet, because hc_latch_dice_1 has no Liberty yet. We ran it twice on
-2026-12-20 on the hand-written latch `tests/cases/seu/latch.spice` at tt_1p20V_27C, with G
-as the gate pin, as a check of the whole command, and both runs gave the counts below.
-That latch has no hardening, so it upsets.
+The bench ladder_hc_latch_dice_1 runs the ladder on hc_latch_dice_1 at both CI corners
+inside `signoff run`, and the row dice_single_node (max 0) takes its upsets. Before the latch
+was drawn we ran the command twice on 2026-12-20 on the hand-written latch
+`tests/cases/seu/latch.spice` at tt_1p20V_27C, with G as the gate pin, as a check of the
+whole command, and both runs gave the counts below. That latch has no hardening, so it
+upsets.
 
 | strikes | targets | ngspice runs | upsets | latent_flips | charge_integral | wall time |
 |---|---|---|---|---|---|---|

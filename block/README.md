@@ -4,7 +4,8 @@
 manner of the LEAP-DICE paper's test chip. A serial input feeds two identical 8-bit shift
 chains of hc_dff_basic_1. Eight hc_celem_1 vote bit by bit between the two chains, and the
 voted byte is registered. A 16-bit register sums the voted bytes, and a flag with an
-asynchronous reset records whether the chains have ever disagreed.
+asynchronous reset records whether the chains have ever disagreed. A master-slave pair of
+hc_latch_dice_1 passes the serial input to an output one cycle late.
 
 | port | direction | function |
 |---|---|---|
@@ -14,6 +15,7 @@ asynchronous reset records whether the chains have ever disagreed.
 | voted[7:0] | out | voted byte, registered |
 | total[15:0] | out | running sum of the voted bytes, modulo 2^16 |
 | mismatch | out | set by the first clock edge at which the chains differ, cleared by rst_n |
+| relayed | out | si through the latch pair, changing at the rising clock edge |
 
 | register | cells | how it is mapped |
 |---|---|---|
@@ -22,6 +24,7 @@ asynchronous reset records whether the chains have ever disagreed.
 | voted | 8 hc_dff_basic_1 | inferred, through the include's switch (HC_FLOP) |
 | total | 16 hc_dff_basic_1 | inferred, through the switch. The adder is mapped by ABC9 |
 | mismatch | 1 kit flip-flop | inferred with an asynchronous reset, which none of our cells has yet |
+| latch_m, latch_s | 2 hc_latch_dice_1 | instantiated by name, transparent while clk is low and high |
 
 Port buffers, the adder's gates and the clock tree are kit cells chosen by yosys, the
 resizer and CTS.
@@ -87,26 +90,27 @@ GDS and checks that the block uses every row cell of the library.
 ## Results
 
 `make block` (6 threads for the flow, on the shared 8-core machine) and then `signoff run`
-on 2026-12-20, with both row cells drawn under the rail keep-out (hc_dff_basic_1 at 13
-sites):
+on 2026-12-20, with every row cell drawn under the rail keep-out (hc_dff_basic_1 at 13
+sites, hc_latch_dice_1 at 20):
 
 | figure | value |
 |---|---|
-| wall time of the block stage | 140 s |
-| core | 100.32 by 98.28 um, 26 kit rows, 13 hc_dh rows |
-| hc_dff_basic_1, hc_celem_1 | 40 (16 named, 24 inferred), 8 |
+| wall time of the block stage | 148 s |
+| core | 102.72 by 98.28 um, 26 kit rows, 13 hc_dh rows |
+| hc_dff_basic_1, hc_celem_1, hc_latch_dice_1 | 40 (16 named, 24 inferred), 8, 2 |
 | kit flip-flops | 1 (mismatch, sg13g2_dfrbpq_1), as the include's count printed |
-| hc_tap_dh, hc_fill_dh | 26, 1545 |
-| kit fill | 173 instances |
+| hc_tap_dh, hc_fill_dh | 26, 1526 |
+| kit fill | 211 instances |
 | detailed-route violations | 0 |
-| worst setup slack, from the flow's final report | 2.56 ns at a 5 ns clock |
-| `python -m hardcells.block` | 27 Metal1 rails, 1619 double-height instances, 40 hc_dff_basic_1 and 1 sg13g2_dfrbpq_1, 0 errors |
-| `signoff` routed | uses of all four row cells, DRC with no violation, LVS with 1844 devices matched |
+| worst setup slack, from the flow's final report | 1.68 ns at a 5 ns clock |
+| `python -m hardcells.block` | 27 Metal1 rails, 1602 double-height instances, 40 hc_dff_basic_1 and 1 sg13g2_dfrbpq_1, 0 errors |
+| `signoff` routed | uses of all five row cells, DRC with no violation, LVS with 1910 devices matched |
 
 The block is built with the platform's pdn.tcl unchanged and no placement blockage. The
-run before the redraw (at 89fbe79, hc_dff_basic_1 still crossing its VDD rail in Metal2)
-routed as cleanly but failed LVS on VDD shorted into bit_[0].flop_a, whose Metal2 met a via
-stack of the power grid, as the keep-out predicts.
+run before hc_dff_basic_1 was redrawn (at 89fbe79, the cell still crossing its VDD rail in
+Metal2) routed as cleanly but failed LVS on VDD shorted into bit_[0].flop_a, whose Metal2 met
+a via stack of the power grid, as the keep-out predicts. The worst setup slack fell from
+2.56 ns to 1.68 ns when the latch pair was added. We have not looked at which path sets it.
 
 The block's timing, antennas and metal density are not judged by `signoff`, and we have not
 checked them beyond the flow's own reports. The kit stand-in form (`HC_CELEM=kit`) was not

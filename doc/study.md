@@ -76,11 +76,28 @@ Over hc_dff_basic_1:
 |---|---|---|---|---|
 | hc_celem_1 | 0.700 | 0.549 | 0.863 | 0.696 |
 
+hc_latch_dice_1 is a DICE latch and has tables of its own:
+
+| cell | transistors | area (um²) | tt upsets / strikes | ss upsets / strikes |
+|---|---|---|---|---|
+| hc_latch_dice_1 | 32 | 72.58 | 0 / 504 | 0 / 504 |
+
+| cell | tt single | tt pair | ss single | ss pair |
+|---|---|---|---|---|
+| hc_latch_dice_1 | > 200 fC | 12.5 fC | > 200 fC | 8.0 fC |
+
+Over hc_dff_basic_1:
+
+| cell | tt single | tt pair | ss single | ss pair |
+|---|---|---|---|---|
+| hc_latch_dice_1 | none | 0.901 | none | 0.891 |
+
 | figure | run |
 |---|---|
 | transistors | `signoff extract` netlist, held equal to the LVS count (ours) and to the kit's CDL (kit) |
 | area of hc_dff_basic_1 | signoff run, figure hc_dff_basic_1.area_um2 |
 | area of sg13g2_dfrbp_1 | the kit's LEF, SIZE of the macro |
+| area of hc_latch_dice_1 | signoff run, figure hc_latch_dice_1.area_um2 |
 | tt rise, fall and power | signoff run, bench clock_to_q, tt_1p20V_27C |
 | ss rise, fall and power | signoff run, bench clock_to_q, ss_1p08V_125C |
 | tt single and pair charge of hc_dff_basic_1 | signoff run, bench seu_hc_dff_basic_1, tt_1p20V_27C |
@@ -89,10 +106,16 @@ Over hc_dff_basic_1:
 | ss single and pair charge of sg13g2_dfrbp_1 | signoff run, bench seu_sg13g2_dfrbp_1, ss_1p08V_125C |
 | tt single and pair charge of hc_celem_1 | signoff run, bench seu_hc_celem_1, tt_1p20V_27C |
 | ss single and pair charge of hc_celem_1 | signoff run, bench seu_hc_celem_1, ss_1p08V_125C |
+| tt single and pair charge of hc_latch_dice_1 | signoff run, bench seu_hc_latch_dice_1, tt_1p20V_27C |
+| ss single and pair charge of hc_latch_dice_1 | signoff run, bench seu_hc_latch_dice_1, ss_1p08V_125C |
+| tt upsets and strikes of hc_latch_dice_1 | signoff run, bench ladder_hc_latch_dice_1, tt_1p20V_27C, with the upsets of the spec row dice_single_node |
+| ss upsets and strikes of hc_latch_dice_1 | signoff run, bench ladder_hc_latch_dice_1, ss_1p08V_125C, with the upsets of the spec row dice_single_node |
 
 Clock-to-Q is timed at half supply from the rising clock edge, with four sg13g2_inv_1 on Q, and power is the average supply power at 40 MHz with D toggling every cycle. Clock-to-Q in the second table is the mean of rise and fall.
 
 A single target strikes one drain, and a pair strikes two drains with the same charge. A least written as > 200 fC means that no strike up to 200 fC upset the cell, and it gives no ratio.
+
+The ladder strikes every drain of hc_latch_dice_1 on its own, in both holding states and on every net but the supplies and inputs, at 5, 10, 20, 40, 60, 80, 100, 150 and 200 fC. Every strike is counted, including those above a charge that has already upset the latch.
 
 <!-- end of study table -->
 

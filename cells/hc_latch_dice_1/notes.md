@@ -283,14 +283,44 @@ drain with 1 stored from 40 fC, PMOS drain with 0 stored at 40 and 80 fC but not
 on nb (NMOS drain, 0 stored, 80 and 150 fC) and on nd (PMOS drain, 1 stored, 150 and
 200 fC).
 
+## After extraction
+
+`signoff run` on 2026-12-20 (8 cores) judged the drawn latch with its Liberty, Verilog and
+datasheet (`doc/datasheets/hc_latch_dice_1.md`). The Liberty describes the cell as a latch
+group (enable GATE, data_in D), which OpenSTA and signoff's liberty check read, at both CI
+corners from our own characterisation (`python -m hardcells.characterise`). The soft-error
+benches ran on the extracted cell at both CI corners:
+
+| bench | figure | tt_1p20V_27C | ss_1p08V_125C |
+|---|---|---|---|
+| ladder_hc_latch_dice_1 | upsets (row dice_single_node, max 0) | 0 | 0 |
+| ladder_hc_latch_dice_1 | strikes, targets | 504, 56 | 504, 56 |
+| ladder_hc_latch_dice_1 | ngspice runs, wall time | 510, 58.8 s | 548, 82.8 s |
+| ladder_hc_latch_dice_1 | worst injected charge against nominal | 0.27 % | 0.34 % |
+| seu_hc_latch_dice_1 | least single critical charge | > 200 fC | > 200 fC |
+| seu_hc_latch_dice_1 | least pair critical charge | 12.5 fC | 8.0 fC |
+
+The ladder struck the 18 nets other than the supplies and inputs (the four gate-chain nets
+and the inner nodes of the write and hold stacks included), each on every drain type it has,
+in both held states, nine rungs each, on 8 workers. No single
+strike up to 200 fC upset the latch. The pair figure is the least over every pair of the
+benches' pair list, which covers the holding ring only (pending row review:chain_pairs). It
+lies below that of hc_dff_basic_1 in the same run (0.90 times at tt and 0.89 at ss), so a
+pair strike on two ring nodes upsets this latch with less charge than the least pair of the
+unhardened flip-flop.
+
+The fault dice_interlock_cut (section Planted fault) runs in `signoff run`. In the same run
+the patched copy failed dice_single_node with 39 upsets at tt_1p20V_27C and 52 at
+ss_1p08V_125C, so the row catches it.
+
 ## Not done yet
 
-- The comparison after extraction that the plan asks for is not made. The kept form has a
-  layout, but its extracted netlist has not been simulated, and the unclocked form has none.
-  Every figure above the section Layout is from the schematic, without wiring capacitance.
-- The latch has no Liberty, Verilog or datasheet yet, and no [[bench]] runs its ladder.
-- The critical charge was found at ss_1p08V_125C only, and in the held states only. No
-  strike was made while the latch is transparent.
+- The comparison after extraction that the plan asks for is not made, because the
+  unclocked form has no layout. The choice of ring rests on the schematic figures above,
+  and the pending list holds the miss.
+- The schematic-level critical charges above were found at ss_1p08V_125C only. Every
+  strike, there and in the signoff benches, was made in the held states. No strike was made
+  while the latch is transparent.
 - The chain pairs were struck by this driver, not by the benches that signoff runs.
 - The gate chains keep the flip-flop's clock inverter sizes, although each chain here drives
   at most 2.9 um of gate. A scratch run of `timing.sp` on 2026-12-20 with all four chain
