@@ -31,6 +31,7 @@ class Form:
     name: str
     schematic: Path
     cell: str
+    netlist: Path | None = None  # an extracted netlist that stands in for the schematic in the simulations
 
 
 FORMS = {
@@ -108,12 +109,49 @@ def kit_area(cell="sg13g2_dlhq_1"):
     raise StudyError(f"no .SUBCKT {cell} in {KIT_CDL}")
 
 
+def extracted(form, folder):
+    """The form with FOLDER/CELL.spice in place of its schematic, once the netlist is found to be
+    the form's: the same ports and, for each device type, the same gate width within 1 %."""
+    path = Path(folder) / f"{form.cell}.spice"
+    if not path.is_file():
+        raise StudyError(f"no extracted netlist {path}")
+    try:
+        cell = read_cell(path.read_text(), form.cell)
+    except NetlistError as error:
+        raise StudyError(f"{path}: {error}") from None
+    ports = re.search(rf"(?mi)^\.SUBCKT {re.escape(form.cell)} (.*)$", Path(form.schematic).read_text())[1].split()
+    if list(cell.ports) != ports:
+        raise StudyError(f"{path}: ports {' '.join(cell.ports)}, the schematic has {' '.join(ports)}")
+    drawn = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] and words[0][0] in "Xx" and len(words) > 5:
+            width = next((word for word in words if word.lower().startswith("w=")), None)
+            if width is None:
+                raise StudyError(f"{path}: {words[0]} has no width")
+            drawn[words[5]] = drawn.get(words[5], 0.0) + float(width[2:].rstrip("uU"))
+    wanted = {}
+    for name, width in devices(form):
+        model = "sg13_lv_nmos" if name.upper().startswith("MN") else "sg13_lv_pmos"
+        wanted[model] = wanted.get(model, 0.0) + width
+    for model, width in wanted.items():
+        if abs(drawn.get(model, 0.0) - width) > 0.01 * width:
+            raise StudyError(f"{path}: {drawn.get(model, 0.0):.2f} um of {model}, the schematic has {width:.2f} um")
+    return dataclasses.replace(form, netlist=path)
+
+
 def cell_netlist(form, scale=1.0):
     """The form as an ngspice subcircuit, its write devices at scale times their width."""
+    source = form.netlist or form.schematic
     try:
-        text = spice_netlist(Path(form.schematic).read_text(), form.cell)
+        text = spice_netlist(Path(source).read_text(), form.cell)
     except KeeperError as error:
-        raise StudyError(f"{form.schematic}: {error}") from None
+        raise StudyError(f"{source}: {error}") from None
+    if form.netlist:
+        # Magic names the devices X0, X1 and so on, so the write devices cannot be found.
+        if scale != 1.0:
+            raise StudyError(f"{source}: write devices can be scaled in the schematic only")
+        return text
     lines, scaled = [], 0
     for line in text.splitlines():
         name = line.split()[0] if line.split() else ""
@@ -446,19 +484,26 @@ def main(argv):
     parser.add_argument("--form", choices=sorted(FORMS), action="append", help="default: both")
     parser.add_argument("--to", type=Path, default=Path("build/latch_dice"))
     parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--extracted", type=Path, metavar="DIR",
+                        help="simulate DIR/CELL.spice of each form (timing and strikes only)")
     options = parser.parse_args(argv)
     forms = [FORMS[name] for name in (options.form or FORMS)]
     stages = ("write", "timing", "strikes") if options.stage == "all" else (options.stage,)
     problems = []
+    if options.extracted and "write" in stages:
+        parser.error("--extracted runs timing and strikes only, because write scales the schematic's write devices")
 
     def each(jobs, run):
         with concurrent.futures.ThreadPoolExecutor(options.workers) as pool:
             return list(pool.map(lambda job: run(*job), jobs))
 
     try:
+        if options.extracted:
+            forms = [extracted(form, options.extracted) for form in forms]
         for form in forms:
             count, width = area(form)
-            print(f"{form.name} ({form.cell}): {count} transistors, {width:.2f} um of gate width")
+            print(f"{form.name} ({form.cell}): {count} transistors, {width:.2f} um of gate width"
+                  + (f", simulated from {form.netlist}" if form.netlist else ""))
 
         if "write" in stages:
             start = time.monotonic()

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from hardcells import latch_dice
+from hardcells.keeper import spice_netlist
 from hardcells.latch_dice import CHAINS, FORMS, StudyError
 from hardcells.seu.strike import NMOS, PMOS
 from hardcells.seu.targets import holding_nets, read_cell
@@ -185,3 +186,35 @@ def test_kit_latch_is_counted_from_the_kit_schematic():
     assert count == 18 and width == pytest.approx(13.43)
     with pytest.raises(StudyError, match="no .SUBCKT"):
         latch_dice.kit_area("sg13g2_nothing_1")
+
+
+# EXTRACTED NETLISTS
+CASES = ROOT / "tests" / "cases" / "latch_dice"
+
+
+def test_extracted_netlist_stands_in_for_the_schematic(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    form = FORMS["clocked"]
+    (tmp_path / f"{form.cell}.spice").write_text(spice_netlist(form.schematic.read_text(), form.cell))
+    found = latch_dice.extracted(form, tmp_path)
+    assert found.netlist == tmp_path / f"{form.cell}.spice"
+    assert latch_dice.cell_netlist(found).startswith(f".SUBCKT {form.cell} ")
+    with pytest.raises(StudyError, match="schematic only"):
+        latch_dice.cell_netlist(found, 0.8)
+
+
+@pytest.mark.parametrize("folder, message", [
+    ("missing", "no extracted netlist"),
+    ("garbled", "neither a transistor nor a capacitor"),
+    ("cut", "sg13_lv_nmos, the schematic has"),
+])
+def test_bad_extracted_netlist_fails(folder, message, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(StudyError, match=message):
+        latch_dice.extracted(FORMS["clocked"], CASES / folder)
+
+
+def test_extracted_with_write_is_refused(capsys):
+    with pytest.raises(SystemExit):
+        latch_dice.main(["write", "--extracted", str(CASES / "cut")])
+    assert "timing and strikes only" in capsys.readouterr().err
