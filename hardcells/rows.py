@@ -309,14 +309,15 @@ class RowBuilder:
     def _bare_nets(self):
         """Nets found once in the row, in a slot between two gates of their kind, and nowhere
         in the row's tracks, pins or columns: the inner node of a series pair, left as shared
-        diffusion with neither contact nor track."""
+        diffusion with neither contact nor track. A bridge may join two such nodes, one in
+        each row, as the inner node of a series pair folded across the rail."""
         places = {}
         for index, (x, item) in enumerate(self.xs):
             for kind in ("n", "p"):
                 net = getattr(item, kind)
                 if net not in SUPPLIES:
                     places.setdefault(net, []).append((index, kind))
-        named = set(self.spec.tracks) | set(self.spec.pins) | set(self.spec.rise) | set(self.spec.poly) | set(self.spec.bridge)
+        named = set(self.spec.tracks) | set(self.spec.pins) | set(self.spec.rise) | set(self.spec.poly)
         bare = set()
         for net, found in places.items():
             if len(found) != 1 or net in named:

@@ -1,11 +1,16 @@
 import re
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from hardcells import latch_dice
+from hardcells import keepout, latch_dice
+from hardcells import template as t
+from hardcells.cells import hc_latch_dice_1_alt
 from hardcells.keeper import spice_netlist
 from hardcells.latch_dice import CHAINS, FORMS, StudyError
+from hardcells.layout import LAYERS
+from hardcells.rows import Gate
 from hardcells.seu.strike import NMOS, PMOS
 from hardcells.seu.targets import holding_nets, read_cell
 
@@ -218,3 +223,42 @@ def test_extracted_with_write_is_refused(capsys):
     with pytest.raises(SystemExit):
         latch_dice.main(["write", "--extracted", str(CASES / "cut")])
     assert "timing and strikes only" in capsys.readouterr().err
+
+
+# LAYOUT OF THE UNCLOCKED FORM
+def drawn_devices(module):
+    """(name, width) of every finger that the rows of a generator name."""
+    found = []
+    for row in (module.LOWER, module.UPPER):
+        for item in row.items:
+            if isinstance(item, Gate):
+                for name, net, width in zip(item.names, (item.n, item.p), (item.wn, item.wp)):
+                    if net is not None:
+                        found.append((name, width, item.length))
+    return found
+
+
+def test_alt_layout_names_every_transistor_at_its_schematic_size(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    drawn = {}
+    for name, width, length in drawn_devices(hc_latch_dice_1_alt):
+        assert length == pytest.approx(0.13), name
+        assert width <= (t.NMOS_MAX_FINGER if name.startswith("MN") else t.PMOS_MAX_FINGER) + 1e-9, name
+        drawn[name] = drawn.get(name, 0.0) + width
+    schematic = {device[0]: device[5] for device in transistors(FORMS["unclocked"])}
+    assert drawn.keys() == schematic.keys()
+    for name, width in schematic.items():
+        assert drawn[name] == pytest.approx(width), name
+
+
+def test_alt_layout_draws_its_fingers_and_keeps_out_of_the_rails(tmp_path):
+    gds = tmp_path / "hc_latch_dice_1_alt.gds"
+    hc_latch_dice_1_alt.build().write(gds)
+    assert keepout.gds_violations(gds) == []
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    activ = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["Activ"])))
+    poly = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["GatPoly"])))
+    channels = sorted(round(box.bbox().height() * layout.dbu, 3) for box in (activ & poly).merged().each())
+    assert channels == sorted(round(width, 3) for _, width, _ in drawn_devices(hc_latch_dice_1_alt))

@@ -402,6 +402,16 @@ def build_bridges(bridges, left=None, right_slot=None, sites=9):
     return build(lower, upper, sites=sites)
 
 
+def test_bridged_inner_node_needs_no_contact():
+    def row(number):
+        items = [Slot("VSS", "VDD"), Gate("a", "a"), Slot("k", "m"), Gate("b", "b"), Slot("y", "y")]
+        return Row(row=number, items=items, tracks={"a": 1, "b": 2, "y": 3}, bridge={"m": (0.825, 0.975)})
+    lower, upper = row(0), row(1)
+    builders = build_rows(Cell("t", 9 * t.SITE_WIDTH), lower, upper)
+    assert all(builder.bare == {"k", "m"} for builder in builders)
+    assert all((2, "p") not in builder.pads for builder in builders)
+
+
 def test_template_bridge_limits():
     assert t.TIE_GAP == pytest.approx(0.36)
     assert t.BRIDGE_PSD_APART == pytest.approx(0.695)
