@@ -185,6 +185,11 @@ both sides. The first bridges drawn at 0.21 from a side failed signoff's abutmen
 pSD.b and pSD.l exactly there. A bridge is at least 0.15 wide (Act.a), and it keeps 0.07
 (Gat.d) from the end caps of the gates beside its slot.
 
+A bridge can also join the inner node of a series stack whose fingers stand at the same x
+in both rows. Such a node has no track in either row, so it gets no contact, and the two
+diffusions and the bridge are the whole net. The study layout of hc_latch_dice_1_alt
+folds its PMOS write devices this way.
+
 A piece of tie between two openings must hold Act.d (0.122 um²), so it is at least 0.41
 long, and openings closer than that are merged. A piece at a cell side may meet a
 neighbour whose tie is open there, so it is either 0.41 long by itself or the opening runs

@@ -6,7 +6,8 @@ nodes that are written are cut from the ring while they are written (a clocked r
 independent gate chains from the one GATE pin each write one of those nodes. The cell has 32
 transistors and 20.64 um of gate width. The schematic is `hc_latch_dice_1.cdl` in this
 folder, and the layout is 20 sites wide, 9.60 by 7.56 um (72.58 um², section Layout). The form with an unclocked ring, which we compared
-it with, is kept beside it in `ring_alternative.cdl` as hc_latch_dice_1_alt.
+it with, is kept beside it in `ring_alternative.cdl` as hc_latch_dice_1_alt. It has a study
+layout of 27 sites (section Layout of the unclocked form), which is not part of the library.
 
 | GATE | D | Q |
 |---|---|---|
@@ -97,7 +98,8 @@ or only the PMOS write devices narrowed and a 1 ns pulse (neither was committed)
 least widths of 0.67 um (NMOS, sf) and 1.24 um (PMOS, fs). We drew 0.90 um and 1.68 um,
 three and 2.4 times the storage devices, which meets the 20 % rule with some room. The input
 inverter drives four of these gates and is 0.74/1.12 um. The four PMOS write devices are
-wider than the widest PMOS finger of the bands (1.24 um) and would be folded in two.
+wider than the widest PMOS finger of the bands (1.24 um), so they are drawn as two fingers
+of 0.84 um each.
 
 ## Comparison
 
@@ -154,6 +156,60 @@ that difference, but it was not checked on its own. The least chain pair is gb1 
 (NMOS drains, 1 stored) in both forms. The bisection and the sweep agreed within 0.90 steps
 of 2 fC, and every strike delivered its charge within 0.34 %.
 
+### After extraction
+
+Both forms were then simulated on their extracted netlists, from `signoff extract` of the
+library cell and of the study layout (Magic, capacitance only). The decks, corners, loads
+and benches are those above. `python -m hardcells.latch_dice` reads the netlists with
+`--extracted DIR`, and it stops where a netlist is missing, cannot be read, or differs from
+the schematic in its ports or by more than 1 % in the gate width of either device type.
+Every run below was made on 2026-12-20 on an 8-core machine with `--workers 2`.
+
+| figure | clocked ring (kept) | unclocked ring | run |
+|---|---|---|---|
+| width (sites) | 20 | 27 | drawn |
+| area (um²) | 72.58 | 97.98 | signoff drc, lvs and pex |
+| wiring capacitance (fF) | 16.09 | 18.23 | sum of the extracted capacitors |
+| D to Q rise / fall, tt (ps) | 314.3 / 290.0 | 343.5 / 308.0 | timing |
+| D to Q rise / fall, ss (ps) | 511.9 / 473.6 | 542.6 / 522.6 | timing |
+| GATE to Q rise / fall, tt (ps) | 256.4 / 265.9 | 314.0 / 298.1 | timing |
+| GATE to Q rise / fall, ss (ps) | 413.5 / 434.9 | 496.4 / 510.7 | timing |
+| power at 40 MHz, tt (uW) | 2.693 | 4.788 | timing |
+| power at 40 MHz, ss (uW) | 2.201 | 4.003 | timing |
+| least single charge, ss | > 200 fC (24 targets) | > 200 fC (20 targets) | strikes |
+| upsets on the ladder, ss | none of 504 strikes | none of 432 strikes | strikes |
+| least pair charge, ss | 8.0 fC | 9.4 fC | strikes |
+| least chain pair charge, ss | 46.5 fC | 54.3 fC | strikes |
+
+The runs were:
+
+- timing: `python -m hardcells.latch_dice timing --form clocked --extracted build/extracted_ring --workers 2`
+  (162 s) and the same with `--form unclocked` (136 s), both at tt_1p20V_27C and
+  ss_1p08V_125C
+- strikes: `python -m hardcells.latch_dice strikes --form clocked --extracted build/extracted_ring --workers 2`
+  (152 s) and the same with `--form unclocked` (75 s), at ss_1p08V_125C
+- the netlists: `signoff extract signoff/hardcells.toml hc_latch_dice_1 --to build/extracted_ring`,
+  and the same for hc_latch_dice_1_alt with a scratch copy of the configuration that lists
+  it (not committed)
+- drc, lvs and pex of the study layout: `signoff run` on that scratch configuration with
+  `--only drc,lvs,pex -j 2`, which passed all three
+- the area is signoff's figure for the study layout and the 9.60 by 7.56 um outline of the
+  library cell, and the wiring capacitance is the sum of the capacitors of each extracted
+  netlist
+
+The sg13g2_dlhq_1 rows of the timing runs equal those of the schematic runs, because the
+kit cell is simulated from the kit's netlist in both.
+
+Extraction slows both forms. D to Q grows by 29 to 33 % in the clocked form and by 15 to
+19 % in the unclocked one, so the clocked form's lead in D to Q shrinks from 17 % to 7 %
+at tt (rise and fall added) and to 7 % at ss. Its power stays 44 % lower at tt and 45 %
+lower at ss. The pair charges rise by 1.0 and 1.2 fC. The least pair is still nd with a
+written node (nc with nd at 0 stored and na with nd at 1 stored in the clocked form, na
+with nd at 1 stored in the unclocked one), and the least chain pair is still gb1 with gb2
+(NMOS drains, 1 stored). The bisection and the sweep agreed within 0.92 steps, and every
+strike delivered its charge within 0.34 %. The clocked form's least pair equals the one
+that `signoff run` found for the library cell at ss (section After extraction).
+
 ## Choice of ring
 
 We keep the clocked ring. Against the unclocked ring it has 20 % less gate width, 39 % less
@@ -170,6 +226,15 @@ and 20 % of gate width, because the pair charge of the drawn cell will depend mo
 far the layout keeps nd from na and nc. A scratch run of the benches on 2026-12-20 with the
 hold devices at 0.60/1.24 um (not committed) raised the least pair to 7.8 fC for 1.68 um
 more gate width. Its delay and power were not run, and it was not kept.
+
+After extraction the choice holds. The clocked form takes 20 sites against 27, 44 % less
+power at tt and 45 % at ss, and a D to Q delay 7 % shorter at both corners. The unclocked
+form keeps the higher pair charges (9.4 fC against 8.0 fC, and 54.3 fC against 46.5 fC
+for the chain pairs), and neither form upsets from a single node up to 200 fC. Note that
+the study layout was placed wide and not made compact, so its area and part of its wiring
+overstate what a tight drawing would give. We expect its higher power and longer delay,
+which the schematic runs show as well, to remain in a compact drawing, but that was not
+checked.
 
 ## Layout
 
@@ -265,6 +330,52 @@ nb runs along the whole lower row on track 0, from Q's column to MP_C's, and car
 most of the ring nodes. The extraction is capacitance only, so the resistance of the poly
 columns is not simulated.
 
+## Layout of the unclocked form
+
+`hardcells/cells/hc_latch_dice_1_alt.py` draws hc_latch_dice_1_alt on the same row engine
+and under the same rules as the library cell. It is 27 sites wide, 12.96 by 7.56 um
+(97.98 um²), and it was placed wide, with no attempt at the least width. It is not in the
+library, so the build, signoff's configuration and the Makefile do not list it.
+
+Each PMOS write device (1.68 um) is drawn as two fingers of 0.84 um with the schematic's
+instance name on both. signoff's LVS merges parallel devices before it compares sizes, so
+the two fingers match the one schematic device. The node's own row holds its NMOS write
+devices (0.90 um, one finger), its ring devices and the first finger of each PMOS write
+device. The other row holds the second fingers at the same x, with no NMOS under them.
+dn and the chain net then cross the VDD rail in GatPoly from the gate of one finger to
+that of the other. The inner node of the PMOS stack (wpa, wpc) has no contact and crosses
+the rail as a P+ bridge, which the row engine now allows for a bridged net with no track in
+its row.
+
+| row | left to right (NMOS/PMOS of each gate) |
+|---|---|
+| lower | break, VSS, WDA/WDA, wna/wpa, WGA/WGA, na, A/A, VSS, B/B, nb, break, VSS, Q/Q, Q, break, nc (PMOS only), -/WGC, wpc, -/WDC, VDD, break, gb2, G2B/G2B, VSS, G2BB/G2BB, gbb2 |
+| upper | gbb1, G1BB/G1BB, VSS, G1B/G1B, gb1, break, VDD (PMOS only), -/WDA, wpa, -/WGA, na, break, nd, D/D, VSS, C/C, nc, WGC/WGC, wnc/wpc, WDC/WDC, VSS, break, VSS, DI/DI, dn |
+
+Chain 1 is placed at the upper left and chain 2 at the lower right, so the drains of gb1
+(x 1.545) and gb2 (x 9.645) are 8.1 um apart in x. Every node's devices are placed
+together, with B beside the devices of na and D beside those of nc.
+
+| net | lower row | upper row | x |
+|---|---|---|---|
+| GATE | contact | contact | 1.84 |
+| gbb1 | contact | contact | 2.31 |
+| dn | into MN_WDA/MP_WDA | into MP_WDA, contact | 2.855 |
+| gb1 | into MP_WGA (MN_WGA takes gbb1 on its track) | into MP_WGA, contact | 3.635 |
+| nd | into MP_A | contact | 4.415 |
+| na | contact | contact | 5.61 |
+| nc | contact | contact | 6.01 |
+| nb | contact | into MP_C | 7.25 |
+| gb2 | into MP_WGC, contact | into MP_WGC (MN_WGC takes gbb2 on its track) | 8.10 |
+| dn | into MP_WDC | into MN_WDC/MP_WDC, contact | 8.88 |
+| gbb2 | contact | contact | 11.40 |
+
+wpa (x 3.17 to 3.32) and wpc (8.415 to 8.565) cross as bridges. Nothing is drawn on Metal2
+or above in the keep-out bands, in the GDS or in a LEF written from it. The pins are Q on
+lower track 3 (x 6.30 to 7.30), and GATE (0.60 to 1.95) and D (11.30 to 12.50) on upper
+track 1. The lef, abutment and original checks were not run on it, and the pin bars were
+not tried by a router.
+
 ## Planted fault
 
 `tests/faults/dice_interlock_cut.patch` is a deliberate test bug for the fault
@@ -315,9 +426,11 @@ ss_1p08V_125C, so the row catches it.
 
 ## Not done yet
 
-- The comparison after extraction that the plan asks for is not made, because the
-  unclocked form has no layout. The choice of ring rests on the schematic figures above,
-  and the pending list holds the miss.
+- The comparison after extraction (section Comparison) was made with a study layout of
+  the unclocked form that was placed wide and not made compact. Its write margin after
+  extraction was not found, because the write runs scale the schematic's write devices by
+  name. The pending entry plan:hc_latch_dice_1:ring_forms still describes the comparison
+  as missing.
 - The schematic-level critical charges above were found at ss_1p08V_125C only. Every
   strike, there and in the signoff benches, was made in the held states. No strike was made
   while the latch is transparent.
