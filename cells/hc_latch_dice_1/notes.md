@@ -197,8 +197,8 @@ The runs were:
   library cell, and the wiring capacitance is the sum of the capacitors of each extracted
   netlist
 
-The sg13g2_dlhq_1 rows of the timing runs equal those of the schematic runs, because the
-kit cell is simulated from the kit's netlist in both.
+The sg13g2_dlhq_1 rows of these runs are within 0.1 ps of those of the schematic runs,
+because the kit cell is simulated from the kit's netlist in both.
 
 Extraction slows both forms. D to Q grows by 29 to 33 % in the clocked form and by 15 to
 19 % in the unclocked one, so the clocked form's lead in D to Q shrinks from 17 % to 7 %
