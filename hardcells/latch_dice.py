@@ -129,7 +129,11 @@ def extracted(form, folder):
             width = next((word for word in words if word.lower().startswith("w=")), None)
             if width is None:
                 raise StudyError(f"{path}: {words[0]} has no width")
-            drawn[words[5]] = drawn.get(words[5], 0.0) + float(width[2:].rstrip("uU"))
+            try:
+                value = float(width[2:-1]) * {"u": 1.0, "n": 1e-3}[width[-1].lower()]
+            except (KeyError, ValueError):
+                raise StudyError(f"{path}: {words[0]} has a width of {width[2:]}") from None
+            drawn[words[5]] = drawn.get(words[5], 0.0) + value
     wanted = {}
     for name, width in devices(form):
         model = "sg13_lv_nmos" if name.upper().startswith("MN") else "sg13_lv_pmos"
