@@ -373,8 +373,9 @@ together, with B beside the devices of na and D beside those of nc.
 wpa (x 3.17 to 3.32) and wpc (8.415 to 8.565) cross as bridges. Nothing is drawn on Metal2
 or above in the keep-out bands, in the GDS or in a LEF written from it. The pins are Q on
 lower track 3 (x 6.30 to 7.30), and GATE (0.60 to 1.95) and D (11.30 to 12.50) on upper
-track 1. The lef, abutment and original checks were not run on it, and the pin bars were
-not tried by a router.
+track 1. The pin bars were not tried by a router. A second `signoff run` of the scratch
+configuration with `--only lef,abutment,original -j 2` (2026-12-20) passed, with the LEF
+written from the drawn GDS and the abutment tried with the cell itself and hc_tap_dh only.
 
 ## Planted fault
 
