@@ -222,9 +222,10 @@ whole plan. No simulation was run for these findings.
        alone could pick the weaker one.
      - moderate
      - The comparison includes the least single and pair critical charge at ss.
-     - Partly: the DICE latch's notes give both forms' figures at schematic level, with
-       both charges at ss. Not built yet: the comparison after extraction, because the
-       unclocked form has no layout (pending row ``plan:hc_latch_dice_1:ring_forms``).
+     - The DICE latch's notes give both forms' figures at schematic level and after
+       extraction, with the least single and pair charge at ss (``python -m
+       hardcells.latch_dice --extracted``). The unclocked form's study layout was placed
+       wide, and its write margin after extraction was not found.
 
 Review of the critical-charge benches
 -------------------------------------

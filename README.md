@@ -12,7 +12,7 @@ for the kit's 1.2 V devices `sg13_lv_nmos` and `sg13_lv_pmos`.
 | hc_fill_dh | filler, one site | layout, LEF, Liberty, Verilog |
 | hc_dff_basic_1 | positive-edge D flip-flop, transmission-gate master and slave, the study's reference | layout, schematic, LEF, Liberty, Verilog with specify, datasheet; 13 sites where the plan allows 11 (signoff/pending) |
 | hc_celem_1 | two-input C-element with a weak keeper, Y follows A and B when they agree | layout under the rail keep-out, schematic, LEF, Liberty, Verilog, datasheet |
-| hc_latch_dice_1 | D latch transparent while GATE is high, clocked DICE ring with two gate chains | layout under the rail keep-out (20 sites), schematic, LEF, Liberty, Verilog, datasheet; the two ring forms are compared at schematic level only (signoff/pending) |
+| hc_latch_dice_1 | D latch transparent while GATE is high, clocked DICE ring with two gate chains | layout under the rail keep-out (20 sites), schematic, LEF, Liberty, Verilog, datasheet; the unclocked ring form, drawn for the comparison, is not a library cell |
 
 What is still to come stands in `signoff/pending`, one row each.
 

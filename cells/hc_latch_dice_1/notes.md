@@ -430,8 +430,7 @@ ss_1p08V_125C, so the row catches it.
 - The comparison after extraction (section Comparison) was made with a study layout of
   the unclocked form that was placed wide and not made compact. Its write margin after
   extraction was not found, because the write runs scale the schematic's write devices by
-  name. The pending entry plan:hc_latch_dice_1:ring_forms still describes the comparison
-  as missing.
+  name.
 - The schematic-level critical charges above were found at ss_1p08V_125C only. Every
   strike, there and in the signoff benches, was made in the held states. No strike was made
   while the latch is transparent.
