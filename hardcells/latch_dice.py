@@ -11,6 +11,7 @@ import time
 from pathlib import Path
 
 from hardcells.characterise.conditions import Corner
+from hardcells.characterise.power import HandCheckError, spice_number
 from hardcells.characterise.spice import SimulationError, ngspice
 from hardcells.keeper import KeeperError, spice_netlist
 from hardcells.seu import bench, bisection, ladder, summary, sweep
@@ -130,9 +131,9 @@ def extracted(form, folder):
             if width is None:
                 raise StudyError(f"{path}: {words[0]} has no width")
             try:
-                value = float(width[2:-1]) * {"u": 1.0, "n": 1e-3}[width[-1].lower()]
-            except (KeyError, ValueError):
-                raise StudyError(f"{path}: {words[0]} has a width of {width[2:]}") from None
+                value = spice_number(width[2:], f"{path}: {words[0]}") * 1e6
+            except HandCheckError as error:
+                raise StudyError(str(error)) from None
             drawn[words[5]] = drawn.get(words[5], 0.0) + value
     wanted = {}
     for name, width in devices(form):

@@ -7,7 +7,7 @@ import klayout.db as db
 
 from hardcells import primitives as pdk
 from hardcells import template as t
-from hardcells.layout import DBU, snap
+from hardcells.layout import DBU, Cell, frame, snap
 
 # RULE VALUES (SG13G2 layout rules)
 CONT = 0.16
@@ -597,8 +597,8 @@ class RowBuilder:
         self._via(x, y, net, along)
         return y
 
-    def bridge_slot(self, net, x0, x1):
-        """The slot whose PMOS diffusion of the net the bridge joins."""
+    def check_bridge(self, net, x0, x1):
+        """A bridge lies inside a PMOS slot of its net and keeps Gat.d from every gate."""
         edge = CONT / 2 + ACT_CONT
         for x, item in self.xs:
             if isinstance(item, Gate) and item.p is not None:
@@ -608,7 +608,7 @@ class RowBuilder:
                                    f"{POLY_ACT} of the gate end at x {x} (Gat.d)")
         for x, item in self.xs:
             if isinstance(item, Slot) and item.p == net and x - edge - 1e-9 <= x0 and x1 <= x + edge + 1e-9:
-                return x
+                return
         raise RowError(f"row {self.row}: the bridge of {net} at x {x0}..{x1} finds no PMOS slot of {net} around it")
 
     def column_gate(self, net, x):
@@ -764,7 +764,7 @@ def build_rows(cell, lower, upper):
     builders = [RowBuilder(cell, lower), RowBuilder(cell, upper)]
     for net, (x0, x1) in sorted(lower.bridge.items()):
         for builder in builders:
-            builder.bridge_slot(net, x0, x1)
+            builder.check_bridge(net, x0, x1)
     for builder in builders:
         builder.diffusion()
     for builder in builders:
@@ -819,3 +819,11 @@ def _check_bridges(cell, bridges):
     for (a0, a1, a), (b0, b1, b) in zip(spans, spans[1:]):
         if b0 - a1 < t.BRIDGE_APART - 1e-9:
             raise RowError(f"the bridges of {a} and {b} are {b0 - a1:.3f} apart, under the {t.BRIDGE_APART} that pSD.l needs")
+
+
+def row_cell(name, width, lower, upper):
+    """A double-height cell of two rows, with its well tie opened for every rail crossing."""
+    cell = Cell(name, width)
+    frame(cell, skip_well_tie=well_tie_openings(lower))
+    build_rows(cell, lower, upper)
+    return cell

@@ -3,7 +3,7 @@ import pytest
 from hardcells import template as t
 from hardcells import rows
 from hardcells.layout import Cell, frame
-from hardcells.rows import Break, Gate, Row, RowBuilder, RowError, Slot, build_rows, place, well_tie_openings
+from hardcells.rows import Break, Gate, Row, RowBuilder, RowError, Slot, build_rows, place, row_cell, well_tie_openings
 
 
 def inverter(row, tracks, pins=None, rise=None):
@@ -12,10 +12,7 @@ def inverter(row, tracks, pins=None, rise=None):
 
 
 def build(lower, upper, sites=4):
-    cell = Cell("probe", sites * t.SITE_WIDTH)
-    frame(cell, skip_well_tie=well_tie_openings(lower))
-    build_rows(cell, lower, upper)
-    return cell
+    return row_cell("probe", sites * t.SITE_WIDTH, lower, upper)
 
 
 def metal_boxes(cell, layer, x):

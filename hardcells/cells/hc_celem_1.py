@@ -1,8 +1,7 @@
 """hc_celem_1: two-input C-element with a weak keeper and an output inverter."""
 
 from hardcells import template as t
-from hardcells.layout import Cell, frame
-from hardcells.rows import Gate, Row, Slot, build_rows, well_tie_openings
+from hardcells.rows import Gate, Row, Slot, row_cell
 
 NAME = "hc_celem_1"
 CLASS = "CORE"
@@ -45,7 +44,4 @@ UPPER = Row(
 
 
 def build():
-    cell = Cell(NAME, WIDTH)
-    frame(cell, skip_well_tie=well_tie_openings(LOWER))
-    build_rows(cell, LOWER, UPPER)
-    return cell
+    return row_cell(NAME, WIDTH, LOWER, UPPER)

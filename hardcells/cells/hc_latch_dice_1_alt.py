@@ -1,8 +1,7 @@
 """hc_latch_dice_1_alt: DICE latch with an unclocked ring and two gate chains, the study form of hc_latch_dice_1."""
 
 from hardcells import template as t
-from hardcells.layout import Cell, frame
-from hardcells.rows import Break, Gate, Row, Slot, build_rows, well_tie_openings
+from hardcells.rows import Break, Gate, Row, Slot, row_cell
 
 NAME = "hc_latch_dice_1_alt"
 CLASS = "CORE"
@@ -99,7 +98,4 @@ UPPER = Row(
 
 
 def build():
-    cell = Cell(NAME, WIDTH)
-    frame(cell, skip_well_tie=well_tie_openings(LOWER))
-    build_rows(cell, LOWER, UPPER)
-    return cell
+    return row_cell(NAME, WIDTH, LOWER, UPPER)
