@@ -61,12 +61,15 @@ signoff: views lib verilog datasheet block
 # bench clock_to_q gave at tt_1p20V_27C, and the bench's clock-to-Q against the tt Liberty.
 # Both read the last signoff run and simulate nothing. The third strikes one node of the
 # extracted hc_dff_basic_1 for 1 ps at tt_1p20V_27C and holds its critical charge against
-# C x VDD from the extracted capacitance. It runs ngspice for about 80 s. Each runs even when one before it fails.
+# C x VDD from the extracted capacitance. It runs ngspice for about 80 s. The fourth re-simulates
+# GATE to Q of the extracted hc_latch_dice_1 at ss_1p08V_125C, 18.6 ps and 300 fF, with Q settled
+# before the edge, against the committed Liberty. Each runs even when one before it fails.
 handcheck: .venv/installed
 	@$(STAGE) status=0; \
 	  $(PYTHON) -m hardcells.characterise.power || status=1; \
 	  $(PYTHON) -m hardcells.characterise.liberty_delay || status=1; \
 	  $(PYTHON) -m hardcells.seu.handcheck || status=1; \
+	  $(PYTHON) -m hardcells.characterise.resimulate || status=1; \
 	  exit $$status
 
 # Layout pictures for the datasheets; they stay under build/ and are never committed.
