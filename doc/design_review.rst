@@ -498,3 +498,22 @@ bench at ss or mismatch. Its findings are rows 35 to 44.
      - None yet, because the geometry tool is not built.
      - Not built yet: the pending row ``plan:study:geometry`` names the case, and the
        tool's tests need a bridged cell.
+
+Faults found in the characterisation
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 45
+     - The first delay edge came 2 ns after the write, before Q settled into 300 fF at
+       ss, so GATE to Q rise read 12 % fast.
+     - serious
+     - The edge waits the load's window; an unsettled start stops the run.
+     - ``make handcheck`` re-simulation.

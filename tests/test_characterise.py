@@ -78,11 +78,16 @@ def test_leakage_garbled_or_missing_fails(name):
 
 # MEASURES
 
-def rising_output(final=1.2, glitch=False):
-    """The output rises through 0.6 V at 1.05 ns; 20 % at 1.02 ns and 80 % at 1.08 ns."""
+def rising_output(final=1.2, glitch=False, start=0.0):
+    """From 0 V, the output rises through 0.6 V at 1.05 ns; 20 % at 1.02 ns and 80 % at 1.08 ns."""
     time = np.array([0, 0.3, 0.32, 0.34, 1.0, 1.1, 3.0]) * NS
-    volts = np.array([0, 0, 0.7 if glitch else 0, 0, 0, 1.2, final])
+    volts = np.array([start, start, 0.7 if glitch else start, start, start, 1.2, final])
     return Waves(time, {"Q": volts}, {"VDD": np.zeros(time.size)}, {})
+
+
+def falling_output(start=1.2):
+    waves = rising_output(start=1.2 - start)
+    return Waves(waves.time, {"Q": 1.2 - waves.volts["Q"]}, waves.amperes, {})
 
 
 def test_output_edge_against_hand_values():
@@ -105,6 +110,32 @@ def test_output_just_inside_settling_passes():
     measure.output_edge(rising_output(final=1.177), "Q", 1.2, 0.2 * NS, 0.9 * NS, 3 * NS, 1)
 
 
+# An event whose output still moves from the write before it would be timed early.
+@pytest.mark.parametrize("start, passes", [(0.0239, True), (0.0241, False), (-0.0241, False)])
+def test_rising_output_must_stand_settled_when_the_event_begins(start, passes):
+    if passes:
+        measure.output_edge(rising_output(start=start), "Q", 1.2, 0.2 * NS, 0.9 * NS, 3 * NS, 1)
+    else:
+        with pytest.raises(MeasureError, match="not settled at 0 V when the event begins"):
+            measure.output_edge(rising_output(start=start), "Q", 1.2, 0.2 * NS, 0.9 * NS, 3 * NS, 1)
+
+
+@pytest.mark.parametrize("start, passes", [(1.1761, True), (1.1759, False)])
+def test_falling_output_must_stand_settled_when_the_event_begins(start, passes):
+    if passes:
+        delay, _ = measure.output_edge(falling_output(start), "Q", 1.2, 0.2 * NS, 0.9 * NS, 3 * NS, 0)
+        assert delay == pytest.approx(0.149 * NS, abs=0.001 * NS)
+    else:
+        with pytest.raises(MeasureError, match="not settled at 1.2 V"):
+            measure.output_edge(falling_output(start), "Q", 1.2, 0.2 * NS, 0.9 * NS, 3 * NS, 0)
+
+
+def test_write_is_given_the_window_of_its_load():
+    # 42 ps for half the quick edge, 2 ns, and 40 ns per pF: 14.04 ns into 300 fF.
+    assert measure.written(1 * NS, 0.3e-12) == pytest.approx(1 * NS + 14.0417 * NS, abs=1e-12)
+    assert measure.written(1 * NS, 1e-15) == pytest.approx(3.0817 * NS, abs=1e-12)
+
+
 def test_output_that_never_moves_fails():
     with pytest.raises(MeasureError):
         measure.output_edge(rising_output(), "Q", 1.2, 0.2 * NS, 0.9 * NS, 3 * NS, 0)
@@ -115,6 +146,21 @@ def test_supply_energy_against_hand_value():
     amperes = np.array([1e-6, 1e-6, 11e-6, 1e-6, 1e-6])  # 10 uA peak over the standing 1 uA
     waves = Waves(time, {}, {"VDD": amperes}, {})
     assert measure.energy(waves, 1.2, 0, 4 * NS) == pytest.approx(1.2 * 10e-6 * 1e-9)
+
+
+# DELAY TRIAL
+
+@pytest.mark.parametrize("load", LOADS)
+@pytest.mark.parametrize("slew", SLEWS)
+def test_first_clock_edge_waits_for_the_stored_output(slew, load):
+    trial, events, _ = flipflop.delay_trial(SHAPE, slew, load)
+    first = min(middle for middle, _ in events.values()) - ramp(slew) / 2
+    assert first >= measure.written(flipflop.WRITE, load) - 1e-15
+    clock = [edge for edge in trial.edges if edge.pin == "CLK"]
+    data = [edge for edge in trial.edges if edge.pin == "D"][0]
+    assert clock[0].time == flipflop.WRITE and clock[0].level == 1
+    assert clock[1].time + ramp(clock[1].slew) / 2 < data.time - ramp(data.slew) / 2
+    assert data.time + ramp(data.slew) / 2 < first
 
 
 # SHARP BENDS

@@ -5,7 +5,9 @@ import numpy as np
 
 from . import measure
 from .conditions import CONSTRAINT_SLEWS, LOADS, ramp
-from .measure import GAP, NS, Race, Sequence, Table, outcome, settle
+from .measure import GAP, NS, Race, Sequence, Table, outcome, settle, written
+
+WRITE = 1 * NS  # the clock edge that stores a level
 
 
 @dataclasses.dataclass(frozen=True)
@@ -34,17 +36,20 @@ class Figures:
 # TRIAL BUILDERS
 
 def stored(shape, level):
-    """A sequence that leaves the output at level, clock low, data at level, by 3 ns."""
+    """A sequence that clocks level in at WRITE, takes the clock low 1 ns later and leaves data at level.
+
+    A delay trial waits for written(WRITE, load) before its first event; the other trials run at the least load."""
     sequence = Sequence(shape, {shape.clock: 0, shape.data: level})
-    sequence.move(shape.clock, 1, 1 * NS)
-    sequence.move(shape.clock, 0, 2 * NS)
+    sequence.move(shape.clock, 1, WRITE)
+    sequence.move(shape.clock, 0, WRITE + 1 * NS)
     return sequence
 
 
 def delay_trial(shape, slew, load):
     sequence = stored(shape, 0)
-    sequence.move(shape.data, 1, 2.5 * NS)
-    rise = 3 * NS + ramp(slew) / 2
+    start = written(WRITE, load)
+    sequence.move(shape.data, 1, start - GAP)
+    rise = start + ramp(slew) / 2
     window = settle(slew, load)
     sequence.move(shape.clock, 1, rise, slew)
     sequence.move(shape.clock, 0, rise + window + GAP)

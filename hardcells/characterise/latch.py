@@ -5,7 +5,9 @@ import numpy as np
 
 from . import measure
 from .conditions import CONSTRAINT_SLEWS, HELD, LOADS, ramp
-from .measure import GAP, NS, Race, Sequence, Table, outcome, settle
+from .measure import GAP, NS, Race, Sequence, Table, outcome, settle, written
+
+WRITE = 1 * NS  # the enable edge that stores a level
 
 
 @dataclasses.dataclass(frozen=True)
@@ -35,10 +37,12 @@ class Figures:
 # TRIAL BUILDERS
 
 def stored(shape, level):
-    """A sequence that leaves the output at level, the latch closed and data at level, by 3 ns."""
+    """A sequence that writes level at WRITE, closes the latch 1 ns later and leaves data at level.
+
+    A delay trial waits for written(WRITE, load) before its first event; the other trials run at the least load."""
     sequence = Sequence(shape, {shape.enable: 0, shape.data: level})
-    sequence.move(shape.enable, 1, 1 * NS)
-    sequence.move(shape.enable, 0, 2 * NS)
+    sequence.move(shape.enable, 1, WRITE)
+    sequence.move(shape.enable, 0, WRITE + 1 * NS)
     return sequence
 
 
@@ -46,11 +50,12 @@ def delay_trial(shape, slew, load):
     """The rising enable moves the output up and then down, then data moves it up and down through the open latch."""
     sequence = stored(shape, 0)
     window, half = settle(slew, load), ramp(slew) / 2
-    sequence.move(shape.data, 1, 2.5 * NS)
+    start = written(WRITE, load)
+    sequence.move(shape.data, 1, start - GAP)
     events = {}
 
     # ENABLE TO OUTPUT
-    middle = 3 * NS + half
+    middle = start + half
     sequence.move(shape.enable, 1, middle, slew)
     events[shape.enable, 1] = (middle, 1)
     sequence.move(shape.enable, 0, middle + window + GAP)

@@ -50,8 +50,18 @@ def settle(slew, load):
     return ramp(slew) / 2 + 2 * NS + 40 * NS * load / 1e-12
 
 
+def written(write, load):
+    """Time by which an output that an edge at write drives into load has settled, by the window that settle() gives."""
+    return write + settle(QUICK_SLEW, load)
+
+
 def output_edge(waves, pin, vdd, begin, event, stop, edge):
-    """(delay, slew) of the output's move to edge, timed from event; it starts after begin and settles by stop."""
+    """(delay, slew) of the output's move to edge, timed from event; it stands settled at the other level at begin
+    and settles by stop."""
+    start = waves.at(pin, begin)
+    if abs(start - (1 - edge) * vdd) > SETTLED * vdd:
+        raise MeasureError(f"{pin} stands at {start:.4g} V at {begin:.4g} s, not settled at {(1 - edge) * vdd:g} V "
+                           f"when the event begins")
     end = waves.at(pin, stop)
     if abs(end - edge * vdd) > SETTLED * vdd:
         raise MeasureError(f"{pin} ends at {end:.4g} V, not settled at {edge * vdd:g} V by {stop:.4g} s")

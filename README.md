@@ -142,9 +142,11 @@ Every stage prints its run count and wall time.
 Thresholds are 50 % for delay and 20 to 80 % for slew, and input edges are straight
 rail-to-rail ramps. A constraint holds while clock-to-Q grows by no more than 10 %
 against the same race with a long gap. These are stated once in
-`hardcells/characterise/conditions.py` and written into each Liberty header. A run that
-ngspice does not finish, a garbled output file, a warning in its log, an output that does
-not settle or a bracket that does not pass and fail stops the characterisation, so no
+`hardcells/characterise/conditions.py` and written into each Liberty header. A delay run
+first stores the opposite level and gives the output as long to settle into the run's
+load as each timed edge gets. A run that ngspice does not finish, a garbled output file, a
+warning in its log, an output that has not settled when its edge begins or by the end of
+its window, or a bracket that does not pass and fail stops the characterisation, so no
 number is written for it.
 
 Measured on 8 cores on 2026-12-19, with other jobs sharing the machine. The first `make check`

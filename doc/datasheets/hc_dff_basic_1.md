@@ -29,7 +29,7 @@ Slews are transition times between 20 and 80 % of the supply. Delays run from th
 |---|---|---|---|---|---|
 | 18.6 | 1.0 | 186.3 | 199.8 | 299.8 | 327.5 |
 | 96.6 | 23.4 | 281.6 | 281.2 | 431.1 | 439.3 |
-| 329.4 | 64.8 | 458.1 | 424.7 | 687.9 | 650.6 |
+| 329.4 | 64.8 | 458.1 | 424.6 | 688.0 | 650.6 |
 
 Setup and hold of D against the rising clock edge. Each figure is the greatest value of its table over every D and CLK slew of the table, so it holds at any slew inside the grid.
 
@@ -61,5 +61,5 @@ Internal energy per Q transition from CLK, at 96.6 ps clock slew and 23.4 fF on 
 
 | corner | Q rising (fJ) | Q falling (fJ) |
 |---|---|---|
-| tt_1p20V_27C | 25.50 | 26.73 |
+| tt_1p20V_27C | 25.51 | 26.74 |
 | ss_1p08V_125C | 20.84 | 21.85 |

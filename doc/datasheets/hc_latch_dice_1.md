@@ -27,12 +27,12 @@ Slews are transition times between 20 and 80 % of the supply. Delays run from th
 
 | from | input slew (ps) | Q load (fF) | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |
 |---|---|---|---|---|---|---|
-| D | 18.6 | 1.0 | 269.7 | 256.7 | 444.6 | 423.1 |
-| D | 96.6 | 23.4 | 373.6 | 341.0 | 589.5 | 540.5 |
-| D | 329.4 | 64.8 | 568.5 | 485.9 | 861.0 | 752.2 |
+| D | 18.6 | 1.0 | 269.8 | 256.8 | 444.5 | 423.1 |
+| D | 96.6 | 23.4 | 373.6 | 340.9 | 589.6 | 540.6 |
+| D | 329.4 | 64.8 | 568.6 | 485.9 | 861.1 | 752.3 |
 | GATE | 18.6 | 1.0 | 214.0 | 232.6 | 348.6 | 384.9 |
-| GATE | 96.6 | 23.4 | 315.7 | 316.9 | 493.8 | 502.9 |
-| GATE | 329.4 | 64.8 | 479.2 | 444.8 | 737.8 | 701.1 |
+| GATE | 96.6 | 23.4 | 315.7 | 316.8 | 493.9 | 502.9 |
+| GATE | 329.4 | 64.8 | 479.2 | 444.8 | 738.0 | 701.0 |
 
 Setup and hold of D against the falling edge of GATE. Each figure is the greatest value of its table over every D and GATE slew of the table, so it holds at any slew inside the grid.
 
@@ -64,7 +64,7 @@ Internal energy per Q transition, from D while GATE is high and from the rising 
 
 | corner | from | Q rising (fJ) | Q falling (fJ) |
 |---|---|---|---|
-| tt_1p20V_27C | D | 26.06 | 29.94 |
-| tt_1p20V_27C | GATE | 30.14 | 31.80 |
-| ss_1p08V_125C | D | 21.11 | 24.24 |
-| ss_1p08V_125C | GATE | 24.56 | 25.93 |
+| tt_1p20V_27C | D | 26.07 | 29.94 |
+| tt_1p20V_27C | GATE | 30.14 | 31.81 |
+| ss_1p08V_125C | D | 21.11 | 24.25 |
+| ss_1p08V_125C | GATE | 24.57 | 25.93 |
