@@ -4,9 +4,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hardcells.characterise import flipflop, liberty, measure, spice
+from hardcells.characterise import flipflop, latch, liberty, measure, spice
 from hardcells.characterise.conditions import CONSTRAINT_SLEWS, LOADS, SLEWS, Corner, corners, ramp
 from hardcells.characterise.flipflop import FlipFlop, Race
+from hardcells.characterise.latch import Latch
 from hardcells.characterise.measure import BracketError, MeasureError, Table
 from hardcells.characterise.spice import Edge, SimulationError, Waves
 from hardcells.views import liberty_reader
@@ -131,9 +132,9 @@ def test_falling_output_must_stand_settled_when_the_event_begins(start, passes):
 
 
 def test_write_is_given_the_window_of_its_load():
-    # 42 ps for half the quick edge, 2 ns, and 40 ns per pF: 14.04 ns into 300 fF.
-    assert measure.written(1 * NS, 0.3e-12) == pytest.approx(1 * NS + 14.0417 * NS, abs=1e-12)
-    assert measure.written(1 * NS, 1e-15) == pytest.approx(3.0817 * NS, abs=1e-12)
+    # From the write at 1 ns: 42 ps for half the quick edge, 2 ns, and 40 ns per pF, so 14.04 ns into 300 fF.
+    assert measure.written(0.3e-12) == pytest.approx(1 * NS + 14.0417 * NS, abs=1e-12)
+    assert measure.written(1e-15) == pytest.approx(3.0817 * NS, abs=1e-12)
 
 
 def test_output_that_never_moves_fails():
@@ -148,18 +149,20 @@ def test_supply_energy_against_hand_value():
     assert measure.energy(waves, 1.2, 0, 4 * NS) == pytest.approx(1.2 * 10e-6 * 1e-9)
 
 
-# DELAY TRIAL
+# DELAY TRIALS
+# At ss_1p08V_125C the extracted hc_latch_dice_1 took over 2 ns to bring 300 fF down from the supply.
 
 @pytest.mark.parametrize("load", LOADS)
 @pytest.mark.parametrize("slew", SLEWS)
-def test_first_clock_edge_waits_for_the_stored_output(slew, load):
-    trial, events, _ = flipflop.delay_trial(SHAPE, slew, load)
+@pytest.mark.parametrize("builder, shape, writer", [(flipflop, SHAPE, "CLK"), (latch, Latch("GATE", "D", "Q"), "GATE")])
+def test_first_event_waits_for_the_stored_output(builder, shape, writer, slew, load):
+    trial, events, _ = builder.delay_trial(shape, slew, load)
     first = min(middle for middle, _ in events.values()) - ramp(slew) / 2
-    assert first >= measure.written(flipflop.WRITE, load) - 1e-15
-    clock = [edge for edge in trial.edges if edge.pin == "CLK"]
+    assert first >= measure.written(load) - 1e-15
+    write = [edge for edge in trial.edges if edge.pin == writer]
     data = [edge for edge in trial.edges if edge.pin == "D"][0]
-    assert clock[0].time == flipflop.WRITE and clock[0].level == 1
-    assert clock[1].time + ramp(clock[1].slew) / 2 < data.time - ramp(data.slew) / 2
+    assert write[0].time == measure.WRITE and write[0].level == 1
+    assert write[1].time + ramp(write[1].slew) / 2 < data.time - ramp(data.slew) / 2
     assert data.time + ramp(data.slew) / 2 < first
 
 

@@ -55,20 +55,6 @@ def test_delay_trial_moves_the_output_once_each_way_from_each_pin():
     assert trial.stop >= max(middle for middle, _ in events.values()) + window
 
 
-@pytest.mark.parametrize("load", LOADS)
-@pytest.mark.parametrize("slew", SLEWS)
-def test_first_enable_edge_waits_for_the_stored_output(slew, load):
-    # At ss_1p08V_125C the extracted hc_latch_dice_1 took over 2 ns to bring 300 fF down from the supply.
-    trial, events, _ = latch.delay_trial(SHAPE, slew, load)
-    first = min(middle for middle, _ in events.values()) - ramp(slew) / 2
-    assert first >= measure.written(latch.WRITE, load) - 1e-15
-    enable = [edge for edge in trial.edges if edge.pin == "GATE"]
-    data = [edge for edge in trial.edges if edge.pin == "D"][0]
-    assert enable[0].time == latch.WRITE and enable[0].level == 1
-    assert enable[1].time + ramp(enable[1].slew) / 2 < data.time - ramp(data.slew) / 2
-    assert data.time + ramp(data.slew) / 2 < first
-
-
 def test_delay_trial_windows_do_not_overlap():
     trial, events, window = latch.delay_trial(SHAPE, SLEWS[-1], LOADS[-1])
     middles = sorted(middle for middle, _ in events.values())

@@ -4,6 +4,7 @@ import pytest
 
 from hardcells.characterise import resimulate
 from hardcells.characterise.conditions import Corner
+from hardcells.characterise.liberty_delay import slew_share
 from hardcells.characterise.resimulate import Point, ResimulationError
 from hardcells.views import liberty_reader as liberty
 from hardcells.views.liberty_reader import LibertyError
@@ -79,17 +80,14 @@ def test_output_that_does_not_reach_the_supply_or_no_delay_fails(found):
 
 def test_edge_from_the_slew_thresholds():
     library = liberty.read(LIBERTY)
-    assert resimulate.edge_time(library, 18.6e-12) == pytest.approx(31e-12)
-    library.attributes.update(slew_lower_threshold_pct_rise="10", slew_upper_threshold_pct_rise="90",
-                              slew_derate_from_library="0.5")
-    assert resimulate.edge_time(library, 18.6e-12) == pytest.approx(18.6e-12 * 0.5 / 0.8)
+    assert 18.6e-12 / slew_share(library) == pytest.approx(31e-12)
 
 
-def test_delay_threshold_other_than_50_fails():
-    library = liberty.read(LIBERTY)
-    library.attributes["output_threshold_pct_rise"] = "40"
-    with pytest.raises(ResimulationError):
-        resimulate.edge_time(library, 18.6e-12)
+def test_delay_threshold_other_than_50_fails(tmp_path, capsys):
+    changed = tmp_path / "case.lib"
+    changed.write_text(LIBERTY.read_text().replace("output_threshold_pct_rise : 50;", "output_threshold_pct_rise : 40;"))
+    assert check(tmp_path, **{"--liberty": changed}) == 1
+    assert "output_threshold_pct_rise is not 50" in capsys.readouterr().err
 
 
 def test_table_point_is_the_grid_value():

@@ -5,9 +5,7 @@ import numpy as np
 
 from . import measure
 from .conditions import CONSTRAINT_SLEWS, LOADS, ramp
-from .measure import GAP, NS, Race, Sequence, Table, outcome, settle, written
-
-WRITE = 1 * NS  # the clock edge that stores a level
+from .measure import GAP, NS, WRITE, Race, Sequence, Table, outcome, settle, written
 
 
 @dataclasses.dataclass(frozen=True)
@@ -38,7 +36,7 @@ class Figures:
 def stored(shape, level):
     """A sequence that clocks level in at WRITE, takes the clock low 1 ns later and leaves data at level.
 
-    A delay trial waits for written(WRITE, load) before its first event; the other trials run at the least load."""
+    A delay trial waits for written(load) before its first event; the other trials run at the least load."""
     sequence = Sequence(shape, {shape.clock: 0, shape.data: level})
     sequence.move(shape.clock, 1, WRITE)
     sequence.move(shape.clock, 0, WRITE + 1 * NS)
@@ -47,7 +45,7 @@ def stored(shape, level):
 
 def delay_trial(shape, slew, load):
     sequence = stored(shape, 0)
-    start = written(WRITE, load)
+    start = written(load)
     sequence.move(shape.data, 1, start - GAP)
     rise = start + ramp(slew) / 2
     window = settle(slew, load)

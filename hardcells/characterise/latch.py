@@ -5,9 +5,7 @@ import numpy as np
 
 from . import measure
 from .conditions import CONSTRAINT_SLEWS, HELD, LOADS, ramp
-from .measure import GAP, NS, Race, Sequence, Table, outcome, settle, written
-
-WRITE = 1 * NS  # the enable edge that stores a level
+from .measure import GAP, NS, WRITE, Race, Sequence, Table, outcome, settle, written
 
 
 @dataclasses.dataclass(frozen=True)
@@ -39,7 +37,7 @@ class Figures:
 def stored(shape, level):
     """A sequence that writes level at WRITE, closes the latch 1 ns later and leaves data at level.
 
-    A delay trial waits for written(WRITE, load) before its first event; the other trials run at the least load."""
+    A delay trial waits for written(load) before its first event; the other trials run at the least load."""
     sequence = Sequence(shape, {shape.enable: 0, shape.data: level})
     sequence.move(shape.enable, 1, WRITE)
     sequence.move(shape.enable, 0, WRITE + 1 * NS)
@@ -50,7 +48,7 @@ def delay_trial(shape, slew, load):
     """The rising enable moves the output up and then down, then data moves it up and down through the open latch."""
     sequence = stored(shape, 0)
     window, half = settle(slew, load), ramp(slew) / 2
-    start = written(WRITE, load)
+    start = written(load)
     sequence.move(shape.data, 1, start - GAP)
     events = {}
 

@@ -69,18 +69,22 @@ def threshold(library, name):
     return value
 
 
-def liberty_slew(library, edge):
-    """Table slew, in the library's time unit, of a linear ramp that rises 0 to 100 % in edge seconds."""
-    # The bench times clock-to-Q between the half-supply crossings.
+def slew_share(library):
+    """Table slew over the 0 to 100 % time of a linear ramp, with delays timed at half the supply."""
     for name in ("input_threshold_pct_rise", "output_threshold_pct_rise", "output_threshold_pct_fall"):
         if threshold(library, name) != 50:
-            raise DelayCheckError(f"library {library.name}: {name} is not 50, where the bench times its delays")
+            raise DelayCheckError(f"library {library.name}: {name} is not 50, where the benches time their delays")
     lower = threshold(library, "slew_lower_threshold_pct_rise")
     upper = threshold(library, "slew_upper_threshold_pct_rise")
     if upper <= lower:
         raise DelayCheckError(f"library {library.name}: slew thresholds {lower} and {upper} % do not rise")
     derate = library.number("slew_derate_from_library") if "slew_derate_from_library" in library.attributes else 1.0
-    return edge * (upper - lower) / 100 / derate / liberty.units(library).time
+    return (upper - lower) / 100 / derate
+
+
+def liberty_slew(library, edge):
+    """Table slew, in the library's time unit, of a linear ramp that rises 0 to 100 % in edge seconds."""
+    return edge * slew_share(library) / liberty.units(library).time
 
 
 def load_capacitance(kit):

@@ -12,6 +12,7 @@ from .spice import Edge, Trial
 
 NS = 1e-9
 GAP = 0.5 * NS  # quiet time between a measuring window and the next edge
+WRITE = 1 * NS  # the edge with which a trial builder stores a level
 
 
 class MeasureError(Exception):
@@ -50,9 +51,10 @@ def settle(slew, load):
     return ramp(slew) / 2 + 2 * NS + 40 * NS * load / 1e-12
 
 
-def written(write, load):
-    """Time by which an output that an edge at write drives into load has settled, by the window that settle() gives."""
-    return write + settle(QUICK_SLEW, load)
+def written(load):
+    """Time by which the output that the trial builders' write at WRITE drives into load has settled, by the window
+    that settle() gives every event."""
+    return WRITE + settle(QUICK_SLEW, load)
 
 
 def output_edge(waves, pin, vdd, begin, event, stop, edge):

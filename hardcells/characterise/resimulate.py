@@ -1,5 +1,6 @@
 import argparse
 import dataclasses
+import math
 import re
 import sys
 from pathlib import Path
@@ -10,6 +11,7 @@ from hardcells.views.liberty_reader import LibertyError
 
 from . import spice
 from .conditions import SETTLED, corners
+from .liberty_delay import DelayCheckError, slew_share
 from .spice import SimulationError
 
 CELL = "hc_latch_dice_1"
@@ -53,18 +55,6 @@ class Point:
 
 
 # LIBERTY
-def edge_time(library, slew):
-    """0 to 100 % time of a straight ramp whose slew in the library's thresholds is slew seconds."""
-    for name in ("input_threshold_pct_rise", "output_threshold_pct_rise"):
-        if library.number(name) != 50:
-            raise ResimulationError(f"library {library.name}: {name} is not 50, where the deck times the delay")
-    lower, upper = library.number("slew_lower_threshold_pct_rise"), library.number("slew_upper_threshold_pct_rise")
-    if not 0 <= lower < upper <= 100:
-        raise ResimulationError(f"library {library.name}: slew thresholds {lower} and {upper} % do not rise")
-    derate = library.number("slew_derate_from_library") if "slew_derate_from_library" in library.attributes else 1.0
-    return slew * derate * 100 / (upper - lower)
-
-
 def table_delay(library, point):
     """cell_rise of the enable's rising_edge arc at the point, in seconds."""
     units = liberty.units(library)
@@ -73,10 +63,6 @@ def table_delay(library, point):
 
 
 # DECK
-def pwl(points):
-    return " ".join(f"{at:.6e} {volts:.6g}" for at, volts in points)
-
-
 def deck(netlist, corner, point, edge):
     order = spice.ports(netlist, point.cell)
     missing = [pin for pin in (point.enable, point.data, point.output, spice.SUPPLY, spice.GROUND) if pin not in order]
@@ -95,8 +81,8 @@ def deck(netlist, corner, point, edge):
         f"vsupply {spice.node(spice.SUPPLY)} 0 {vdd:g}",
         f"vground {spice.node(spice.GROUND)} 0 0",
         f"xdut {' '.join(spice.node(port) for port in order)} {point.cell}",
-        f"venable {spice.node(point.enable)} 0 pwl({pwl(enable)})",
-        f"vdata {spice.node(point.data)} 0 pwl({pwl(data)})",
+        f"venable {spice.node(point.enable)} 0 pwl({spice.pwl_text(enable)})",
+        f"vdata {spice.node(point.data)} 0 pwl({spice.pwl_text(data)})",
         f"cload {spice.node(point.output)} 0 {point.load:.6e}",
         ".control",
         "set num_threads=1",
@@ -125,7 +111,7 @@ def results(text):
         except ValueError:
             raise ResimulationError(f"ngspice gave {name} as {value!r}") from None
     for name in ("before", "after", "delay"):
-        if name not in found or found[name] != found[name] or abs(found[name]) == float("inf"):
+        if name not in found or not math.isfinite(found[name]):
             raise ResimulationError(f"ngspice gave no figure for {name}")
     return found
 
@@ -163,10 +149,10 @@ def main(argv=None):
         library = liberty.read(args.liberty)
         arcs.check_corner(library, corner.name)
         table = table_delay(library, point)
-        edge = edge_time(library, point.slew)
+        edge = point.slew / slew_share(library)
         simulated = settled(results(spice.ngspice(args.runs, deck(args.netlist, corner, point, edge))), corner.vdd)
         verdict = agrees(table, simulated)
-    except (ResimulationError, SimulationError, LibertyError, KeyError, OSError) as error:
+    except (ResimulationError, DelayCheckError, SimulationError, LibertyError, KeyError, OSError) as error:
         print(f"re-simulation check: cannot compare: {error}", file=sys.stderr)
         return 1
 
